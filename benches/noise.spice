@@ -1,0 +1,30 @@
+dibtank phase noise estimate at 1 MHz from .noise and the loaded tank Q, code 8 at 0.9 V tuning
+.option num_threads=1
+.param code=8 vtune_v=0.9
+.csparam vaon_nominal={vaon}
+.include benches/macro.spice
+Ven en_in 0 dc {vaon}
+Iprobe tn tp dc 0 ac 1
+
+* 0.85 fC gives about 1 mV differential to start from the operating point.
+Ikick tn tp pwl(0 0 0.05n 0 0.06n 42.5u 0.08n 42.5u 0.09n 0)
+
+.tran 5p 30n
+.control
+run
+write noise_tran.raw v(tp) v(tn)
+
+* The tank is judged asleep, where only passive losses remain.
+alter Ven dc = 0
+ac lin 701 2.5e9 6e9
+write noise_tank.raw v(tp) v(tn)
+
+* Noise and gain of the running core, linearised at its balanced point.
+alter Ven dc = $&vaon_nominal
+ac lin 91 3.0e9 4.8e9
+write noise_gain.raw v(tp) v(tn)
+noise v(tp,tn) Iprobe lin 91 3.0e9 4.8e9
+setplot noise1
+write noise_out.raw onoise_spectrum
+.endc
+.end

@@ -1,0 +1,226 @@
+"""Figures of the dibtank benches from the raw files in $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from dibtank import measure, raw  # noqa: E402
+
+RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
+VAON = float(os.environ.get("SIGNOFF_VAON", os.environ.get("SIGNOFF_VDD", "1.8")))
+VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+FDIV_PERIODS = 16
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def load(name):
+    return raw.read(RUN / name)
+
+
+def tank(wave):
+    return wave["time"], wave["v(tp)"] - wave["v(tn)"]
+
+
+def fdiv_frequency(wave, t_start):
+    """Tank frequency from the last FDIV_PERIODS periods of fdiv after t_start."""
+    t = wave["time"]
+    edges = measure.crossings(t, wave["v(fdiv)"], VAON / 2, "rise")
+    edges = edges[edges > t_start]
+    if len(edges) < FDIV_PERIODS + 1:
+        raise measure.MeasureError(f"only {len(edges)} fdiv edges after {t_start * 1e9:.1f} ns")
+    edges = edges[-(FDIV_PERIODS + 1):]
+    return 16 * FDIV_PERIODS / (edges[-1] - edges[0]), edges[0], edges[-1]
+
+
+# BENCHES
+
+def chain():
+    wave = load("chain.raw")
+    f_count, t_first, t_last = fdiv_frequency(wave, 30e-9)
+    t, v = tank(wave)
+    f_tank = measure.frequency(t, v, 0.0, t_first, t_last)
+    t_enable = measure.crossings(t, wave["v(en)"], VAON / 2, "rise")[0]
+    emit("f_vco_ghz", f_count / 1e9)
+    emit("f_tank_ghz", f_tank / 1e9)
+    emit("divide_ratio", f_tank / (f_count / 16))
+    emit("swing_v", measure.peak_swing(t, v, t_first, t_last))
+    emit("t_settle_ns", measure.settle_time(t, v, t_enable) * 1e9)
+
+
+def span():
+    wave = load("span.raw")
+    f_count, _, _ = fdiv_frequency(wave, 20e-9)
+    emit("f_ghz", f_count / 1e9)
+
+
+def startup():
+    wave = load("startup.raw")
+    t, v = tank(wave)
+    t_enable = measure.crossings(t, wave["v(en)"], VAON / 2, "rise")[0]
+    emit("t_settle_ns", measure.settle_time(t, v, t_enable) * 1e9)
+
+
+def buffer_start(t, wave, t_enable, t_stop):
+    """Time from t_enable until every later cycle of both buffers reaches within 10% of each rail."""
+    worst = 0.0
+    for node in ("v(xdut.bp)", "v(xdut.bn)"):
+        rail = wave["v(xdut.vdd_presc)"]
+        window = (t >= t_enable) & (t <= t_stop)
+        tw, vw, rw = t[window], wave[node][window], rail[window]
+        edges = measure.crossings(tw, vw, VDD / 2, "rise")
+        if len(edges) < 8:
+            raise measure.MeasureError(f"{node} has only {len(edges)} edges after the enable edge")
+        good = []
+        for start, stop in zip(edges[:-1], edges[1:]):
+            cycle = (tw >= start) & (tw < stop)
+            high = rw[cycle].max()
+            good.append(vw[cycle].max() >= 0.9 * high and vw[cycle].min() <= 0.1 * high)
+        good = np.array(good)
+        if not good[-4:].all():
+            raise measure.MeasureError(f"{node} does not reach both rails by the end of the run")
+        bad = np.nonzero(~good)[0]
+        first = 0 if len(bad) == 0 else bad[-1] + 1
+        worst = max(worst, edges[first] - t_enable)
+    return worst
+
+
+def wake_figures(wave, sleep_name):
+    t, v = tank(wave)
+    en = wave["v(en)"]
+    t_fall = measure.crossings(t, en, VAON / 2, "fall")[-1]
+    t_enable = measure.crossings(t, en, VAON / 2, "rise")[-1]
+    after = t >= t_enable
+    emit("t_settle_ns", measure.settle_time(t[after], v[after], t_enable) * 1e9)
+    emit("t_buffer_ns", buffer_start(t, wave, t_enable, t[-1]) * 1e9)
+
+    asleep = (t >= t_fall + 0.5e-9) & (t <= t_enable)
+    emit(sleep_name, wave["v(fdiv)"][asleep].max())
+
+    released = measure.crossings(t, wave["v(xdut.xiso.sleep)"], VAON / 2, "fall")
+    released = released[released > t_enable]
+    if len(released) == 0:
+        raise measure.MeasureError("the isolation never releases after the enable edge")
+    t_release = released[0]
+    emit("t_release_ns", (t_release - t_enable) * 1e9)
+    fdiv_edges = measure.crossings(t, wave["v(fdiv)"], VAON / 2, "rise")
+    presc_edges = measure.crossings(t, wave["v(xdut.d16)"], VDD / 2, "rise")
+    early = (fdiv_edges > t_enable) & (fdiv_edges < t_release)
+    emit("fdiv_edges_early", int(early.sum()))
+    emit("presc_edges_early", int(((presc_edges > t_enable) & (presc_edges < t_release)).sum()))
+    later = fdiv_edges[fdiv_edges > t_enable]
+    if len(later) == 0:
+        raise measure.MeasureError("fdiv has no edge after the enable edge")
+    emit("t_fdiv_ns", (later[0] - t_enable) * 1e9)
+
+
+def wake():
+    wake_figures(load("wake.raw"), "out_sleep_v")
+
+
+def swing():
+    for code in (0, 15):
+        wave = load(f"swing{code}.raw")
+        t, v = tank(wave)
+        emit(f"code{code}_v", measure.peak_swing(t, v, 20e-9, 30e-9))
+        tail = (wave["v(xdut.xtank.mp)"] + wave["v(xdut.xtank.mn)"]) / 2.45
+        emit(f"code{code}_core_ma", measure.average(t, tail, 20e-9, 30e-9) * 1e3)
+
+
+def power():
+    wave = load("power.raw")
+    t, v = tank(wave)
+    f = measure.frequency(t, v, 0.0, 25e-9, 40e-9)
+    emit("f_ghz", f / 1e9)
+    if abs(f / 3.9e9 - 1) > 0.01:
+        print(f"post power: {f / 1e9:.4f} GHz is not within 1% of 3.9 GHz, so no power is given",
+              file=sys.stderr)
+        return
+    current = -measure.average(t, wave["i(vdd)"], 25e-9, 40e-9)
+    emit("p_active_mw", current * VDD * 1e3)
+
+
+def sleep():
+    wave = load("sleep.raw")
+    current = -measure.average(wave["time"], wave["i(vdd)"], 100e-9, 200e-9)
+    emit("i_sleep_ua", current * 1e6)
+
+
+def pushing():
+    f = {}
+    for side in ("low", "high"):
+        t, v = tank(load(f"pushing_{side}.raw"))
+        f[side] = measure.frequency(t, v, 0.0, 15e-9, 30e-9)
+    emit("f_ghz", (f["low"] + f["high"]) / 2e9)
+    emit("mhz_per_v", abs(f["high"] - f["low"]) / 0.1 / 1e6)
+
+
+def stress():
+    worst = {"switch_vgd_v": 0.0, "varactor_oxide_v": 0.0, "pair_vgs_v": 0.0, "pair_vgd_v": 0.0,
+             "pair_vds_v": 0.0}
+    for case in ("0_0.5", "0_1.3", "15_0.5", "15_1.3"):
+        wave = load(f"stress_{case}.raw")
+        tp, tn, source = wave["v(tp)"], wave["v(tn)"], wave["v(xdut.xcore.cs)"]
+        for drain, gate in (("dp0_0", "code0"), ("dn0_0", "code0"), ("dp3_7", "code3"), ("dn3_7", "code3")):
+            vgd = np.abs(wave[f"v(xdut.xcore.{drain})"] - wave[f"v({gate})"]).max()
+            worst["switch_vgd_v"] = max(worst["switch_vgd_v"], vgd)
+        oxide = max(np.abs(tp - wave["v(vtune)"]).max(), np.abs(tn - wave["v(vtune)"]).max())
+        worst["varactor_oxide_v"] = max(worst["varactor_oxide_v"], oxide)
+        worst["pair_vgs_v"] = max(worst["pair_vgs_v"], np.abs(source - tn).max())
+        worst["pair_vgd_v"] = max(worst["pair_vgd_v"], np.abs(tp - tn).max())
+        worst["pair_vds_v"] = max(worst["pair_vds_v"], np.abs(source - tp).max())
+    for name, value in worst.items():
+        emit(name, value)
+
+
+def noise():
+    boltzmann_t = 1.380649e-23 * (273.15 + float(os.environ.get("SIGNOFF_TEMP", "27")))
+    t, v = tank(load("noise_tran.raw"))
+    f0 = measure.frequency(t, v, 0.0, 15e-9, 30e-9)
+    amplitude = measure.peak_swing(t, v, 15e-9, 30e-9)
+
+    passive = load("noise_tank.raw")
+    z = np.abs(passive["v(tp)"] - passive["v(tn)"])
+    freq = passive["frequency"].real
+    peak = int(np.argmax(z))
+    r_parallel = z[peak]
+    half = z >= r_parallel / np.sqrt(2)
+    band = freq[half]
+    q_loaded = freq[peak] / (band.max() - band.min())
+
+    gain = load("noise_gain.raw")
+    z_running = np.abs(gain["v(tp)"] - gain["v(tn)"])
+    out = load("noise_out.raw")["onoise_spectrum"].real
+    factor = np.median(out ** 2 / (z_running ** 2 * 4 * boltzmann_t / r_parallel))
+
+    power_signal = amplitude ** 2 / (2 * r_parallel)
+    offset = 1e6
+    pn = 10 * np.log10(2 * factor * boltzmann_t / power_signal * (f0 / (2 * q_loaded * offset)) ** 2)
+    emit("f_ghz", f0 / 1e9)
+    emit("q_loaded", q_loaded)
+    emit("noise_factor", factor)
+    emit("pn_1mhz_dbc", pn)
+
+
+BENCHES = {"chain": chain, "span": span, "startup": startup, "wake": wake, "wake_short": wake,
+           "swing": swing, "power": power, "sleep": sleep, "pushing": pushing, "stress": stress,
+           "noise": noise}
+
+
+def main():
+    name = sys.argv[1]
+    try:
+        BENCHES[name]()
+    except (measure.MeasureError, raw.RawFileError) as error:
+        print(f"post {name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

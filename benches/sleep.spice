@@ -1,0 +1,12 @@
+dibtank asleep, current from the gated supply
+.option num_threads=1
+.param code=8 vtune_v=0.9
+.include benches/macro.spice
+Ven en_in 0 0
+
+.tran 50p 200n
+.control
+run
+write sleep.raw i(vdd)
+.endc
+.end

@@ -1,0 +1,197 @@
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=np.float64)
+    v = np.asarray(v)
+    if np.iscomplexobj(v):
+        raise MeasureError("waveform is complex, a real transient signal is needed")
+    v = v.astype(np.float64)
+    if t.ndim != 1 or v.shape != t.shape:
+        raise MeasureError(f"time and signal differ in shape ({t.shape} and {v.shape})")
+    if t.size < 2:
+        raise MeasureError("waveform has fewer than 2 samples")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    return t, v
+
+
+# CROSSINGS
+
+def crossings(t, v, level=0.0, edge="rise"):
+    t, v = _waveform(t, v)
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"edge must be rise, fall or both, not {edge!r}")
+
+    # A sample exactly on the level counts as above, so rises and falls alternate
+    above = v >= level
+    rise = ~above[:-1] & above[1:]
+    fall = above[:-1] & ~above[1:]
+    if edge == "rise":
+        where = rise
+    elif edge == "fall":
+        where = fall
+    else:
+        where = rise | fall
+
+    index = np.flatnonzero(where)
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level=0.0, t_start=None, t_stop=None, min_periods=16):
+    times = crossings(t, v, level, "rise")
+    if t_start is not None:
+        times = times[times >= t_start]
+    if t_stop is not None:
+        times = times[times <= t_stop]
+
+    periods = times.size - 1
+    if periods < min_periods:
+        raise MeasureError(f"only {max(periods, 0)} whole periods in the window, {min_periods} needed")
+    return periods / (times[-1] - times[0])
+
+
+def edges_before(t, v, t_limit, level):
+    return int(np.count_nonzero(crossings(t, v, level, "rise") < t_limit))
+
+
+# ENVELOPE
+
+def envelope(t, v):
+    t, v = _waveform(t, v)
+    above = v >= 0.0
+    change = np.flatnonzero(above[:-1] != above[1:]) + 1
+    magnitude = np.abs(v)
+
+    peak_times = []
+    amplitudes = []
+    for first, last in zip(change[:-1], change[1:]):
+        peak = first + int(np.argmax(magnitude[first:last]))
+        peak_time, amplitude = t[peak], magnitude[peak]
+        if first < peak < last - 1:
+            peak_time, amplitude = _vertex(t[peak - 1:peak + 2], magnitude[peak - 1:peak + 2], peak_time, amplitude)
+        peak_times.append(peak_time)
+        amplitudes.append(amplitude)
+    return np.array(peak_times), np.array(amplitudes)
+
+
+def _vertex(times, values, peak_time, amplitude):
+    # Fit the parabola about the centre sample to keep the step size out of the amplitude
+    left, centre, right = times
+    x0, x2 = left - centre, right - centre
+    y0, y1, y2 = values
+    slope0 = (y0 - y1) / x0
+    slope2 = (y2 - y1) / x2
+    curvature = (slope2 - slope0) / (x2 - x0)
+    if curvature >= 0:
+        return peak_time, amplitude
+    linear = slope0 - curvature * x0
+    offset = -linear / (2 * curvature)
+    if not x0 <= offset <= x2:
+        return peak_time, amplitude
+    return centre + offset, y1 + linear * offset + curvature * offset**2
+
+
+def peak_swing(t, v, t_start, t_stop):
+    peak_times, amplitudes = envelope(t, v)
+    inside = (peak_times >= t_start) & (peak_times <= t_stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than 2 half cycles between {t_start:.4g} s and {t_stop:.4g} s")
+    return float(np.mean(amplitudes[inside]))
+
+
+def settle_time(t, v, t0, fraction=0.1, final_window=None):
+    t, v = _waveform(t, v)
+    if final_window is None:
+        final_window = 0.2 * (t[-1] - t[0])
+    final_start = t[-1] - final_window
+    if final_start <= t0:
+        raise MeasureError("final window starts before t0, the record is too short to judge settling")
+
+    peak_times, amplitudes = envelope(t, v)
+    keep = peak_times >= t0
+    peak_times, amplitudes = peak_times[keep], amplitudes[keep]
+    in_final = peak_times >= final_start
+    if np.count_nonzero(in_final) < 4:
+        raise MeasureError(f"only {np.count_nonzero(in_final)} half cycles in the final window, too short to judge")
+
+    final = float(np.mean(amplitudes[in_final]))
+    if final <= 0:
+        raise MeasureError("final envelope is zero, the signal does not oscillate")
+    outside = np.flatnonzero(np.abs(amplitudes - final) > fraction * final)
+    if outside.size == 0:
+        return float(peak_times[0] - t0)
+
+    last = outside[-1]
+    if peak_times[last] >= final_start:
+        raise MeasureError(
+            f"envelope never settles within {fraction:.0%} of {final:.4g}, "
+            f"it is still outside at {peak_times[last]:.4g} s"
+        )
+
+    # Interpolate between the last peak outside the band and the next one inside it
+    bound = final * (1 - fraction) if amplitudes[last] < final else final * (1 + fraction)
+    step = (bound - amplitudes[last]) / (amplitudes[last + 1] - amplitudes[last])
+    entry = peak_times[last] + step * (peak_times[last + 1] - peak_times[last])
+    return float(entry - t0)
+
+
+# REDUCTION
+
+def average(t, y, t_start, t_stop):
+    t, y = _waveform(t, y)
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise MeasureError(
+            f"window {t_start:.4g} s to {t_stop:.4g} s is empty or outside the record "
+            f"({t[0]:.4g} s to {t[-1]:.4g} s)"
+        )
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, t, y)], y[inside], [np.interp(t_stop, t, y)]))
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(area / (t_stop - t_start))
+
+
+def worst(values, sense):
+    values = np.asarray(values, dtype=np.float64).ravel()
+    if values.size == 0:
+        raise MeasureError("no values to choose from")
+    if np.any(np.isnan(values)):
+        raise MeasureError(f"run {int(np.flatnonzero(np.isnan(values))[0])} has no value (NaN)")
+    if sense == "max":
+        index = int(np.argmax(values))
+    elif sense == "min":
+        index = int(np.argmin(values))
+    else:
+        raise MeasureError(f"sense must be max or min, not {sense!r}")
+    return index, float(values[index])
+
+
+# LOOP GAIN
+
+def phase_margin(freq, loop_gain):
+    freq = np.asarray(freq)
+    if np.iscomplexobj(freq):
+        freq = freq.real
+    freq = freq.astype(np.float64)
+    loop_gain = np.asarray(loop_gain, dtype=np.complex128)
+    if freq.ndim != 1 or loop_gain.shape != freq.shape:
+        raise MeasureError(f"frequency and loop gain differ in shape ({freq.shape} and {loop_gain.shape})")
+    if freq.size < 2 or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must be positive and strictly increasing")
+
+    magnitude = np.abs(loop_gain)
+    falling = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if falling.size == 0:
+        raise MeasureError("loop gain never falls through unity")
+    index = falling[0]
+
+    log_gain = np.log(magnitude[index:index + 2])
+    step = -log_gain[0] / (log_gain[1] - log_gain[0])
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))[index:index + 2]
+    return float(180.0 + phase[0] + step * (phase[1] - phase[0]))

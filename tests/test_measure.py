@@ -1,0 +1,118 @@
+import numpy as np
+import pytest
+
+from dibtank import measure
+
+F_TANK = 3.9e9
+T0 = 1e-9
+TAU = 3e-9
+
+
+def simulator_grid(stop, seed=7):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(1e-12, 9e-12, int(stop / 1e-12) + 10)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def test_frequency_of_uneven_sine():
+    time = simulator_grid(20e-9)
+    tank = 0.6 * np.sin(2 * np.pi * F_TANK * time + 0.3)
+    assert measure.frequency(time, tank) == pytest.approx(F_TANK, rel=1e-3)
+
+
+def test_frequency_needs_min_periods():
+    time = simulator_grid(3e-9)
+    tank = 0.6 * np.sin(2 * np.pi * F_TANK * time)
+    with pytest.raises(measure.MeasureError, match="whole periods"):
+        measure.frequency(time, tank)
+
+
+def test_crossings_rise_and_fall():
+    time = np.linspace(0, 3e-9, 3001)
+    wave = np.cos(2 * np.pi * 1e9 * time)
+    np.testing.assert_allclose(measure.crossings(time, wave, edge="rise"), [0.75e-9, 1.75e-9, 2.75e-9], atol=1e-15)
+    np.testing.assert_allclose(measure.crossings(time, wave, edge="fall"), [0.25e-9, 1.25e-9, 2.25e-9], atol=1e-15)
+
+
+def test_crossings_at_level():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    ramp = np.array([0.0, 1.0, 0.0, 1.0])
+    np.testing.assert_allclose(measure.crossings(time, ramp, level=0.25, edge="both"), [0.25, 1.75, 2.25])
+
+
+def test_edges_before():
+    time = np.linspace(0, 3e-9, 3001)
+    wave = np.cos(2 * np.pi * 1e9 * time)
+    assert measure.edges_before(time, wave, 2e-9, 0.0) == 2
+
+
+def test_settle_time_of_growing_sine():
+    time = simulator_grid(40e-9)
+    since = np.clip(time - T0, 0, None)
+    tank = 0.6 * (1 - np.exp(-since / TAU)) * np.sin(2 * np.pi * F_TANK * since)
+    assert measure.settle_time(time, tank, T0) == pytest.approx(TAU * np.log(10), abs=5e-12)
+
+
+def test_settle_time_of_decaying_overshoot():
+    time = simulator_grid(40e-9)
+    since = np.clip(time - T0, 0, None)
+    tank = 0.6 * (1 + 0.5 * np.exp(-since / TAU)) * np.sin(2 * np.pi * F_TANK * time)
+    assert measure.settle_time(time, tank, T0) == pytest.approx(TAU * np.log(5), abs=5e-12)
+
+
+def test_settle_time_raises_when_swing_moves_late():
+    time = simulator_grid(40e-9)
+    swing = np.where(time < 36e-9, 0.6, 0.3)
+    tank = swing * np.sin(2 * np.pi * F_TANK * time)
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        measure.settle_time(time, tank, T0)
+
+
+def test_peak_swing_of_uneven_sine():
+    time = simulator_grid(10e-9)
+    tank = 0.45 * np.sin(2 * np.pi * F_TANK * time)
+    assert measure.peak_swing(time, tank, 2e-9, 8e-9) == pytest.approx(0.45, rel=1e-4)
+
+
+def test_average_on_nonuniform_grid():
+    time = np.sort(np.random.default_rng(3).uniform(0, 1, 400) ** 3)
+    time = np.concatenate(([0.0], time, [1.0]))
+    line = 3 * time + 1
+    assert measure.average(time, line, 0.2, 0.9) == pytest.approx(3 * 0.55 + 1, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "values, sense, expected",
+    [
+        ([2.5, 4.0], "max", (1, 4.0)),
+        ([4.0, 2.5], "max", (0, 4.0)),
+        ([2.5, 4.0], "min", (0, 2.5)),
+        ([4.0, 2.5], "min", (1, 2.5)),
+    ],
+)
+def test_worst(values, sense, expected):
+    assert measure.worst(values, sense) == expected
+
+
+def two_pole_loop(freq, gain, pole1, pole2):
+    return gain / ((1 + 1j * freq / pole1) * (1 + 1j * freq / pole2))
+
+
+def test_phase_margin_of_two_pole_loop():
+    gain, pole1, pole2 = 1000.0, 1e3, 1e6
+    freq = np.logspace(1, 9, 161)
+
+    # Unity gain solves a quadratic in f squared
+    a, b, c = 1 / (pole1 * pole2) ** 2, 1 / pole1**2 + 1 / pole2**2, 1 - gain**2
+    crossover = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    expected = 180 - np.degrees(np.arctan(crossover / pole1) + np.arctan(crossover / pole2))
+
+    margin = measure.phase_margin(freq, two_pole_loop(freq, gain, pole1, pole2))
+    assert margin == pytest.approx(expected, abs=0.01)
+
+
+def test_phase_margin_without_crossing_raises():
+    freq = np.logspace(1, 9, 161)
+    with pytest.raises(measure.MeasureError, match="never falls through unity"):
+        measure.phase_margin(freq, two_pole_loop(freq, 0.5, 1e3, 1e6))
