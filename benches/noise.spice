@@ -24,7 +24,7 @@ alter Ven dc = $&vaon_nominal
 ac lin 91 3.0e9 4.8e9
 write noise_gain.raw v(tp) v(tn)
 noise v(tp,tn) Iprobe lin 91 3.0e9 4.8e9
-setplot noise1
+setplot previous
 write noise_out.raw onoise_spectrum
 .endc
 .end

@@ -7,8 +7,8 @@ from pathlib import Path
 PAIR_FINGERS = 4            # a side, split for the common-centroid layout
 PAIR_W = 20.0               # um a finger
 PAIR_NF = 4
-HEADER_FINGERS = 12
-HEADER_W = 50.0
+HEADER_FINGERS = 8
+HEADER_W = 80.0
 HEADER_NF = 10
 TAIL_LEGS = 8               # parallel res_high_po_5p73 legs
 TAIL_L = 6.0
@@ -44,7 +44,7 @@ def main():
     lines.append("* HEADER")
     for i in range(HEADER_FINGERS):
         lines.append(mos(f"MH{i}", "hv", "hdr_gate", "vdd", "vdd", "pfet_01v8_hvt", HEADER_W, 0.15,
-                         HEADER_NF, "hvt for sleep leakage, 300 um total for 50 mV drop" if i == 0 else ""))
+                         HEADER_NF, "hvt for sleep leakage, 8 um fingers, 640 um for about 50 mV at 9 mA" if i == 0 else ""))
     lines.append("")
 
     lines.append("* TAIL RESISTOR")

@@ -1,0 +1,27 @@
+# Design failures
+
+Each note says what was seen, why, and what was changed. Runs are schematic simulations.
+
+## Core header dropped 66 mV
+
+The first core header, 300 um of pfet_01v8_hvt, dropped 66 mV at only 4.9 mA (typical corner, core alone, code 0). The hvt device has about twice the on resistance we had assumed. It was doubled to 600 um in 5 um fingers, which dropped about 65 mV at the full 9.5 mA. At the fast corner the hvt model gives fingers of 4 to 6 um about twice the on resistance of fingers of 7 um or wider, so the header is now 640 um in 8 um fingers. The drop acts as part of the tail resistance, so the tail legs were sized with it in place.
+
+## Pair too small for the tail current
+
+With 40 um a side the pair needed 1.4 V of source-gate voltage, so the resistor tail only reached 7 mA, and at code 15 with 0.9 V tuning the swing fell to 0.77 V at the typical corner. The tank's parallel resistance at 3.5 GHz is only about 350 ohm differential, since the inductor's Q falls with frequency. We widened the pair to 80 um a side, which lowers the source node by 0.15 V and gives 9.5 mA and 1.55 V at the same point.
+
+## Varactor tunes weakly between 0.5 and 0.9 V
+
+The frequency plan expected the varactor's steep region toward 0.5 V. A small-signal C-V sweep (gate at 0 V, source, drain and well at vtune) shows the opposite: the capacitance is at its minimum near 0.5 V and rises from about 0.7 to 1.2 V, where the channel inverts. With each tank side swinging about 0.9 V peak, the part of the cycle that the varactor spends in accumulation at low vtune cancels much of the change. At code 0 and the typical corner, 0.5 to 0.9 V moves the tank by only about half a code step, while 0.9 to 1.3 V moves it by about three steps. The specification fixes the varactor's connection and the tank's DC level, so the core was not changed for this. The budget of 1.3 code steps from 0.9 V toward 0.5 V is not met, and the calibration logic will have to choose its code so that the loop tunes from 0.9 V toward 1.3 V. That rule is carried to the logic, which is not built yet.
+
+## Prescaler chain
+
+- The fully symmetric CML divider sat balanced at its operating point forever in simulation, and d2 never toggled. One master load resistor is 6% longer, so the divider can't rest balanced.
+- res_high_po has a head resistance of about 220 ohm at 1p41 and 720 ohm at 0p35 on top of its 325 ohm a square. The first divider therefore ran 0.35 mA a latch with a gain near 1. It was resized with R = head + 325 (l + 0.25)/w.
+- With nfet_01v8 the buffer output swung only 0.2 to 1.2 V at the slow corner, -40 C and 4.9 GHz with 0.35 V drive, because the bias point near 0.66 V leaves that nfet at threshold. The buffer now uses nfet_01v8_lvt and a wider first stage.
+- The CML-to-CMOS converter stuck low at the slow corner and -40 C, since its mirror node sat at 0.4 V, below the inverter's trip point. The mirror was widened from 2 to 4 um and the pair from 1.5 to 2 um, and the tail resistor shortened.
+
+## Isolation delay
+
+- The first delay chain was 54 stages of dlygate4sd3_1, each gated by an and2_0, for about 18 ns at every corner. It held three times as many transistors as the rest of the macro, and a 110 ns transient of the whole circuit took 7 minutes. Each stage now carries a 140 fF MIM on its and2 output, so 12 stages give the delay.
+- The first sleep-current testbench of the headers loaded the prescaler header with 20 pF and 330 ohm. Its 6.6 ns decay coupled through the header's gate-drain capacitance and read as 93 nA of sleep current. The load was cut to 2 pF and the average taken after it has settled.
