@@ -56,7 +56,7 @@ def chain():
 
 def span():
     wave = load("span.raw")
-    f_count, _, _ = fdiv_frequency(wave, 20e-9)
+    f_count, _, _ = fdiv_frequency(wave, 15e-9)
     emit("f_ghz", f_count / 1e9)
 
 

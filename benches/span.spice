@@ -5,7 +5,7 @@ Ven en_in 0 {vaon}
 * 0.85 fC pushed into tp and pulled from tn gives about 1 mV differential.
 Ikick tn tp pwl(0 0 0.05n 0 0.06n 42.5u 0.08n 42.5u 0.09n 0)
 
-.tran 5p 90n
+.tran 5p 100n
 .control
 run
 write span.raw v(tp) v(tn) v(fdiv)
