@@ -7,7 +7,7 @@ Ven en_in 0 pwl(0 0 1n 0 1.05n {vaon})
 * 0.85 fC pushed into tp and pulled from tn gives about 1 mV differential on 1.7 pF a side.
 Ikick tn tp pwl(0 0 1.1n 0 1.11n 42.5u 1.13n 42.5u 1.14n 0)
 
-.tran 5p 110n
+.tran 5p 125n
 .control
 run
 write chain.raw v(tp) v(tn) v(fdiv) v(en)

@@ -20,4 +20,8 @@ XMN1 mid gate vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=
 * DRIVER
 XMP2 out mid vdd_presc vdd_presc sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; rail-to-rail into one divider clock input
 XMN2 out mid vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WIRE LOADS
+Cgate gate vss 2f
+Cout out vss 8f  ; run to the divider clock inputs
 .ends buffer_open

@@ -12,4 +12,8 @@ XMP3 mid amp vdd_presc vdd_presc sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 a
 XMN3 mid amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP4 out mid vdd_presc vdd_presc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; drives the first TSPC clock
 XMN4 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS
+Camp amp vss 2f
+Cout out vss 4f
 .ends cml2cmos

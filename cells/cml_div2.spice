@@ -23,4 +23,10 @@ XM10 outp outn ss2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 XM11 ss1 clkn ts vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM12 ss2 clkp ts vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRS3 ts vss vss sky130_fd_pr__res_high_po_2p85 l=3.1
+
+* WIRE LOADS
+Cmp mp vss 3f
+Cmn mn vss 3f
+Coutp outp vss 4f  ; slave outputs also run to the converter
+Coutn outn vss 4f
 .ends cml_div2

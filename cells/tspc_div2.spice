@@ -18,4 +18,7 @@ XMN5 n3 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 * OUTPUT INVERTER
 XMP5 out qb vdd_presc vdd_presc sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; buffers qb from the next clock load
 XMN6 out qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* WIRE LOAD
+Cout out vss 3f
 .ends tspc_div2
