@@ -5,7 +5,7 @@ from pathlib import Path
 
 # SIZES
 PAIR_FINGERS = 4            # a side, split for the common-centroid layout
-PAIR_W = 20.0               # um a finger
+PAIR_W = 20.0               # um an instance
 PAIR_NF = 4
 HEADER_FINGERS = 8
 HEADER_W = 80.0
@@ -20,14 +20,13 @@ UNIT_MIM = 5.3              # um, square cap_mim_m3_1 of a bank unit
 SWITCH_W = 16.0
 SWITCH_NF = 4
 BIAS_L = 20.0               # res_high_po_0p35, about 19 kohm
-FIXED_MIM_W = 9.85          # differential band-centring capacitor
-FIXED_MIM_L = 9.85
+FIXED_MIM_W = 9.5           # differential band-centring capacitor
+FIXED_MIM_L = 9.5
 
 
 def diffusion(w, nf):
     """Drain and source areas and perimeters of a finger-shared device, 0.29 um contacted diffusion."""
     finger = w / nf
-    inner = (nf // 2) if nf > 1 else 0
     ad = 0.29 * w if nf == 1 else 0.29 * finger * (nf // 2 + nf % 2)
     pd = 2 * (finger + 0.29) * (nf // 2 + nf % 2)
     return f"ad={ad:.3f} as={ad:.3f} pd={pd:.3f} ps={pd:.3f}"
@@ -44,12 +43,12 @@ def main():
     lines.append("* HEADER")
     for i in range(HEADER_FINGERS):
         lines.append(mos(f"MH{i}", "hv", "hdr_gate", "vdd", "vdd", "pfet_01v8_hvt", HEADER_W, 0.15,
-                         HEADER_NF, "hvt for sleep leakage, 8 um fingers, 640 um for about 50 mV at 9 mA" if i == 0 else ""))
+                         HEADER_NF, "hvt for sleep leakage, 640 um in 8 um fingers to keep its drop small beside the tail" if i == 0 else ""))
     lines.append("")
 
     lines.append("* TAIL RESISTOR")
     for i in range(TAIL_LEGS):
-        note = "  ; four legs of about 380 ohm set 9 mA typical" if i == 0 else ""
+        note = "  ; eight legs of about 400 ohm with the header set 9.5 mA typical" if i == 0 else ""
         lines.append(f"XRT{i} hv cs vss sky130_fd_pr__res_high_po_5p73 l={TAIL_L:g}{note}")
     lines.append("")
 
@@ -57,7 +56,7 @@ def main():
     for side, (drain, gate) in (("p", ("tp", "tn")), ("n", ("tn", "tp"))):
         for i in range(PAIR_FINGERS):
             lines.append(mos(f"MP{side}{i}", drain, gate, "cs", "cs", "pfet_01v8", PAIR_W, 0.15, PAIR_NF,
-                             "40 um a side, gm about three times the tank loss" if i == 0 and side == "p" else ""))
+                             "80 um a side, low enough source-gate voltage for the resistor tail" if i == 0 and side == "p" else ""))
     lines.append("")
 
     lines.append("* VARACTORS")
@@ -65,7 +64,7 @@ def main():
         for i in range(VARACTOR_FINGERS):
             lines.append(mos(f"MV{side}{i}", "vtune", node, "vtune", "vtune", "pfet_01v8", VARACTOR_W,
                              VARACTOR_L, VARACTOR_NF,
-                             "gate on the tank, 1.3 code steps from 0.5 to 0.9 V" if i == 0 and side == "p" else ""))
+                             "gate on the tank, 120 um2 a side, as much tuning as the band allows" if i == 0 and side == "p" else ""))
     lines.append("")
 
     lines.append("* FIXED CAPACITOR")

@@ -4,19 +4,6 @@ dibtank is a self-calibrating 3.7 to 4.1 GHz LC VCO hard macro on SKY130 for the
 
 This release holds the whole analog circuit as first-cut transistors. The calibration logic, the Verilog-A model, the drawn core and the datasheet are not built yet (see Open items).
 
-## Pins
-
-| Pin | Type | Domain | Function |
-|---|---|---|---|
-| vdd | supply | 1.71 to 1.89 V | gated supply of the core and the prescaler |
-| vaon | supply | 1.71 to 1.89 V | always-on supply of the bank bias, the isolation gate and the logic |
-| vss | ground | | common ground, inductor centre tap |
-| vtune | analog in | 0.5 to 1.3 V | varactor source, drain and well (a higher vtune gives a lower frequency) |
-| en | digital in | vaon | high runs, low sleeps |
-| code0 to code3 | digital in | vaon | band code, code 15 switches every capacitor in and gives the lowest band |
-| fdiv | digital out | vaon | tank frequency divided by 16, held low in sleep |
-| tp, tn | analog | | tank nodes, to the inductor outside the drawn core |
-
 ## Block diagram
 
 ```
@@ -44,11 +31,32 @@ The isolation gate is the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on vaon. It
 
 RESULTS_TABLE
 
+## Pins
+
+| Pin | Type | Domain | Function |
+|---|---|---|---|
+| vdd | supply | 1.71 to 1.89 V | gated supply of the core and the prescaler |
+| vaon | supply | 1.71 to 1.89 V | always-on supply of the bank bias, the isolation gate and the logic |
+| vss | ground | | common ground, inductor centre tap |
+| vtune | analog in | 0.5 to 1.3 V | varactor source, drain and well (a higher vtune gives a lower frequency) |
+| en | digital in | vaon | high runs, low sleeps |
+| code0 to code3 | digital in | vaon | band code, code 15 switches every capacitor in and gives the lowest band |
+| fdiv | digital out | vaon | tank frequency divided by 16, held low in sleep |
+| tp, tn | analog | | tank nodes, to the inductor outside the drawn core |
+
 ## Device stress
 
 At the fast corner (ff, 1.89 V, 85 C) the stress testbench (codes 0 and 15 at 0.5 and 1.3 V tuning, schematic) reads the peak device voltages below. Every one is above the kit's 1.95 V rating of the 1.8 V devices. The specification fixes the switch bias at vaon and the tank's DC level at 0 V, so this stands as an open item.
 
-STRESS_TABLE
+| Device | Voltage | Peak (V) |
+|---|---|---|
+| bank switch, off | gate to drain | 3.06 |
+| varactor | gate oxide | 2.25 |
+| pair | source to gate | 2.66 |
+| pair | gate to drain | 2.42 |
+| pair | source to drain | 2.66 |
+
+These come from `signoff sim signoff/dibtank.toml stress --corner fast` on the schematic.
 
 ## Sign-off
 

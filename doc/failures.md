@@ -12,7 +12,9 @@ With 40 um a side the pair needed 1.4 V of source-gate voltage, so the resistor 
 
 ## Varactor tunes weakly between 0.5 and 0.9 V
 
-The frequency plan expected the varactor's steep region toward 0.5 V. A small-signal C-V sweep (gate at 0 V, source, drain and well at vtune) shows the opposite: the capacitance is at its minimum near 0.5 V and rises from about 0.7 to 1.2 V, where the channel inverts. With each tank side swinging about 0.9 V peak, the part of the cycle that the varactor spends in accumulation at low vtune cancels much of the change. At code 0 and the typical corner, 0.5 to 0.9 V moves the tank by only about half a code step, while 0.9 to 1.3 V moves it by about three steps. The specification fixes the varactor's connection and the tank's DC level, so the core was not changed for this. The budget of 1.3 code steps from 0.9 V toward 0.5 V is not met, and the calibration logic will have to choose its code so that the loop tunes from 0.9 V toward 1.3 V. That rule is carried to the logic, which is not built yet.
+The frequency plan expected the varactor's steep region toward 0.5 V. The varactor_cv bench (one varactor group, gate at 0 V, source, drain and well at vtune, typical corner) shows the opposite. It reads 22 fF at 0.5 V, 48 fF at 0.9 V and 75 fF at 1.3 V, so the capacitance is at its minimum near 0.5 V and rises where the channel inverts. With each tank side swinging about 0.9 V peak, the part of the cycle that the varactor spends in accumulation at low vtune cancels much of the change. In the chain bench at the typical corner (schematic), 0.9 to 0.5 V raises the frequency by 40 MHz at code 0, where a code step is 83 MHz, and by 64 MHz at code 8, where a step is 59 MHz. That is 0.49 and 1.09 code steps against the 1.3 of the budget.
+
+The specification fixes the varactor's connection and the tank's DC level, so the core was not changed for this. The calibration logic will have to choose its code so that the loop tunes from 0.9 V toward 1.3 V, where the gain is. That rule is carried to the logic, which is not built yet.
 
 ## Prescaler chain
 
