@@ -2,7 +2,7 @@
 
 dibtank is a self-calibrating 3.7 to 4.1 GHz LC VCO hard macro on SKY130 for the clock-multiplying PLL of a network-link chip. A cross-coupled pfet_01v8 pair drives a tank of two lumped 1 nH inductors, a 4-bit binary-weighted MIM bank and pfet inversion-mode varactors. Its tail current is set by a res_high_po resistor instead of a FET source, so no tail 1/f noise is up-converted. Two pfet headers on one enable let the macro sleep between bursts, and the band code is held on the always-on supply, so it wakes on its held code in well under 30 ns. A divide-by-16 prescaler feeds the PLL and the calibration logic.
 
-This release holds the whole analog circuit as first-cut transistors. The calibration logic, the Verilog-A model, the drawn core and the datasheet are not built yet (see Open items).
+The project now holds the whole analog circuit as first-cut transistors, judged on its schematic. The calibration logic, the Verilog-A model, the drawn core and the datasheet are not built yet (see Open items).
 
 ## Block diagram
 
@@ -29,7 +29,30 @@ The isolation gate is the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on vaon. It
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, with estimated wire loads, in the CI run of 2026-12-25 (`signoff run signoff/dibtank.toml`, verdict SIGNOFF OPEN). The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv.
+
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| lowest setting, code 15 at 1.3 V (GHz) | at most 3.65 | 3.323 | 3.214 | 3.440 |
+| highest setting, code 0 at 0.5 V (GHz) | at least 4.15 | 4.457 | 4.439 | 4.511 |
+| highest setting under mismatch, 8 samples (GHz) | at least 4.15 | 4.456 to 4.459 | | |
+| code 8 at 0.9 V (GHz) | 3.7 to 4.1 | 3.850 | | |
+| tank over fdiv frequency, code 8 at 0.9 V | 15.9 to 16.1 | 16.00 | 16.00 | 16.00 |
+| start-up to 10% of final swing (ns) | at most 30 | 7.5 | 11.8 | 6.5 |
+| wake after 60 ns sleep to 10% of final swing (ns) | at most 30 | 7.5 | 9.2 | 6.8 |
+| buffer outputs within 10% of each rail after wake (ns) | at most 30 | 5.0 | 7.2 | 4.3 |
+| fdiv while asleep (mV) | at most 100 | 0.008 | 0.006 | 0.058 |
+| differential swing, code 0 at 0.9 V (V) | at least 0.8 | | 1.879 (-40 C), 1.771 (85 C) | |
+| differential swing, code 15 at 0.9 V (V) | at least 0.8 | | 1.132 (-40 C), 1.102 (85 C) | |
+| active power at 3.91 GHz (mW) | at most 30 | 21.5 | | |
+| sleep current from vdd (uA) | at most 2 | | | 0.0064 |
+| buffer bias loop phase margin (deg) | at least 45 | 81.2 | 76.6 | 89.1 |
+| isolation release after a 5 ns sleep (ns) | at least 10 | 24.7 | 45.3 | 16.3 |
+| fdiv edges before that release | 0 | 0 | 0 | 0 |
+| phase noise at 1 MHz, estimate from .noise and loaded Q (dBc/Hz) | at most -112, stretch | -121.1 | | |
+| frequency pushing (MHz/V) | at most 150, stretch | 80.9 | | |
+
+The calibration rows, the model's agreement and the logic's bench, reset test and slack are not measured yet, since those parts are not built. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula.
 
 ## Pins
 
@@ -73,7 +96,7 @@ make sim CORNER=tt TEMP=27 CODE=8 VTUNE=0.9      # frequency, swing and start-up
 
 `make sim` runs the whole circuit, counted at fdiv, from the schematic until the core is drawn, and says so. `make wake CORNER=ff` sleeps and wakes on a held code. `make test` runs the pytest tests of the measurement code and `signoff run` on every configuration in signoff/, then prints signoff/pending. `make cal`, `make layout`, `make model-fit` and `make datasheet` stop with a line that names what is not built yet.
 
-CI_TIME
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 5 min 43 s of wall time.
 
 ## Open items
 
