@@ -16,10 +16,10 @@ SIGNOFF_CORNER := $(corner_$(CORNER))
 
 .PHONY: sim wake test cells check-args cal layout model-fit datasheet
 
-cells/vco_core.spice: cells/vco_core.py
-	$(PYTHON) cells/vco_core.py
+cells/%.spice: cells/%.py
+	$(PYTHON) $<
 
-cells: cells/vco_core.spice
+cells: cells/vco_core.spice cells/isolation.spice
 
 check-args:
 	@test -n "$(SIGNOFF_CORNER)" || { echo "CORNER must be tt, ss or ff (or typical, slow, fast), not '$(CORNER)'"; exit 2; }
