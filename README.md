@@ -96,7 +96,7 @@ make sim CORNER=tt TEMP=27 CODE=8 VTUNE=0.9      # frequency, swing and start-up
 
 `make sim` runs the whole circuit, counted at fdiv, from the schematic until the core is drawn, and says so. `make wake CORNER=ff` sleeps and wakes on a held code. `make test` runs the pytest tests of the measurement code and `signoff run` on every configuration in signoff/, then prints signoff/pending. `make cal`, `make layout`, `make model-fit` and `make datasheet` stop with a line that names what is not built yet.
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 5 min 43 s of wall time.
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 5 min 22 s of wall time.
 
 ## Open items
 
