@@ -25,3 +25,9 @@ Cloop vtune 0 2p
 * MACRO AND ITS LOAD
 Xdut vdd vaon 0 vtune en code0 code1 code2 code3 fdiv tp tn dibtank
 Xload fdiv 0 0 0 vaon vaon fdiv_q sky130_fd_sc_hd__dfxtp_1
+
+* START-UP CHARGE
+* 0.85 fC pushed into tp and pulled from tn at each enable edge gives about 1 mV differential
+* on 1.7 pF a side. Each deck sets t_kick and t_rekick, the times of the two pulses.
+Ikick tn tp pwl(0 0 {t_kick} 0 {t_kick+10e-12} 42.5u {t_kick+30e-12} 42.5u {t_kick+40e-12} 0
++ {t_rekick} 0 {t_rekick+10e-12} 42.5u {t_rekick+30e-12} 42.5u {t_rekick+40e-12} 0)

@@ -2,12 +2,10 @@ dibtank phase noise estimate at 1 MHz from .noise and the loaded tank Q, code 8 
 .option num_threads=1
 .param code=8 vtune_v=0.9
 .csparam vaon_nominal={vaon}
+.param t_kick=0.05n t_rekick=1u
 .include benches/macro.spice
 Ven en_in 0 dc {vaon}
 Iprobe tn tp dc 0 ac 1
-
-* 0.85 fC gives about 1 mV differential to start from the operating point.
-Ikick tn tp pwl(0 0 0.05n 0 0.06n 42.5u 0.08n 42.5u 0.09n 0)
 
 .tran 5p 30n
 .control

@@ -69,11 +69,11 @@ def startup():
 
 def buffer_start(t, wave, t_enable, t_stop):
     """Time from t_enable until every later cycle of both buffers reaches within 10% of each rail."""
+    window = (t >= t_enable) & (t <= t_stop)
+    tw, rw = t[window], wave["v(xdut.vdd_presc)"][window]
     worst = 0.0
     for node in ("v(xdut.bp)", "v(xdut.bn)"):
-        rail = wave["v(xdut.vdd_presc)"]
-        window = (t >= t_enable) & (t <= t_stop)
-        tw, vw, rw = t[window], wave[node][window], rail[window]
+        vw = wave[node][window]
         edges = measure.crossings(tw, vw, VDD / 2, "rise")
         if len(edges) < 8:
             raise measure.MeasureError(f"{node} has only {len(edges)} edges after the enable edge")
@@ -91,7 +91,8 @@ def buffer_start(t, wave, t_enable, t_stop):
     return worst
 
 
-def wake_figures(wave, sleep_name):
+def wake():
+    wave = load("wake.raw")
     t, v = tank(wave)
     en = wave["v(en)"]
     t_fall = measure.crossings(t, en, VAON / 2, "fall")[-1]
@@ -101,7 +102,7 @@ def wake_figures(wave, sleep_name):
     emit("t_buffer_ns", buffer_start(t, wave, t_enable, t[-1]) * 1e9)
 
     asleep = (t >= t_fall + 0.5e-9) & (t <= t_enable)
-    emit(sleep_name, wave["v(fdiv)"][asleep].max())
+    emit("out_sleep_v", wave["v(fdiv)"][asleep].max())
 
     released = measure.crossings(t, wave["v(xdut.xiso.sleep)"], VAON / 2, "fall")
     released = released[released > t_enable]
@@ -118,10 +119,6 @@ def wake_figures(wave, sleep_name):
     if len(later) == 0:
         raise measure.MeasureError("fdiv has no edge after the enable edge")
     emit("t_fdiv_ns", (later[0] - t_enable) * 1e9)
-
-
-def wake():
-    wake_figures(load("wake.raw"), "out_sleep_v")
 
 
 def swing():
@@ -153,12 +150,14 @@ def sleep():
 
 
 def pushing():
-    f = {}
+    f, supply = {}, {}
     for side in ("low", "high"):
-        t, v = tank(load(f"pushing_{side}.raw"))
+        wave = load(f"pushing_{side}.raw")
+        t, v = tank(wave)
         f[side] = measure.frequency(t, v, 0.0, 15e-9, 30e-9)
+        supply[side] = measure.average(t, wave["v(vdd)"], 15e-9, 30e-9)
     emit("f_ghz", (f["low"] + f["high"]) / 2e9)
-    emit("mhz_per_v", abs(f["high"] - f["low"]) / 0.1 / 1e6)
+    emit("mhz_per_v", abs(f["high"] - f["low"]) / (supply["high"] - supply["low"]) / 1e6)
 
 
 def stress():

@@ -1,28 +1,27 @@
 dibtank device voltages at codes 0 and 15, 0.5 and 1.3 V tuning
 .option num_threads=1
 .param code=0 vtune_v=0.5
+.param t_kick=0.05n t_rekick=1u
 .include benches/macro.spice
 Ven en_in 0 {vaon}
 
-* 0.85 fC gives about 1 mV differential to start from the operating point.
-Ikick tn tp pwl(0 0 0.05n 0 0.06n 42.5u 0.08n 42.5u 0.09n 0)
-
 .tran 5p 30n
 .control
+set probes = "v(tp) v(tn) v(vtune) v(code0) v(code3) v(xdut.xcore.cs) v(xdut.xcore.dp0_0) v(xdut.xcore.dn0_0) v(xdut.xcore.dp3_7) v(xdut.xcore.dn3_7)"
 run
-write stress_0_0.5.raw v(tp) v(tn) v(vtune) v(code0) v(code3) v(xdut.xcore.cs) v(xdut.xcore.dp0_0) v(xdut.xcore.dn0_0) v(xdut.xcore.dp3_7) v(xdut.xcore.dn3_7)
+write stress_0_0.5.raw $probes
 alterparam vtune_v=1.3
 reset
 run
-write stress_0_1.3.raw v(tp) v(tn) v(vtune) v(code0) v(code3) v(xdut.xcore.cs) v(xdut.xcore.dp0_0) v(xdut.xcore.dn0_0) v(xdut.xcore.dp3_7) v(xdut.xcore.dn3_7)
+write stress_0_1.3.raw $probes
 alterparam code=15
 alterparam vtune_v=0.5
 reset
 run
-write stress_15_0.5.raw v(tp) v(tn) v(vtune) v(code0) v(code3) v(xdut.xcore.cs) v(xdut.xcore.dp0_0) v(xdut.xcore.dn0_0) v(xdut.xcore.dp3_7) v(xdut.xcore.dn3_7)
+write stress_15_0.5.raw $probes
 alterparam vtune_v=1.3
 reset
 run
-write stress_15_1.3.raw v(tp) v(tn) v(vtune) v(code0) v(code3) v(xdut.xcore.cs) v(xdut.xcore.dp0_0) v(xdut.xcore.dn0_0) v(xdut.xcore.dp3_7) v(xdut.xcore.dn3_7)
+write stress_15_1.3.raw $probes
 .endc
 .end

@@ -1,11 +1,9 @@
 dibtank wake after a 5 ns sleep, shorter than the isolation delay, code 15 at 1.3 V tuning
 .option num_threads=1
 .param code=15 vtune_v=1.3
+.param t_kick=0.05n t_rekick=45.1n
 .include benches/macro.spice
 Ven en_in 0 pwl(0 {vaon} 40n {vaon} 40.05n 0 45n 0 45.05n {vaon})
-
-* 0.85 fC at each enable edge gives about 1 mV differential.
-Ikick tn tp pwl(0 0 0.05n 0 0.06n 42.5u 0.08n 42.5u 0.09n 0 45.1n 0 45.11n 42.5u 45.13n 42.5u 45.14n 0)
 
 .tran 5p 110n
 .control

@@ -44,7 +44,7 @@ Every figure below is from the schematic, with estimated wire loads, in the CI r
 | fdiv while asleep (mV) | at most 100 | 0.008 | 0.006 | 0.058 |
 | differential swing, code 0 at 0.9 V (V) | at least 0.8 | | 1.879 (-40 C), 1.771 (85 C) | |
 | differential swing, code 15 at 0.9 V (V) | at least 0.8 | | 1.132 (-40 C), 1.102 (85 C) | |
-| active power at 3.91 GHz (mW) | at most 30 | 21.5 | | |
+| active power near 3.9 GHz, code 7 at 0.9 V (mW) | at most 30 | 21.5 | | |
 | sleep current from vdd (uA) | at most 2 | | | 0.0064 |
 | buffer bias loop phase margin (deg) | at least 45 | 81.2 | 76.6 | 89.1 |
 | isolation release after a 5 ns sleep (ns) | at least 10 | 24.7 | 45.3 | 16.3 |
@@ -52,7 +52,7 @@ Every figure below is from the schematic, with estimated wire loads, in the CI r
 | phase noise at 1 MHz, estimate from .noise and loaded Q (dBc/Hz) | at most -112, stretch | -121.1 | | |
 | frequency pushing (MHz/V) | at most 150, stretch | 80.9 | | |
 
-The calibration rows, the model's agreement and the logic's bench, reset test and slack are not measured yet, since those parts are not built. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula.
+The power testbench gives no figure unless the tank runs within 1% of 3.9 GHz. Its frequency, 3.910 GHz, was read from `signoff sim signoff/dibtank.toml power --corner typical` on the same schematic, since the CI report keeps only the row figures. The calibration rows, the model's agreement and the logic's bench, reset test and slack are not measured yet, since those parts are not built. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula.
 
 ## Pins
 

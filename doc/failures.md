@@ -1,6 +1,6 @@
 # Design failures
 
-Each note says what was seen, why, and what was changed. Runs are schematic simulations.
+Each note says what was seen, why, and what was changed. Every run here is a schematic simulation. The figures in the notes on the core header, the pair, the prescaler chain and the isolation delay come from development runs of a block alone (the core with its tank, or one prescaler block with a sine drive) that are not kept in the project. The varactor note quotes the varactor_cv and chain benches.
 
 ## Core header dropped 66 mV
 
@@ -27,3 +27,7 @@ The specification fixes the varactor's connection and the tank's DC level, so th
 
 - The first delay chain was 54 stages of dlygate4sd3_1, each gated by an and2_0, for about 18 ns at every corner. It held three times as many transistors as the rest of the macro, and a 110 ns transient of the whole circuit took 7 minutes. Each stage now carries a 140 fF MIM on its and2 output, so 12 stages give the delay.
 - The first sleep-current testbench of the headers loaded the prescaler header with 20 pF and 330 ohm. Its 6.6 ns decay coupled through the header's gate-drain capacitance and read as 93 nA of sleep current. The load was cut to 2 pF and the average taken after it has settled.
+
+## Pushing read half its value
+
+The first pushing testbench altered the supply to 1.75 V, ran, altered it to 1.85 V and then called reset before the second run. reset restores the netlist's source values, so the second run sat at 1.8 V, and dividing the frequency change by 0.1 V gave 80.9 MHz/V, half the true figure. The supply is now altered after reset, and the post script divides by the supply step read from each run's own v(vdd), so a step that was not applied can't pass unseen. The pushing testbench at the typical corner now reads 161.3 MHz/V, above the stretch limit of 150 MHz/V.
