@@ -50,7 +50,7 @@ Every figure below is from the schematic, with estimated wire loads, in the CI r
 | isolation release after a 5 ns sleep (ns) | at least 10 | 24.7 | 45.3 | 16.3 |
 | fdiv edges before that release | 0 | 0 | 0 | 0 |
 | phase noise at 1 MHz, estimate from .noise and loaded Q (dBc/Hz) | at most -112, stretch | -121.1 | | |
-| frequency pushing (MHz/V) | at most 150, stretch | 80.9 | | |
+| frequency pushing (MHz/V) | at most 150, stretch, missed | 161.3 | | |
 
 The power testbench gives no figure unless the tank runs within 1% of 3.9 GHz. Its frequency, 3.910 GHz, was read from `signoff sim signoff/dibtank.toml power --corner typical` on the same schematic, since the CI report keeps only the row figures. The calibration rows, the model's agreement and the logic's bench, reset test and slack are not measured yet, since those parts are not built. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula.
 
@@ -96,7 +96,7 @@ make sim CORNER=tt TEMP=27 CODE=8 VTUNE=0.9      # frequency, swing and start-up
 
 `make sim` runs the whole circuit, counted at fdiv, from the schematic until the core is drawn, and says so. `make wake CORNER=ff` sleeps and wakes on a held code. `make test` runs the pytest tests of the measurement code and `signoff run` on every configuration in signoff/, then prints signoff/pending. `make cal`, `make layout`, `make model-fit` and `make datasheet` stop with a line that names what is not built yet.
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 5 min 22 s of wall time.
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 5 min 46 s of wall time.
 
 ## Open items
 
