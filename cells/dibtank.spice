@@ -4,6 +4,12 @@
 Xcore tp tn vtune hdr_gate code0 code1 code2 code3 vdd vaon vss vco_core
 Xtank tp tn vss tank
 
+* WIRING OUTSIDE THE CORE
+* The drawn core's extraction carries its own wiring. These are the top-metal runs from its edge
+* to the inductor and the two buffer inputs.
+Cwp tp vss 20f
+Cwn tn vss 20f
+
 * HEADERS
 Xdrv en hdr_gate vdd vss en_driver
 Xphdr hdr_gate vdd vdd_presc presc_header
