@@ -161,19 +161,23 @@ def pushing():
 
 
 def stress():
-    worst = {"switch_vgd_v": 0.0, "varactor_oxide_v": 0.0, "pair_vgs_v": 0.0, "pair_vgd_v": 0.0,
-             "pair_vds_v": 0.0}
-    for case in ("0_0.5", "0_1.3", "15_0.5", "15_1.3"):
+    """Peak device voltages over the band corners, and at the code 8 lock point on its own."""
+    names = ("switch_vgd_v", "varactor_oxide_v", "pair_vgs_v", "pair_vgd_v", "pair_vds_v")
+    worst = dict.fromkeys(names, 0.0)
+    for case in ("0_0.5", "0_1.3", "15_0.5", "15_1.3", "8_1.1"):
         wave = load(f"stress_{case}.raw")
         tp, tn, source = wave["v(tp)"], wave["v(tn)"], wave["v(xdut.xcore.cs)"]
-        for drain, gate in (("dp0_0", "code0"), ("dn0_0", "code0"), ("dp3_7", "code3"), ("dn3_7", "code3")):
-            vgd = np.abs(wave[f"v(xdut.xcore.{drain})"] - wave[f"v({gate})"]).max()
-            worst["switch_vgd_v"] = max(worst["switch_vgd_v"], vgd)
+        switch = max(np.abs(wave[f"v(xdut.xcore.{drain})"] - wave[f"v({gate})"]).max()
+                     for drain, gate in (("dp0_0", "code0"), ("dn0_0", "code0"), ("dp3_7", "code3"),
+                                         ("dn3_7", "code3")))
         oxide = max(np.abs(tp - wave["v(vtune)"]).max(), np.abs(tn - wave["v(vtune)"]).max())
-        worst["varactor_oxide_v"] = max(worst["varactor_oxide_v"], oxide)
-        worst["pair_vgs_v"] = max(worst["pair_vgs_v"], np.abs(source - tn).max())
-        worst["pair_vgd_v"] = max(worst["pair_vgd_v"], np.abs(tp - tn).max())
-        worst["pair_vds_v"] = max(worst["pair_vds_v"], np.abs(source - tp).max())
+        peaks = dict(zip(names, (switch, oxide, np.abs(source - tn).max(), np.abs(tp - tn).max(),
+                                 np.abs(source - tp).max())))
+        for name, value in peaks.items():
+            worst[name] = max(worst[name], value)
+        if case == "8_1.1":
+            for name, value in peaks.items():
+                emit(f"lock_{name}", value)
     for name, value in worst.items():
         emit(name, value)
 

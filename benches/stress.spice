@@ -1,4 +1,4 @@
-dibtank device voltages at codes 0 and 15, 0.5 and 1.3 V tuning
+dibtank device voltages at codes 0 and 15, 0.5 and 1.3 V tuning, and code 8 at 1.1 V
 .option num_threads=1
 .param code=0 vtune_v=0.5
 .param t_kick=0.05n t_rekick=1u
@@ -23,5 +23,12 @@ alterparam vtune_v=1.3
 reset
 run
 write stress_15_1.3.raw $probes
+
+* Lock point near the middle of the band
+alterparam code=8
+alterparam vtune_v=1.1
+reset
+run
+write stress_8_1.1.raw $probes
 .endc
 .end

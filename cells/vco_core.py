@@ -5,12 +5,12 @@ from pathlib import Path
 
 # SIZES
 PAIR_FINGERS = 4            # a side, split for the common-centroid layout
-PAIR_W = 20.0               # um an instance
+PAIR_W = 15.0               # um an instance
 PAIR_NF = 4
 HEADER_FINGERS = 8
 HEADER_W = 80.0
 HEADER_NF = 10
-TAIL_LEGS = 8               # parallel res_high_po_5p73 legs
+TAIL_LEGS = 12              # parallel res_high_po_5p73 legs
 TAIL_L = 6.0
 VARACTOR_FINGERS = 12       # a side
 VARACTOR_W = 20.0
@@ -48,7 +48,7 @@ def main():
 
     lines.append("* TAIL RESISTOR")
     for i in range(TAIL_LEGS):
-        note = "  ; eight legs of about 400 ohm with the header set 9.5 mA typical" if i == 0 else ""
+        note = "  ; twelve legs of about 400 ohm restore the current that the smaller pair loses" if i == 0 else ""
         lines.append(f"XRT{i} hv cs vss sky130_fd_pr__res_high_po_5p73 l={TAIL_L:g}{note}")
     lines.append("")
 
@@ -56,7 +56,7 @@ def main():
     for side, (drain, gate) in (("p", ("tp", "tn")), ("n", ("tn", "tp"))):
         for i in range(PAIR_FINGERS):
             lines.append(mos(f"MP{side}{i}", drain, gate, "cs", "cs", "pfet_01v8", PAIR_W, 0.15, PAIR_NF,
-                             "80 um a side, low enough source-gate voltage for the resistor tail" if i == 0 and side == "p" else ""))
+                             "60 um a side, small nonlinear capacitance for less pushing" if i == 0 and side == "p" else ""))
     lines.append("")
 
     lines.append("* VARACTORS")

@@ -85,3 +85,59 @@ description and stand in signoff/pending.
      - hold asserted during reset, first trial 2 us after reset release, and the port table
        states that vtune must settle to 0.9 V within that time.
      - Pending (logic not built).
+
+Review of the changed plan
+--------------------------
+
+The first span runs showed the varactor tuning from 0.9 V toward 1.3 V and hardly toward 0.5 V,
+so the frequency plan, the calibration rule and the layout were rewritten. One reader who had no
+part in the change worked cases by hand from the measured span table and found V1 to V5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The varactor's change from 0.9 to 1.3 V grows with the code, so one C(vtune) fitted at
+       code 0 gives slow code 8 at 1.3 V 3.662 GHz against 3.589 GHz measured, and a quadratic
+       through code 0's points is not monotone at the slow corner.
+     - serious
+     - The model's C(vtune) is monotone and exact at its fit points, in two segments joined at
+       0.9 V, and its change scales with the code. Code 15 at 0.5 and 1.3 V joins the fit runs.
+     - Model bench, error at code 15 and 1.3 V beside the model's agreement. Pending (model not
+       built).
+   * - V2
+     - A fit on the core, tank and buffers alone leaves out the wiring outside the core and the
+       divider's load, about 12 MHz low for every 10 fF a side near 3.95 GHz.
+     - serious
+     - Fit and comparison runs simulate the whole macro with the extracted core.
+     - Model bench at every corner, model code 8 against the chain bench. Pending (model not
+       built).
+   * - V3
+     - A guard of g counts leaves only g - 1 counts, since the count is the floor or the ceiling
+       of f T/16.
+     - minor
+     - g = 1 + D/10 MHz for a drift D each way, and the varactor's range from 0.9 toward 1.3 V
+       holds one step, 10 MHz and 2D.
+     - Logic bench case at exactly target plus g, and the held-code run at the supply and
+       temperature ends. Pending (logic not built).
+   * - V4
+     - Every lock now sits between about 0.92 and 1.10 V of tuning, so the varactor oxide sees
+       1.8 to 2.0 V in ordinary lock at the fast corner.
+     - minor
+     - None in the circuit, since the varactor's connection is fixed. The stress bench gained a
+       lock point at code 8 and 1.1 V.
+     - Bench stress at the fast corner, lock_* figures, quoted in the overstress item of
+       signoff/pending.
+   * - V5
+     - A sleep shorter than a clk_ref period inside a window is never sampled but loses about 16
+       counts, so a search at 3.70 GHz can end on code 7 with done high.
+     - serious
+     - en low sets a flop asynchronously that every compare reads, a sleep restarts the search,
+       and the 10 us applies to a search that no sleep interrupts.
+     - Logic bench, 20 ns sleep inside a window. Pending (logic not built).

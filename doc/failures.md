@@ -31,3 +31,7 @@ The specification fixes the varactor's connection and the tank's DC level, so th
 ## Pushing read half its value
 
 The first pushing testbench altered the supply to 1.75 V, ran, altered it to 1.85 V and then called reset before the second run. reset restores the netlist's source values, so the second run sat at 1.8 V, and dividing the frequency change by 0.1 V gave 80.9 MHz/V, half the true figure. The supply is now altered after reset, and the post script divides by the supply step read from each run's own v(vdd), so a step that was not applied can't pass unseen. The pushing testbench at the typical corner now reads 161.3 MHz/V, above the stretch limit of 150 MHz/V.
+
+## Pushing above its stretch limit
+
+With the pair at 80 um a side and eight tail legs the pushing testbench read 163 MHz/V at the typical corner, against 150 MHz/V. A larger swing was not the cause, since six legs cut the swing by a sixth and the pushing by only 12%. A scan of the pair's width showed its nonlinear gate and drain capacitance behind most of it (210 MHz/V at 120 um a side, 111 MHz/V at 60 um, tail unchanged). The 60 um pair alone could not steer the full tail current at the slow corner and 85 C, where the swing at code 15 fell to 0.70 V. The pair is now 60 um a side with twelve tail legs, which reads 122.6 MHz/V with 0.97 V of swing there. The three attempts are recorded in doc/attempts, with every figure and its run.
