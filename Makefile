@@ -14,7 +14,7 @@ corner_ff := fast
 corner_fast := fast
 SIGNOFF_CORNER := $(corner_$(CORNER))
 
-.PHONY: sim wake test cells check-args cal layout model-fit datasheet
+.PHONY: sim wake test cells check-args crossings crossing-runs cal layout model-fit datasheet
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
@@ -44,6 +44,37 @@ test: cells
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# CROSSINGS
+# One signoff sim a bench and crossing, three at once. Each log ends with the exit status, so a run
+# that fails still reaches the table as a failure.
+CROSSING_CONFIG := crossings/dibtank.toml
+CROSSINGS := slow slow_hot fast_cold_low fast_hot_low slow_low_rc fast_high_rc vdd_low_vaon_high vdd_high_vaon_low
+CROSSING_BENCHES := span_low span_high startup swing sleep buffer_loop wake_short chain
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
+
+# The swing rows sweep both temperature ends, so swing is pinned to the crossing's own.
+temp_slow := -40
+temp_slow_hot := 85
+temp_fast_cold_low := -40
+temp_fast_hot_low := 85
+temp_slow_low_rc := -40
+temp_fast_high_rc := 85
+temp_vdd_low_vaon_high := 27
+temp_vdd_high_vaon_low := 27
+crossing_at = $(if $(filter swing,$(*D)), --at temp=$(temp_$(*F)))
+
+crossings: cells
+	rm -rf build/crossings
+	@$(MAKE) --no-print-directory -j 3 crossing-runs
+	$(PYTHON) crossings/table.py --benches "$(CROSSING_BENCHES)" --crossings "$(CROSSINGS)" build/crossings doc/crossings.md
+
+crossing-runs: $(CROSSING_LOGS)
+
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	@command="signoff sim $(CROSSING_CONFIG) $(*D) --corner $(*F)$(crossing_at) --samples 0 -j 1 --out build/crossings/$*"; \
+	  echo "$$command"; echo "$$command" > $@; $$command >> $@ 2>&1; echo "exit $$?" >> $@
 
 cal:
 	@echo "make cal: the calibration logic and the model are not built yet"; exit 1

@@ -1,0 +1,197 @@
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "crossings/dibtank.toml"
+
+BLOCKS = {"span_low": "core", "span_high": "core", "startup": "core", "swing": "core",
+          "sleep": "headers and drivers", "buffer_loop": "buffer bias loop",
+          "wake_short": "isolation", "chain": "whole chain"}
+
+FIGURE_LINE = re.compile(r"^(\w+) (\w+)(?: temp=\S+)?: (.*)$")
+ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
+
+
+# CONFIGURATION
+
+def load(path):
+    """Corners and rows of a configuration, with its includes."""
+    data = tomllib.loads((ROOT / path).read_text())
+    corners, rows = {}, {}
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        more_corners, more_rows = load(name)
+        corners.update(more_corners)
+        rows.update(more_rows)
+    corners.update({corner["name"]: corner for corner in data.get("corner", [])})
+    rows.update({row["name"]: row for row in data.get("spec", [])})
+    return corners, rows
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if "unit" in row else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}{unit}"
+    if "min" in row:
+        return f"at least {row['min']}{unit}"
+    return f"at most {row['max']}{unit}"
+
+
+def corner_text(corner):
+    passives = corner.get("res", "typical")
+    return (f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['params']['vaon']} "
+            f"| {corner['temp']} | {passives} |")
+
+
+# RUN LOGS
+
+def read_log(path, bench, crossing):
+    """Command, figures, row verdicts, other lines and exit status of one logged run."""
+    run = {"command": "", "figures": {}, "rows": {}, "other": [], "exit": None}
+    if not path.exists():
+        run["other"].append("no log, the run never started")
+        return run
+    lines = path.read_text().splitlines()
+    run["command"] = lines[0] if lines else ""
+    for line in lines[1:]:
+        figure = FIGURE_LINE.match(line)
+        row = ROW_LINE.match(line)
+        if line.startswith("exit "):
+            run["exit"] = int(line.split()[1])
+        elif row:
+            run["rows"][row[1]] = (row[2], row[3])
+        elif figure and figure[1] == bench and figure[2] == crossing and "=" in figure[3]:
+            for item in figure[3].split(", "):
+                name, _, value = item.partition("=")
+                try:
+                    run["figures"][name] = float(value)
+                except ValueError:
+                    run["other"].append(f"unreadable figure {item}")
+        elif line.strip() and not line.startswith("Not a sign-off"):
+            run["other"].append(line.strip())
+    if run["exit"] is None:
+        run["other"].append("the log has no exit status, so the run was cut short")
+    return run
+
+
+def run_trouble(run):
+    """Why a run as a whole can't be trusted, or None."""
+    if run["exit"] is None or not run["figures"]:
+        return "; ".join(run["other"]) or "no figure printed"
+    explained = any(not status.startswith("met") for status, _ in run["rows"].values())
+    if run["exit"] != 0 and not explained:
+        return f"exit {run['exit']} with every row met: " + ("; ".join(run["other"]) or "no message")
+    return None
+
+
+# TABLE
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--benches", required=True)
+    parser.add_argument("--crossings", required=True)
+    parser.add_argument("logs", type=Path)
+    parser.add_argument("out", type=Path)
+    args = parser.parse_args()
+    benches, crossings = args.benches.split(), args.crossings.split()
+    corners, rows = load(CONFIG)
+    judged = {name: row for name, row in rows.items() if "samples" not in row}
+
+    runs = {(bench, crossing): read_log(args.logs / bench / f"{crossing}.log", bench, crossing)
+            for bench in benches for crossing in crossings}
+    results, misses = [], []
+    for (bench, crossing), run in runs.items():
+        if run_trouble(run):
+            misses.append(f"{BLOCKS.get(bench, bench)}, {crossing}, {bench}: run failed, {run_trouble(run)}")
+
+    for bench in benches:
+        figures = []
+        for crossing in crossings:
+            figures += [name for name in runs[bench, crossing]["figures"] if name not in figures]
+        figures += [row["figure"].split(".")[1] for row in judged.values()
+                    if row["figure"].startswith(bench + ".") and row["figure"].split(".")[1] not in figures]
+        if not figures:
+            cells = ["failed"] * len(crossings)
+            results.append(f"| {BLOCKS.get(bench, bench)} | {bench} |  | " + " | ".join(cells) + " |")
+
+        for figure in figures:
+            own_rows = [name for name, row in judged.items() if row["figure"] == f"{bench}.{figure}"]
+            limit = ", ".join(limit_text(judged[name]) for name in own_rows)
+            cells = []
+            for crossing in crossings:
+                run = runs[bench, crossing]
+                value = run["figures"].get(figure)
+                verdicts = [run["rows"].get(name, ("not judged", "")) for name in own_rows]
+                where = f"{BLOCKS.get(bench, bench)}, {crossing}, {bench}.{figure}"
+                if run_trouble(run):
+                    cells.append("failed")
+                elif value is None:
+                    cells.append("none, miss")
+                    misses.append(f"{where}: no figure printed")
+                elif all(status.startswith("met") for status, _ in verdicts):
+                    cells.append(f"{value:.4g}" + (" pass" if own_rows else ""))
+                else:
+                    cells.append(f"{value:.4g} miss")
+                    for name, (status, _) in zip(own_rows, verdicts):
+                        if not status.startswith("met"):
+                            set_at = ""
+                            if "corners" in judged[name]:
+                                set_at = f" The row itself is set at {', '.join(judged[name]['corners'])}."
+                            misses.append(f"{where} = {value:.4g} against {limit_text(judged[name])} "
+                                          f"(row {name}, {status}).{set_at}")
+            results.append(f"| {BLOCKS.get(bench, bench)} | {bench}.{figure} | {limit} | " + " | ".join(cells) + " |")
+
+    failed_runs = sum(run_trouble(run) is not None for run in runs.values())
+    text = [
+        "# Corner crossings",
+        "",
+        "This file is generated by crossings/table.py from the runs of `make crossings`.",
+        "",
+        "The signoff corners of dibtank put slow process with low supply and cold, and fast process with "
+        "high supply and hot. Before the corners count as closed, we run the shortest testbench of each block "
+        "once at the crossings that the supply and temperature ranges allow, from the configuration "
+        "crossings/dibtank.toml. It includes signoff/dibtank.toml, so the benches, cells and rows are those of "
+        "CI, and adds the crossings as corners. The signoff slow corner stands for slow and cold. Every figure "
+        "is from the schematic with estimated wire loads.",
+        "",
+        "| Crossing | Process | vdd (V) | vaon (V) | Temperature (C) | R and C |",
+        "|---|---|---|---|---|---|",
+        *[corner_text(corners[crossing]) for crossing in crossings],
+        "",
+        "## Results",
+        "",
+        "Each figure is held to every row of the specification that names it, also where the row itself is "
+        "set at fewer corners, since `--corner` puts the crossing in place of each row's corners. The verdict "
+        "is that of `signoff sim`. Rows under mismatch are left out with `--samples 0`. The swing testbench "
+        "runs at the crossing's own temperature, in place of its rows' sweep of both ends. A run that crashes "
+        "or prints no figure reads failed. Every testbench is meaningful at every crossing. Note that "
+        "buffer_loop feeds the buffer from vdd alone, so at the two supply crossings it differs only in vdd.",
+        "",
+        "| Block | Figure | Limit | " + " | ".join(crossings) + " |",
+        "|---|---|---|" + "---|" * len(crossings),
+        *results,
+        "",
+        "## Misses",
+        "",
+        f"{len(misses)} items miss or fail, and {failed_runs} of {len(runs)} runs failed.",
+        "",
+        *[f"- {miss}" for miss in misses],
+        "",
+        "## Commands",
+        "",
+        "| Bench | Crossing | Exit | Command |",
+        "|---|---|---|---|",
+        *[f"| {bench} | {crossing} | {run['exit'] if run['exit'] is not None else 'none'} | `{run['command']}` |"
+          for (bench, crossing), run in runs.items()],
+        "",
+    ]
+    args.out.write_text("\n".join(text))
+    print(f"crossings: {len(misses)} misses or failures, table in {args.out}")
+    sys.exit(1 if misses else 0)
+
+
+if __name__ == "__main__":
+    main()
