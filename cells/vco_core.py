@@ -22,6 +22,8 @@ SWITCH_NF = 4
 BIAS_L = 20.0               # res_high_po_0p35, about 19 kohm
 FIXED_MIM_W = 9.5           # differential band-centring capacitor
 FIXED_MIM_L = 9.5
+INVERTER_P_W = 1.0          # bit inverters drive only bias resistors
+INVERTER_N_W = 0.5
 
 
 def diffusion(w, nf):
@@ -74,9 +76,9 @@ def main():
 
     lines.append("* BIT INVERTERS ON VAON")
     for bit in range(4):
-        lines.append(mos(f"MBP{bit}", f"bias{bit}", f"code{bit}", "vaon", "vaon", "pfet_01v8", 1.0, 0.15, 1,
+        lines.append(mos(f"MBP{bit}", f"bias{bit}", f"code{bit}", "vaon", "vaon", "pfet_01v8", INVERTER_P_W, 0.15, 1,
                          "drives only bias resistors" if bit == 0 else ""))
-        lines.append(mos(f"MBN{bit}", f"bias{bit}", f"code{bit}", "vss", "vss", "nfet_01v8", 0.5, 0.15, 1, ""))
+        lines.append(mos(f"MBN{bit}", f"bias{bit}", f"code{bit}", "vss", "vss", "nfet_01v8", INVERTER_N_W, 0.15, 1, ""))
     lines.append("")
 
     lines.append("* BANK, BIT k IS 2^k UNITS")

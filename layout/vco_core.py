@@ -1,0 +1,495 @@
+#!/usr/bin/env python3
+import importlib.util
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "layout" / "vco_core.gds"
+
+_spec = importlib.util.spec_from_file_location("vco_core_sizes", ROOT / "cells" / "vco_core.py")
+SIZES = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(SIZES)
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "hvtp": (78, 44), "rpm": (86, 20),
+    "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "boundary": (235, 4),
+}
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
+CUTS = [  # name, size, space, enclosure
+    ("mcon", 0.17, 0.19, 0.06), ("via1", 0.15, 0.17, 0.085), ("via2", 0.20, 0.20, 0.09),
+    ("via3", 0.20, 0.20, 0.09), ("via4", 0.80, 0.80, 0.31),
+]
+
+# PLACEMENT
+BANK_PITCH = 8.0            # capm.11 in Magic's rules keeps unrelated met3 1.34 um from a MIM
+CODE_Y = -3.0               # first code line, then 0.6 um a bit downward
+BIAS_Y = 25.2               # first bias line above the bank, mirrored below
+VSS_Y = -6.2
+BUS_Y = 13.0                # tank buses on met4, mirrored for tn
+BUS_W = 3.0
+VARACTOR_ROW = 4            # varactor instances in one row
+HEADER_ROWS = 2
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+class Pen:
+    """Draws in local coordinates, moved by (ox, oy) and mirrored in y when sy is -1."""
+
+    def __init__(self, cell, layout, ox=0.0, oy=0.0, sy=1):
+        self.cell, self.layout, self.ox, self.oy, self.sy = cell, layout, ox, oy, sy
+
+    def at(self, dx, dy=0.0, flip=False):
+        return Pen(self.cell, self.layout, self.ox + dx, self.oy + self.sy * dy, -self.sy if flip else self.sy)
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def rect(self, name, x1, y1, x2, y2):
+        ya, yb = self.oy + self.sy * y1, self.oy + self.sy * y2
+        box = db.DBox(snap(self.ox + min(x1, x2)), snap(min(ya, yb)), snap(self.ox + max(x1, x2)), snap(max(ya, yb)))
+        self.cell.shapes(self.layer(name)).insert(box)
+
+    def cuts(self, name, x1, y1, x2, y2, size, space):
+        x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
+        nx = int((x2 - x1 + space + 1e-6) // (size + space))
+        ny = int((y2 - y1 + space + 1e-6) // (size + space))
+        if nx < 1 or ny < 1:
+            raise ValueError(f"no room for {name} in {x2 - x1:.3f} x {y2 - y1:.3f} um at ({self.ox + x1:.3f}, {self.oy + self.sy * y1:.3f})")
+        sx = snap((x1 + x2 - nx * size - (nx - 1) * space) / 2)
+        sy = snap((y1 + y2 - ny * size - (ny - 1) * space) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x, y = sx + i * (size + space), sy + j * (size + space)
+                self.rect(name, x, y, x + size, y + size)
+
+    def via(self, x1, y1, x2, y2, low, high):
+        """Metal pads from level low to high (li = 0, met5 = 5) on one box, with every cut between."""
+        for level in range(low, high + 1):
+            self.rect(METALS[level], x1, y1, x2, y2)
+        for level in range(low, high):
+            name, size, space, enclosure = CUTS[level]
+            self.cuts(name, min(x1, x2) + enclosure, min(y1, y2) + enclosure,
+                      max(x1, x2) - enclosure, max(y1, y2) - enclosure, size, space)
+
+    def label(self, level, text, x1, y1, x2, y2):
+        name = METALS[level]
+        number = LAYERS[name][0]
+        ya, yb = self.oy + self.sy * y1, self.oy + self.sy * y2
+        box = db.DBox(snap(self.ox + x1), snap(min(ya, yb)), snap(self.ox + x2), snap(max(ya, yb)))
+        self.cell.shapes(self.layout.layer(number, 16)).insert(box)
+        self.cell.shapes(self.layout.layer(number, 5)).insert(db.DText(text, db.DTrans(box.center().x, box.center().y)))
+
+
+# DEVICES
+
+def mos(pen, x0, y0, finger, length, nf, implant):
+    """Diffusion with nf fingers' worth of contacted columns; returns column centres and gate left edges."""
+    pitch = length + 0.33
+    width = nf * pitch + 0.29
+    pen.rect("diff", x0, y0, x0 + width, y0 + finger)
+    pen.rect(implant, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y0 + finger + 0.125)
+    columns = [x0 + 0.145 + k * pitch for k in range(nf + 1)]
+    gates = [x0 + 0.31 + k * pitch for k in range(nf)]
+    for x in columns:
+        pen.cuts("licon", x - 0.085, y0 + 0.1, x + 0.085, y0 + finger - 0.1, 0.17, 0.17)
+        pen.rect("li", x - 0.085, y0, x + 0.085, y0 + finger)
+        pen.cuts("mcon", x - 0.085, y0 + 0.06, x + 0.085, y0 + finger - 0.06, 0.17, 0.19)
+        pen.rect("met1", x - 0.13, y0, x + 0.13, y0 + finger)
+    return columns, gates, width
+
+
+def gate_bar(pen, gates, length, y0, finger, grow="both"):
+    """Poly fingers joined by a contacted bar above the diffusion; returns the bar's x span."""
+    x1, x2 = gates[0], gates[-1] + length
+    short = max(0.0, 0.44 - (x2 - x1))
+    if grow == "left":
+        x1 -= short
+    elif grow == "right":
+        x2 += short
+    else:
+        x1, x2 = x1 - short / 2, x2 + short / 2
+    top = y0 + finger
+    for g in gates:
+        pen.rect("poly", g, y0 - 0.155, g + length, top + 0.485)
+    pen.rect("poly", x1, top + 0.155, x2, top + 0.485)
+    pen.rect("npc", x1 - 0.1, top + 0.135, x2 + 0.1, top + 0.505)
+    pen.cuts("licon", x1 + 0.08, top + 0.235, x2 - 0.08, top + 0.405, 0.17, 0.17)
+    pen.rect("li", x1, top + 0.235, x2, top + 0.405)
+    pen.cuts("mcon", x1 + 0.08, top + 0.235, x2 - 0.08, top + 0.405, 0.17, 0.19)
+    pen.rect("met1", x1, top + 0.205, x2, top + 0.605)
+    return x1, x2
+
+
+def strap(pen, columns, picked, y1, y2, x1, x2):
+    """Horizontal met2 strap over a diffusion, tied to the picked columns by via1."""
+    pen.rect("met2", x1, y1, x2, y2)
+    for k in picked:
+        x = columns[k]
+        pen.cuts("via1", x - 0.075, y1 + 0.085, x + 0.075, y2 - 0.085, 0.15, 0.17)
+
+
+def tap(pen, x1, y1, x2, y2, kind, trim=0.0):
+    """Substrate or well tap with li and met1; trim keeps the cuts clear of a crossing strip."""
+    pen.rect("tap", x1, y1, x2, y2)
+    pen.rect("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    pen.rect("li", x1, y1, x2, y2)
+    pen.rect("met1", x1, y1, x2, y2)
+    horizontal = (x2 - x1) > (y2 - y1)
+    ax1, ax2 = (x1 + trim, x2 - trim) if horizontal else (x1, x2)
+    ay1, ay2 = (y1, y2) if horizontal else (y1 + trim, y2 - trim)
+    pen.cuts("licon", ax1 + 0.1, ay1 + 0.12, ax2 - 0.1, ay2 - 0.12, 0.17, 0.17)
+    pen.cuts("mcon", ax1 + 0.1, ay1 + 0.1, ax2 - 0.1, ay2 - 0.1, 0.17, 0.19)
+
+
+def ring(pen, x1, y1, x2, y2, kind, width=0.45):
+    """Tap ring whose inner edge is the box given."""
+    tap(pen, x1 - width, y2, x2 + width, y2 + width, kind)
+    tap(pen, x1 - width, y1 - width, x2 + width, y1, kind)
+    tap(pen, x1 - width, y1, x1, y2, kind, trim=0.3)
+    tap(pen, x2, y1, x2 + width, y2, kind, trim=0.3)
+
+
+def resistor(pen, x, y0, width, length):
+    """res_high_po leg centred on x from y0 upward; returns the two heads' met1 y spans."""
+    top = y0 + length + 4.16
+    rpm_half = max(width / 2 + 0.2, 0.635)
+    pen.rect("poly", x - width / 2, y0, x + width / 2, top)
+    pen.rect("rpm", x - rpm_half, y0 - 0.2, x + rpm_half, top + 0.2)
+    pen.rect("psdm", x - width / 2 - 0.11, y0 - 0.11, x + width / 2 + 0.11, top + 0.11)
+    pen.rect("npc", x - width / 2 - 0.095, y0 - 0.095, x + width / 2 + 0.095, top + 0.095)
+    pen.rect("polyres", x - width / 2, y0 + 2.08, x + width / 2, y0 + 2.08 + length)
+    if width < 1:
+        slots = [x - 0.095]
+    else:
+        count = int((width - 0.57 + 0.52) // 0.71)
+        start = x - (count * 0.19 + (count - 1) * 0.52) / 2
+        slots = [start + k * 0.71 for k in range(count)]
+    heads = []
+    for h1 in (y0 + 0.08, top - 2.08):
+        for s in slots:
+            pen.rect("licon", s, h1, s + 0.19, h1 + 2.0)
+        pen.rect("li", x - width / 2, h1 - 0.08, x + width / 2, h1 + 2.08)
+        pen.cuts("mcon", x - width / 2 + 0.005, h1 + 0.01, x + width / 2 - 0.005, h1 + 1.99, 0.17, 0.19)
+        m1 = max(width / 2 - 0.02, 0.16)
+        pen.rect("met1", x - m1, h1 - 0.055, x + m1, h1 + 2.05)
+        heads.append((h1 - 0.055, h1 + 2.05))
+    return heads
+
+
+def mim(pen, x, y0, side):
+    """cap_mim_m3_1 square centred on x from y0 upward, top plate on met4; returns the met4 plate."""
+    pen.rect("capm", x - side / 2, y0, x + side / 2, y0 + side)
+    pen.rect("met3", x - side / 2 - 0.14, y0 - 0.14, x + side / 2 + 0.14, y0 + side + 0.14)
+    plate = (x - side / 2 + 0.195, y0 + 0.195, x + side / 2 - 0.195, y0 + side - 0.195)
+    pen.rect("met4", *plate)
+    pen.cuts("via3", plate[0] + 0.2, plate[1] + 0.2, plate[2] - 0.2, plate[3] - 0.2, 0.2, 0.2)
+    return plate
+
+
+# BLOCKS
+
+def bank_unit(pen, xc, bit, dummy):
+    """One unit cell: tp MIM over the switch over the tn MIM (mirrored), with its two bias legs."""
+    finger = SIZES.SWITCH_W / SIZES.SWITCH_NF
+    width = SIZES.SWITCH_NF * 0.48 + 0.29
+    x0 = xc - width / 2
+    columns, gates, _ = mos(pen, x0, -finger / 2, finger, 0.15, SIZES.SWITCH_NF, "nsdm")
+    flipped = pen.at(0, 0, flip=True)
+    bar = gate_bar(flipped, gates, 0.15, -finger / 2, finger)
+    drains = range(0, SIZES.SWITCH_NF + 1, 2)
+    sources = range(1, SIZES.SWITCH_NF + 1, 2)
+    res_x = xc + 2.6
+    strap_end = res_x + 0.3 if not dummy else res_x - 1.0
+
+    # substrate tap beside the switch, run down to the vss rail
+    tap(pen, xc - 2.725, -finger / 2 - 0.5, xc - 2.275, finger / 2 + 0.5, "p")
+    pen.rect("met1", xc - 2.725, VSS_Y, xc - 2.275, -finger / 2)
+
+    for half, picked in ((pen, drains), (flipped, sources)):
+        strap(half, columns, picked, 0.3, finger / 2 - 0.3, xc - 2.7 if dummy else x0, strap_end)
+        plate = mim(half, xc, 3.0, SIZES.UNIT_MIM)
+        half.rect("met3", xc - SIZES.UNIT_MIM / 2 - 0.14, 0.3, xc + SIZES.UNIT_MIM / 2 + 0.14, 3.0)
+        half.rect("met4", plate[0], plate[3], plate[2], BUS_Y)
+        if dummy:
+            # dummy plates tied together and the switch tied to vss, so it drops out of the match
+            half.via(xc - 2.4, 0.6, xc - 1.4, 2.2, 3, 4)
+            half.rect("met4", xc - 2.4, 0.6, xc - 1.4, 3.5)
+            half.cuts("via1", xc - 2.65, 0.385, xc - 2.35, finger / 2 - 0.385, 0.15, 0.17)
+        else:
+            half.cuts("via2", xc + 1.3, 0.39, xc + 2.2, finger / 2 - 0.39, 0.2, 0.2)
+            legs = resistor(half, res_x, 0.4, 0.35, SIZES.BIAS_L)
+            half.cuts("via1", res_x - 0.075, 0.51, res_x + 0.075, finger / 2 - 0.385, 0.15, 0.17)
+            line = BIAS_Y + 0.6 * bit
+            half.rect("met1", res_x - 0.16, legs[1][0], res_x + 0.16, line + 0.3)
+            half.cuts("via1", res_x - 0.075, line + 0.075, res_x + 0.075, line + 0.225, 0.15, 0.17)
+
+    if not dummy:
+        pen.rect("rpm", res_x - 0.635, -0.3, res_x + 0.635, 0.3)
+
+    # gate to its code line, or to vss for a dummy
+    if dummy:
+        pen.rect("met1", xc - 2.725, -finger / 2 - 0.605, bar[0], -finger / 2 - 0.205)
+    else:
+        line = CODE_Y - 0.6 * bit
+        pen.rect("met1", xc - 0.2, line - 0.3, xc + 0.2, -finger / 2 - 0.205)
+        pen.cuts("via1", xc - 0.075, line - 0.225, xc + 0.075, line - 0.075, 0.15, 0.17)
+
+
+def inverter(pen, x0, bit):
+    """Bit inverter on vaon: pfet over nfet with a shared gate, output on a met3 riser to both bias lines."""
+    pn, nn = SIZES.INVERTER_P_W, SIZES.INVERTER_N_W
+    pcols, gates, _ = mos(pen, x0, 1.0, pn, 0.15, 1, "psdm")
+    ncols, _, _ = mos(pen, x0, -1.0 - nn, nn, 0.15, 1, "nsdm")
+    g = gates[0]
+    pen.rect("poly", g, -1.0 - nn - 0.155, g + 0.15, 1.0 + pn + 0.155)
+    pen.rect("poly", x0 - 0.65, -0.2, g + 0.15, 0.2)
+    pen.rect("npc", x0 - 0.6, -0.2, x0 - 0.2, 0.2)
+    pen.rect("licon", x0 - 0.485, -0.085, x0 - 0.315, 0.085)
+    pen.rect("li", x0 - 0.565, -0.2, x0 - 0.235, 0.2)
+    pen.rect("mcon", x0 - 0.485, -0.085, x0 - 0.315, 0.085)
+    line = CODE_Y - 0.6 * bit
+    pen.rect("met1", x0 - 0.6, line - 0.3, x0 - 0.2, 0.2)
+    pen.cuts("via1", x0 - 0.475, line - 0.225, x0 - 0.325, line - 0.075, 0.15, 0.17)
+
+    # supplies and the output
+    pen.rect("met1", pcols[0] - 0.13, 1.0 + pn, pcols[0] + 0.13, 3.45)
+    pen.rect("met1", ncols[0] - 0.13, VSS_Y, ncols[0] + 0.13, -1.0)
+    x = pcols[1]
+    pen.rect("met1", x - 0.13, -1.0 - nn, x + 0.13, 1.0 + pn)
+    pen.cuts("via1", x - 0.075, -0.3, x + 0.075, 0.3, 0.15, 0.17)
+    pen.rect("met2", x - 0.25, -0.4, x + 0.25, 0.4)
+    pen.cuts("via2", x - 0.1, -0.1, x + 0.1, 0.1, 0.2, 0.2)
+    top = BIAS_Y + 0.6 * bit + 0.5
+    pen.rect("met3", x - 0.3, -top, x + 0.3, top)
+    for sy in (1, -1):
+        y = sy * (BIAS_Y + 0.6 * bit)
+        pen.cuts("via2", x - 0.1, y + sy * 0.05, x + 0.1, y + sy * 0.25, 0.2, 0.2)
+
+
+def varactor_half(pen, x0):
+    """Varactor rows of one tank side, gates on that side's met2 lines; returns the rows' width."""
+    finger = SIZES.VARACTOR_W / SIZES.VARACTOR_NF
+    nf = VARACTOR_ROW * SIZES.VARACTOR_NF
+    rows = math.ceil(SIZES.VARACTOR_FINGERS / VARACTOR_ROW)
+    for r in range(rows):
+        count = min(VARACTOR_ROW, SIZES.VARACTOR_FINGERS - r * VARACTOR_ROW) * SIZES.VARACTOR_NF
+        y0 = 1.0 + r * 4.6
+        columns, gates, width = mos(pen, x0, y0, finger, SIZES.VARACTOR_L, count, "psdm")
+        gate_bar(pen, gates, SIZES.VARACTOR_L, y0, finger)
+        top = y0 + finger
+        pen.rect("met2", x0, top + 0.205, x0 + width, top + 0.605)
+        pen.cuts("via1", x0 + 0.5, top + 0.33, x0 + width - 0.5, top + 0.48, 0.15, 0.17)
+        for x in columns:
+            pen.rect("met1", x - 0.13, y0 - 0.55, x + 0.13, y0)
+        pen.rect("met1", x0 - 1.8, y0 - 0.55, x0 + width + 1.8, y0 - 0.15)
+    return nf * (SIZES.VARACTOR_L + 0.33) + 0.29, 1.0 + (rows - 1) * 4.6 + finger + 0.605
+
+
+def pair_row(pen, x0, pattern):
+    """One row of the pair, with a dummy at each end; pattern gives A (drain tp) or B (drain tn) per instance."""
+    finger = SIZES.PAIR_W / SIZES.PAIR_NF
+    nf = SIZES.PAIR_NF
+    count = len(pattern) * nf + 2
+    y0 = 1.5
+    columns, gates, width = mos(pen, x0, y0, finger, 0.15, count, "psdm")
+    top = y0 + finger
+    nets = {"cs": [], "tp": [], "tn": []}
+    lines = {"tn": (top + 0.9, top + 1.3), "tp": (top + 1.6, top + 2.0)}
+
+    # dummies, gate on their own source
+    for g, grow, c in ((gates[0], "left", 0), (gates[-1], "right", count)):
+        gate_bar(pen, [g], 0.15, y0, finger, grow)
+        x = columns[c]
+        pen.rect("met1", x - 0.13, top, x + 0.13, top + 0.3)
+    nets["cs"] += [0, count]
+
+    for i, kind in enumerate(pattern):
+        first = 1 + i * nf
+        drain, gate_net = ("tp", "tn") if kind == "A" else ("tn", "tp")
+        for k in range(nf + 1):
+            (nets["cs"] if k % 2 == 0 else nets[drain]).append(first + k)
+        x1, x2 = gate_bar(pen, gates[first:first + nf], 0.15, y0, finger)
+        xm = (x1 + x2) / 2
+        ly1, ly2 = lines[gate_net]
+        pen.rect("met1", xm - 0.2, top + 0.205, xm + 0.2, ly2)
+        pen.cuts("via1", xm - 0.075, ly1 + 0.085, xm + 0.075, ly2 - 0.085, 0.15, 0.17)
+
+    pen.rect("npc", x0 + 0.2, top + 0.135, x0 + width - 0.2, top + 0.505)
+    straps = {"cs": (y0 + 0.15, y0 + 1.45), "tp": (y0 + 1.85, y0 + 3.15), "tn": (y0 + 3.55, y0 + 4.85)}
+    for net, (s1, s2) in straps.items():
+        extra = 2.05 if net == "cs" else 0.0
+        strap(pen, columns, sorted(set(nets[net])), s1, s2, x0 - extra, x0 + width + extra)
+    for net, (l1, l2) in lines.items():
+        pen.rect("met2", x0, l1, x0 + width, l2)
+    return width, straps, lines, top + 2.0
+
+
+# CORE
+
+def build():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("vco_core")
+    pen = Pen(top, layout)
+    sides = ((pen, "tp"), (pen.at(0, 0, flip=True), "tn"))
+    bits = [bit for bit in range(4) for _ in range(2 ** bit)]
+
+    # BIT INVERTERS
+    inverter_x = [2.0 + 2.6 * bit for bit in range(4)]
+    for bit, x in enumerate(inverter_x):
+        inverter(pen, x, bit)
+    pen.rect("nwell", inverter_x[0] - 1.0, 0.82, inverter_x[-1] + 1.2, 3.63)
+    tap(pen, inverter_x[0] - 0.7, 3.0, inverter_x[-1] + 0.9, 3.45, "n")
+    tap(pen, inverter_x[0] - 0.7, VSS_Y, inverter_x[-1] + 0.9, VSS_Y + 0.45, "p")
+    pen.label(1, "vaon", inverter_x[0] - 0.7, 3.0, inverter_x[0] - 0.2, 3.45)
+
+    # BANK
+    bank_x = inverter_x[-1] + 7.5
+    units = [None] + bits + [None]
+    centres = [bank_x + k * BANK_PITCH for k in range(len(units))]
+    for xc, bit in zip(centres, units):
+        bank_unit(pen, xc, bit if bit is not None else 0, bit is None)
+    bank_end = centres[-1] + BANK_PITCH / 2
+    pen.rect("met1", inverter_x[0] - 0.7, VSS_Y, centres[-1] - 2.275, VSS_Y + 0.45)
+    pen.label(1, "vss", inverter_x[0] - 0.7, VSS_Y, inverter_x[0] - 0.2, VSS_Y + 0.45)
+    for bit in range(4):
+        y = CODE_Y - 0.6 * bit
+        pen.rect("met2", 0.0, y - 0.3, centres[-2] + 0.3, y)
+        pen.label(2, f"code{bit}", 0.0, y - 0.3, 0.5, y)
+        for half, _ in sides:
+            half.rect("met2", inverter_x[bit] + 0.3, BIAS_Y + 0.6 * bit, centres[-2] + 2.9, BIAS_Y + 0.6 * bit + 0.3)
+
+    # FIXED CAPACITOR
+    side = SIZES.FIXED_MIM_W
+    fixed_x = bank_end + 2.5 + side / 2
+    plate = mim(pen, fixed_x, -SIZES.FIXED_MIM_L / 2, side)
+    pen.rect("met4", plate[0], plate[3], plate[2], BUS_Y)
+    bottom = -SIZES.FIXED_MIM_L / 2
+    pen.rect("met3", fixed_x - 2.0, bottom - 2.5, fixed_x + 2.0, bottom)
+    pen.via(fixed_x - 2.0, bottom - 2.5, fixed_x + 2.0, bottom - 1.2, 3, 4)
+    pen.rect("met4", fixed_x - 2.0, -BUS_Y, fixed_x + 2.0, bottom - 1.2)
+
+    # VARACTORS
+    var_x = fixed_x + side / 2 + 4.0
+    for half, _ in sides:
+        width, height = varactor_half(half, var_x)
+        for k in range(3):
+            xr = var_x + 2.0 + k * (width - 4.0) / 2
+            half.rect("met3", xr - 0.5, 3.0, xr + 0.5, BUS_Y + BUS_W)
+            for r in range(math.ceil(SIZES.VARACTOR_FINGERS / VARACTOR_ROW)):
+                t = 1.0 + r * 4.6 + SIZES.VARACTOR_W / SIZES.VARACTOR_NF
+                half.cuts("via2", xr - 0.4, t + 0.295, xr + 0.4, t + 0.515, 0.2, 0.2)
+            half.cuts("via3", xr - 0.4, BUS_Y + 0.2, xr + 0.4, BUS_Y + BUS_W - 0.2, 0.2, 0.2)
+    inner = (var_x - 1.6, -height - 0.5, var_x + width + 1.6, height + 0.5)
+    ring(pen, *inner, "n")
+    pen.rect("nwell", inner[0] - 0.63, inner[1] - 0.63, inner[2] + 0.63, inner[3] + 0.63)
+    pen.label(1, "vtune", inner[0] - 0.45, -0.5, inner[0], 0.5)
+
+    # CROSS-COUPLED PAIR
+    pair_x = inner[2] + 4.5
+    n = SIZES.PAIR_FINGERS
+    top_row = ["A" if i % 4 in (0, 3) else "B" for i in range(n)]
+    bottom_row = ["B" if kind == "A" else "A" for kind in top_row]
+    for (half, _), pattern in zip(sides, (top_row, bottom_row)):
+        width, straps, lines, height = pair_row(half, pair_x, pattern)
+    pair_width = width
+    risers = [("tp", 1.2), ("tn", 3.4), ("tn", width - 3.4), ("tp", width - 1.2)]
+    for net, xr in risers:
+        x = pair_x + xr
+        far = BUS_Y + BUS_W
+        pen_net, pen_other = (sides[0][0], sides[1][0]) if net == "tp" else (sides[1][0], sides[0][0])
+        pen_net.rect("met3", x - 0.5, -height, x + 0.5, far)
+        pen_net.cuts("via3", x - 0.4, BUS_Y + 0.2, x + 0.4, far - 0.2, 0.2, 0.2)
+        for p in (pen_net, pen_other):
+            s = straps[net]
+            p.cuts("via2", x - 0.4, s[0] + 0.09, x + 0.4, s[1] - 0.09, 0.2, 0.2)
+            line = lines[net]
+            p.cuts("via2", x - 0.4, line[0] + 0.09, x + 0.4, line[1] - 0.09, 0.2, 0.2)
+    inner = (pair_x - 1.6, -height - 0.5, pair_x + width + 1.6, height + 0.5)
+    ring(pen, *inner, "n")
+    for half, _ in sides:
+        for x in (inner[0] - 0.45, inner[2]):
+            s = straps["cs"]
+            half.cuts("via1", x + 0.075, s[0] + 0.085, x + 0.375, s[1] - 0.085, 0.15, 0.17)
+    pen.rect("nwell", inner[0] - 0.63, inner[1] - 0.63, inner[2] + 0.63, inner[3] + 0.63)
+    guard = (inner[0] - 1.4, inner[1] - 1.4, inner[2] + 1.4, inner[3] + 1.4)
+    ring(pen, *guard, "p")
+    pair_right = guard[2] + 0.45
+
+    # TAIL RESISTOR
+    tail_x = pair_right + 3.0 + 2.865
+    pitch = 5.73 + 1.0
+    legs = [tail_x + k * pitch for k in range(SIZES.TAIL_LEGS)]
+    for x in legs:
+        heads = resistor(pen, x, -SIZES.TAIL_L / 2 - 2.08, 5.73, SIZES.TAIL_L)
+        pen.cuts("via1", x - 2.7, 3.1, x + 2.7, 4.4, 0.15, 0.17)
+        pen.cuts("via1", x - 2.7, -4.4, x + 2.7, -3.1, 0.15, 0.17)
+    pen.rect("rpm", legs[0] - 3.065, -SIZES.TAIL_L / 2 - 2.28, legs[-1] + 3.065, SIZES.TAIL_L / 2 + 2.28)
+    pen.rect("met2", inner[2], -4.5, legs[-1] + 2.865, -1.65)
+    pen.rect("met2", legs[0] - 2.865, 3.0, legs[-1] + 2.865, 4.5)
+    pen.cuts("via1", inner[2] + 0.075, -4.4, inner[2] + 0.375, -3.1, 0.15, 0.17)
+    tail_end = legs[-1] + 2.865
+
+    # HEADER
+    finger = SIZES.HEADER_W / SIZES.HEADER_NF
+    per_row = math.ceil(SIZES.HEADER_FINGERS / HEADER_ROWS)
+    head_x = tail_end + 4.0
+    for r, (half, _) in enumerate(sides):
+        count = min(per_row, SIZES.HEADER_FINGERS - r * per_row) * SIZES.HEADER_NF
+        y0 = 0.8
+        columns, gates, width = mos(half, head_x, y0, finger, 0.15, count, "psdm")
+        half.rect("hvtp", head_x - 0.18, y0 - 0.18, head_x + width + 0.18, y0 + finger + 0.18)
+        gate_bar(half, gates, 0.15, y0, finger)
+        strap(half, columns, range(1, count + 1, 2), y0 + 0.3, y0 + 3.7, head_x - 2.0, head_x + width)
+        strap(half, columns, range(0, count + 1, 2), y0 + 4.3, y0 + 7.7, head_x, head_x + width + 1.6)
+        t = y0 + finger
+        half.rect("met2", head_x, t + 0.205, head_x + width + 2.5, t + 0.605)
+        half.cuts("via1", head_x + 0.5, t + 0.33, head_x + width - 0.5, t + 0.48, 0.15, 0.17)
+    pen.rect("met2", tail_end - 0.2, 3.0, head_x, 4.5)
+    pen.rect("met3", head_x - 1.8, -4.5, head_x - 0.3, 4.5)
+    for half, _ in sides:
+        half.cuts("via2", head_x - 1.7, 1.2, head_x - 0.4, 4.4, 0.2, 0.2)
+    gx = head_x + width + 1.8
+    pen.rect("met3", gx - 0.4, -(t + 0.605), gx + 0.4, t + 0.605)
+    for half, _ in sides:
+        half.cuts("via2", gx - 0.35, t + 0.25, gx + 0.35, t + 0.56, 0.2, 0.2)
+    pen.label(2, "hdr_gate", gx - 0.4, t + 0.205, gx + 0.4, t + 0.605)
+    inner = (head_x - 0.9, -(t + 1.2), head_x + width + 0.9, t + 1.2)
+    ring(pen, *inner, "n")
+    for half, _ in sides:
+        half.cuts("via1", inner[2] + 0.075, y0 + 4.385, inner[2] + 0.375, y0 + 7.615, 0.15, 0.17)
+    pen.rect("nwell", inner[0] - 0.63, inner[1] - 0.63, inner[2] + 0.63, inner[3] + 0.63)
+    pen.label(1, "vdd", inner[2], -0.5, inner[2] + 0.45, 0.5)
+
+    # TANK BUSES
+    bus_x1, bus_x2 = centres[0] - 2.5, pair_x + pair_width
+    for half, net in sides:
+        half.rect("met4", bus_x1, BUS_Y, bus_x2, BUS_Y + BUS_W)
+        exit_x = pair_x + pair_width / 2
+        half.via(exit_x - 2.0, BUS_Y, exit_x + 2.0, BUS_Y + BUS_W, 4, 5)
+        half.rect("met5", exit_x - 2.0, BUS_Y, exit_x + 2.0, BIAS_Y + 3.0)
+        half.label(5, net, exit_x - 2.0, BIAS_Y + 1.0, exit_x + 2.0, BIAS_Y + 3.0)
+
+    bbox = top.dbbox()
+    pen.rect("boundary", bbox.left, bbox.bottom, bbox.right, bbox.top)
+    return layout
+
+
+def main():
+    layout = build()
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUT))
+    print(f"wrote {OUT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
