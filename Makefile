@@ -3,6 +3,7 @@ TEMP ?= 27
 CODE ?= 8
 VTUNE ?= 0.9
 PYTHON ?= python3
+PYEDA ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIG := signoff/dibtank.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -14,7 +15,7 @@ corner_ff := fast
 corner_fast := fast
 SIGNOFF_CORNER := $(corner_$(CORNER))
 
-.PHONY: sim wake test cells check-args cal layout model-fit datasheet
+.PHONY: sim wake test cells check-args cal layout layout-png model-fit datasheet
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
@@ -40,7 +41,7 @@ wake: check-args cells
 	@echo "dibtank wake, $(SIGNOFF_CORNER) corner, schematic (the core is not drawn yet)"
 	@signoff sim $(CONFIG) wake --corner $(SIGNOFF_CORNER)
 
-test: cells
+test: cells layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
@@ -48,8 +49,13 @@ test: cells
 cal:
 	@echo "make cal: the calibration logic and the model are not built yet"; exit 1
 
-layout:
-	@echo "make layout: the drawn core is not built yet"; exit 1
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.py cells/vco_core.py
+	$(PYEDA) layout/vco_core.py
+
+layout-png: layout
+	$(PYEDA) layout/png.py
 
 model-fit:
 	@echo "make model-fit: the Verilog-A model and its fit are not built yet"; exit 1
