@@ -31,8 +31,8 @@ BANK_PITCH = 8.0            # capm.11 in Magic's rules keeps unrelated met3 1.34
 CODE_Y = -3.0               # first code line, then 0.6 um a bit downward
 BIAS_Y = 25.2               # first bias line above the bank, mirrored below
 VSS_Y = -6.2
-BUS_Y = 13.0                # tank buses on met4, mirrored for tn
-BUS_W = 3.0
+BUS_Y = 3.195               # tank bus on met4 over the bank's top plates, mirrored for tn
+BAND = (7.7, 9.3)           # narrower bus over the varactors and the pair
 VARACTOR_ROW = 4            # varactor instances in one row
 HEADER_ROWS = 2
 
@@ -208,7 +208,7 @@ def bank_unit(pen, xc, bit, dummy):
     drains = range(0, SIZES.SWITCH_NF + 1, 2)
     sources = range(1, SIZES.SWITCH_NF + 1, 2)
     res_x = xc + 2.6
-    strap_end = res_x + 0.3 if not dummy else res_x - 1.0
+    strap_end = res_x + 0.3
 
     # substrate tap beside the switch, run down to the vss rail
     tap(pen, xc - 2.725, -finger / 2 - 0.5, xc - 2.275, finger / 2 + 0.5, "p")
@@ -217,23 +217,24 @@ def bank_unit(pen, xc, bit, dummy):
     for half, picked in ((pen, drains), (flipped, sources)):
         strap(half, columns, picked, 0.3, finger / 2 - 0.3, xc - 2.7 if dummy else x0, strap_end)
         plate = mim(half, xc, 3.0, SIZES.UNIT_MIM)
-        half.rect("met3", xc - SIZES.UNIT_MIM / 2 - 0.14, 0.3, xc + SIZES.UNIT_MIM / 2 + 0.14, 3.0)
-        half.rect("met4", plate[0], plate[3], plate[2], BUS_Y)
+        legs = resistor(half, res_x, 0.4, 0.35, SIZES.BIAS_L)
+        half.cuts("via1", res_x - 0.075, 0.51, res_x + 0.075, finger / 2 - 0.385, 0.15, 0.17)
         if dummy:
-            # dummy plates tied together and the switch tied to vss, so it drops out of the match
+            # plates shorted to the bus, switch and legs to vss, so that the dummy drops out of the match
+            half.rect("met3", xc - SIZES.UNIT_MIM / 2 - 0.14, 0.3, xc + SIZES.UNIT_MIM / 2 + 0.14, 3.0)
             half.via(xc - 2.4, 0.6, xc - 1.4, 2.2, 3, 4)
             half.rect("met4", xc - 2.4, 0.6, xc - 1.4, 3.5)
             half.cuts("via1", xc - 2.65, 0.385, xc - 2.35, finger / 2 - 0.385, 0.15, 0.17)
+            half.rect("met1", res_x - 0.16, legs[0][0], res_x + 0.16, legs[1][1])
         else:
+            # a narrow tab reaches the switch, to keep the bottom plate's own capacitance small
+            half.rect("met3", xc + 1.1, 0.3, xc + 2.4, 3.0)
             half.cuts("via2", xc + 1.3, 0.39, xc + 2.2, finger / 2 - 0.39, 0.2, 0.2)
-            legs = resistor(half, res_x, 0.4, 0.35, SIZES.BIAS_L)
-            half.cuts("via1", res_x - 0.075, 0.51, res_x + 0.075, finger / 2 - 0.385, 0.15, 0.17)
             line = BIAS_Y + 0.6 * bit
             half.rect("met1", res_x - 0.16, legs[1][0], res_x + 0.16, line + 0.3)
             half.cuts("via1", res_x - 0.075, line + 0.075, res_x + 0.075, line + 0.225, 0.15, 0.17)
 
-    if not dummy:
-        pen.rect("rpm", res_x - 0.635, -0.3, res_x + 0.635, 0.3)
+    pen.rect("rpm", res_x - 0.635, -0.3, res_x + 0.635, 0.3)
 
     # gate to its code line, or to vss for a dummy
     if dummy:
@@ -324,7 +325,7 @@ def pair_row(pen, x0, pattern):
         pen.cuts("via1", xm - 0.075, ly1 + 0.085, xm + 0.075, ly2 - 0.085, 0.15, 0.17)
 
     pen.rect("npc", x0 + 0.2, top + 0.135, x0 + width - 0.2, top + 0.505)
-    straps = {"cs": (y0 + 0.15, y0 + 1.45), "tp": (y0 + 1.85, y0 + 3.15), "tn": (y0 + 3.55, y0 + 4.85)}
+    straps = {"tp": (y0 + 0.15, y0 + 1.45), "cs": (y0 + 1.85, y0 + 3.15), "tn": (y0 + 3.55, y0 + 4.85)}  # cs parts tp from tn
     for net, (s1, s2) in straps.items():
         extra = 2.05 if net == "cs" else 0.0
         strap(pen, columns, sorted(set(nets[net])), s1, s2, x0 - extra, x0 + width + extra)
@@ -371,12 +372,10 @@ def build():
     # FIXED CAPACITOR
     side = SIZES.FIXED_MIM_W
     fixed_x = bank_end + 2.5 + side / 2
-    plate = mim(pen, fixed_x, -SIZES.FIXED_MIM_L / 2, side)
-    pen.rect("met4", plate[0], plate[3], plate[2], BUS_Y)
+    fixed_plate = mim(pen, fixed_x, -SIZES.FIXED_MIM_L / 2, side)
     bottom = -SIZES.FIXED_MIM_L / 2
     pen.rect("met3", fixed_x - 2.0, bottom - 2.5, fixed_x + 2.0, bottom)
     pen.via(fixed_x - 2.0, bottom - 2.5, fixed_x + 2.0, bottom - 1.2, 3, 4)
-    pen.rect("met4", fixed_x - 2.0, -BUS_Y, fixed_x + 2.0, bottom - 1.2)
 
     # VARACTORS
     var_x = fixed_x + side / 2 + 4.0
@@ -384,11 +383,11 @@ def build():
         width, height = varactor_half(half, var_x)
         for k in range(3):
             xr = var_x + 2.0 + k * (width - 4.0) / 2
-            half.rect("met3", xr - 0.5, 3.0, xr + 0.5, BUS_Y + BUS_W)
+            half.rect("met3", xr - 0.5, 3.0, xr + 0.5, max(BAND[1], height))
             for r in range(math.ceil(SIZES.VARACTOR_FINGERS / VARACTOR_ROW)):
                 t = 1.0 + r * 4.6 + SIZES.VARACTOR_W / SIZES.VARACTOR_NF
                 half.cuts("via2", xr - 0.4, t + 0.295, xr + 0.4, t + 0.515, 0.2, 0.2)
-            half.cuts("via3", xr - 0.4, BUS_Y + 0.2, xr + 0.4, BUS_Y + BUS_W - 0.2, 0.2, 0.2)
+            half.cuts("via3", xr - 0.4, BAND[0] + 0.2, xr + 0.4, BAND[1] - 0.2, 0.2, 0.2)
     inner = (var_x - 1.6, -height - 0.5, var_x + width + 1.6, height + 0.5)
     ring(pen, *inner, "n")
     pen.rect("nwell", inner[0] - 0.63, inner[1] - 0.63, inner[2] + 0.63, inner[3] + 0.63)
@@ -405,10 +404,10 @@ def build():
     risers = [("tp", 1.2), ("tn", 3.4), ("tn", width - 3.4), ("tp", width - 1.2)]
     for net, xr in risers:
         x = pair_x + xr
-        far = BUS_Y + BUS_W
+        far = BAND[1]
         pen_net, pen_other = (sides[0][0], sides[1][0]) if net == "tp" else (sides[1][0], sides[0][0])
         pen_net.rect("met3", x - 0.5, -height, x + 0.5, far)
-        pen_net.cuts("via3", x - 0.4, BUS_Y + 0.2, x + 0.4, far - 0.2, 0.2, 0.2)
+        pen_net.cuts("via3", x - 0.4, BAND[0] + 0.2, x + 0.4, far - 0.2, 0.2, 0.2)
         for p in (pen_net, pen_other):
             s = straps[net]
             p.cuts("via2", x - 0.4, s[0] + 0.09, x + 0.4, s[1] - 0.09, 0.2, 0.2)
@@ -434,9 +433,8 @@ def build():
         pen.cuts("via1", x - 2.7, 3.1, x + 2.7, 4.4, 0.15, 0.17)
         pen.cuts("via1", x - 2.7, -4.4, x + 2.7, -3.1, 0.15, 0.17)
     pen.rect("rpm", legs[0] - 3.065, -SIZES.TAIL_L / 2 - 2.28, legs[-1] + 3.065, SIZES.TAIL_L / 2 + 2.28)
-    pen.rect("met2", inner[2], -4.5, legs[-1] + 2.865, -1.65)
+    pen.rect("met2", inner[2], -4.65, legs[-1] + 2.865, -3.0)
     pen.rect("met2", legs[0] - 2.865, 3.0, legs[-1] + 2.865, 4.5)
-    pen.cuts("via1", inner[2] + 0.075, -4.4, inner[2] + 0.375, -3.1, 0.15, 0.17)
     tail_end = legs[-1] + 2.865
 
     # HEADER
@@ -471,13 +469,27 @@ def build():
     pen.label(1, "vdd", inner[2], -0.5, inner[2] + 0.45, 0.5)
 
     # TANK BUSES
-    bus_x1, bus_x2 = centres[0] - 2.5, pair_x + pair_width
+    # The tn bus narrows under the fixed capacitor, whose top plate is tp.
+    bus_top = BUS_Y + SIZES.UNIT_MIM - 0.39
+    left, right = fixed_plate[0], fixed_plate[2]
+    exit_x = fixed_x
     for half, net in sides:
-        half.rect("met4", bus_x1, BUS_Y, bus_x2, BUS_Y + BUS_W)
-        exit_x = pair_x + pair_width / 2
-        half.via(exit_x - 2.0, BUS_Y, exit_x + 2.0, BUS_Y + BUS_W, 4, 5)
-        half.rect("met5", exit_x - 2.0, BUS_Y, exit_x + 2.0, BIAS_Y + 3.0)
-        half.label(5, net, exit_x - 2.0, BIAS_Y + 1.0, exit_x + 2.0, BIAS_Y + 3.0)
+        half.rect("met4", centres[0] - 2.455, BUS_Y, right if net == "tp" else left - 0.5, bus_top)
+        half.rect("met4", fixed_x, BAND[0], pair_x + pair_width, BAND[1])
+    sides[1][0].rect("met4", left - 0.5, -bottom + 0.25, right + 0.5, bus_top)
+    for half, net in sides:
+        half.via(exit_x - 2.0, -bottom + 0.25, exit_x + 2.0, bus_top, 4, 5)
+
+    # SUBSTRATE GUARD RING
+    bbox = top.dbbox()
+    outer = (bbox.left - 1.0, bbox.bottom - 1.0, bbox.right + 1.0, bbox.top + 1.0)
+    ring(pen, *outer, "p")
+    pen.rect("met1", outer[0], VSS_Y, inverter_x[0] - 0.7, VSS_Y + 0.45)
+    for half, _ in sides:
+        half.rect("met1", guard[2], guard[3], guard[2] + 0.45, outer[3])
+    for half, net in sides:
+        half.rect("met5", exit_x - 2.0, -bottom + 0.25, exit_x + 2.0, outer[3] + 0.45)
+        half.label(5, net, exit_x - 2.0, outer[3] - 1.55, exit_x + 2.0, outer[3] + 0.45)
 
     bbox = top.dbbox()
     pen.rect("boundary", bbox.left, bbox.bottom, bbox.right, bbox.top)
