@@ -35,6 +35,8 @@ BUS_Y = 3.195               # tank bus on met4 over the bank's top plates, mirro
 BAND = (7.7, 9.3)           # narrower bus over the varactors and the pair
 VARACTOR_ROW = 4            # varactor instances in one row
 HEADER_ROWS = 2
+TAIL_WIDTH = 5.73           # res_high_po_5p73
+BIAS_WIDTH = 0.35           # res_high_po_0p35
 
 
 def snap(value):
@@ -216,8 +218,8 @@ def bank_unit(pen, xc, bit, dummy):
 
     for half, picked in ((pen, drains), (flipped, sources)):
         strap(half, columns, picked, 0.3, finger / 2 - 0.3, xc - 2.7 if dummy else x0, strap_end)
-        plate = mim(half, xc, 3.0, SIZES.UNIT_MIM)
-        legs = resistor(half, res_x, 0.4, 0.35, SIZES.BIAS_L)
+        mim(half, xc, 3.0, SIZES.UNIT_MIM)
+        legs = resistor(half, res_x, 0.4, BIAS_WIDTH, SIZES.BIAS_L)
         half.cuts("via1", res_x - 0.075, 0.51, res_x + 0.075, finger / 2 - 0.385, 0.15, 0.17)
         if dummy:
             # plates shorted to the bus, switch and legs to vss, so that the dummy drops out of the match
@@ -277,22 +279,25 @@ def inverter(pen, x0, bit):
 
 
 def varactor_half(pen, x0):
-    """Varactor rows of one tank side, gates on that side's met2 lines; returns the rows' width."""
+    """Varactor rows of one tank side, gates on that side's met2 lines; returns the rows' width and tops."""
     finger = SIZES.VARACTOR_W / SIZES.VARACTOR_NF
     nf = VARACTOR_ROW * SIZES.VARACTOR_NF
     rows = math.ceil(SIZES.VARACTOR_FINGERS / VARACTOR_ROW)
+    full = nf * (SIZES.VARACTOR_L + 0.33) + 0.29
+    tops = []
     for r in range(rows):
         count = min(VARACTOR_ROW, SIZES.VARACTOR_FINGERS - r * VARACTOR_ROW) * SIZES.VARACTOR_NF
-        y0 = 1.0 + r * 4.6
+        y0 = 1.0 + r * (finger + 2.1)
         columns, gates, width = mos(pen, x0, y0, finger, SIZES.VARACTOR_L, count, "psdm")
         gate_bar(pen, gates, SIZES.VARACTOR_L, y0, finger)
         top = y0 + finger
-        pen.rect("met2", x0, top + 0.205, x0 + width, top + 0.605)
+        tops.append(top)
+        pen.rect("met2", x0, top + 0.205, x0 + full, top + 0.605)
         pen.cuts("via1", x0 + 0.5, top + 0.33, x0 + width - 0.5, top + 0.48, 0.15, 0.17)
         for x in columns:
             pen.rect("met1", x - 0.13, y0 - 0.55, x + 0.13, y0)
         pen.rect("met1", x0 - 1.8, y0 - 0.55, x0 + width + 1.8, y0 - 0.15)
-    return nf * (SIZES.VARACTOR_L + 0.33) + 0.29, 1.0 + (rows - 1) * 4.6 + finger + 0.605
+    return full, tops
 
 
 def pair_row(pen, x0, pattern):
@@ -325,7 +330,9 @@ def pair_row(pen, x0, pattern):
         pen.cuts("via1", xm - 0.075, ly1 + 0.085, xm + 0.075, ly2 - 0.085, 0.15, 0.17)
 
     pen.rect("npc", x0 + 0.2, top + 0.135, x0 + width - 0.2, top + 0.505)
-    straps = {"tp": (y0 + 0.15, y0 + 1.45), "cs": (y0 + 1.85, y0 + 3.15), "tn": (y0 + 3.55, y0 + 4.85)}  # cs parts tp from tn
+    band = (finger - 1.1) / 3
+    straps = {net: (y0 + 0.15 + k * (band + 0.4), y0 + 0.15 + k * (band + 0.4) + band)
+              for k, net in enumerate(("tp", "cs", "tn"))}  # cs parts tp from tn
     for net, (s1, s2) in straps.items():
         extra = 2.05 if net == "cs" else 0.0
         strap(pen, columns, sorted(set(nets[net])), s1, s2, x0 - extra, x0 + width + extra)
@@ -380,12 +387,12 @@ def build():
     # VARACTORS
     var_x = fixed_x + side / 2 + 4.0
     for half, _ in sides:
-        width, height = varactor_half(half, var_x)
+        width, tops = varactor_half(half, var_x)
+        height = tops[-1] + 0.605
         for k in range(3):
             xr = var_x + 2.0 + k * (width - 4.0) / 2
             half.rect("met3", xr - 0.5, 3.0, xr + 0.5, max(BAND[1], height))
-            for r in range(math.ceil(SIZES.VARACTOR_FINGERS / VARACTOR_ROW)):
-                t = 1.0 + r * 4.6 + SIZES.VARACTOR_W / SIZES.VARACTOR_NF
+            for t in tops:
                 half.cuts("via2", xr - 0.4, t + 0.295, xr + 0.4, t + 0.515, 0.2, 0.2)
             half.cuts("via3", xr - 0.4, BAND[0] + 0.2, xr + 0.4, BAND[1] - 0.2, 0.2, 0.2)
     inner = (var_x - 1.6, -height - 0.5, var_x + width + 1.6, height + 0.5)
@@ -401,18 +408,18 @@ def build():
     for (half, _), pattern in zip(sides, (top_row, bottom_row)):
         width, straps, lines, height = pair_row(half, pair_x, pattern)
     pair_width = width
-    risers = [("tp", 1.2), ("tn", 3.4), ("tn", width - 3.4), ("tp", width - 1.2)]
-    for net, xr in risers:
-        x = pair_x + xr
-        far = BAND[1]
+    # tp outermost, so that the risers are mirrored about the pair's centre too
+    spacing = width / 4
+    reach = min(0.5, (spacing - 0.4) / 2)
+    for k, net in enumerate(("tp", "tn", "tn", "tp")):
+        x = pair_x + spacing * (k + 0.5)
+        far = max(BAND[1], height)
         pen_net, pen_other = (sides[0][0], sides[1][0]) if net == "tp" else (sides[1][0], sides[0][0])
-        pen_net.rect("met3", x - 0.5, -height, x + 0.5, far)
-        pen_net.cuts("via3", x - 0.4, BAND[0] + 0.2, x + 0.4, far - 0.2, 0.2, 0.2)
+        pen_net.rect("met3", x - reach, -height, x + reach, far)
+        pen_net.cuts("via3", x - reach + 0.09, BAND[0] + 0.2, x + reach - 0.09, BAND[1] - 0.2, 0.2, 0.2)
         for p in (pen_net, pen_other):
-            s = straps[net]
-            p.cuts("via2", x - 0.4, s[0] + 0.09, x + 0.4, s[1] - 0.09, 0.2, 0.2)
-            line = lines[net]
-            p.cuts("via2", x - 0.4, line[0] + 0.09, x + 0.4, line[1] - 0.09, 0.2, 0.2)
+            for y1, y2 in (straps[net], lines[net]):
+                p.cuts("via2", x - reach + 0.09, y1 + 0.09, x + reach - 0.09, y2 - 0.09, 0.2, 0.2)
     inner = (pair_x - 1.6, -height - 0.5, pair_x + width + 1.6, height + 0.5)
     ring(pen, *inner, "n")
     for half, _ in sides:
@@ -425,37 +432,43 @@ def build():
     pair_right = guard[2] + 0.45
 
     # TAIL RESISTOR
-    tail_x = pair_right + 3.0 + 2.865
-    pitch = 5.73 + 1.0
-    legs = [tail_x + k * pitch for k in range(SIZES.TAIL_LEGS)]
+    half_width = TAIL_WIDTH / 2
+    tail_x = pair_right + 3.0 + half_width
+    legs = [tail_x + k * (TAIL_WIDTH + 1.0) for k in range(SIZES.TAIL_LEGS)]
+    head = (SIZES.TAIL_L / 2, SIZES.TAIL_L / 2 + 1.5)
     for x in legs:
-        heads = resistor(pen, x, -SIZES.TAIL_L / 2 - 2.08, 5.73, SIZES.TAIL_L)
-        pen.cuts("via1", x - 2.7, 3.1, x + 2.7, 4.4, 0.15, 0.17)
-        pen.cuts("via1", x - 2.7, -4.4, x + 2.7, -3.1, 0.15, 0.17)
-    pen.rect("rpm", legs[0] - 3.065, -SIZES.TAIL_L / 2 - 2.28, legs[-1] + 3.065, SIZES.TAIL_L / 2 + 2.28)
-    pen.rect("met2", inner[2], -4.65, legs[-1] + 2.865, -3.0)
-    pen.rect("met2", legs[0] - 2.865, 3.0, legs[-1] + 2.865, 4.5)
-    tail_end = legs[-1] + 2.865
+        resistor(pen, x, -SIZES.TAIL_L / 2 - 2.08, TAIL_WIDTH, SIZES.TAIL_L)
+        for half, _ in sides:
+            half.cuts("via1", x - half_width + 0.165, head[0] + 0.1, x + half_width - 0.165, head[1] - 0.1, 0.15, 0.17)
+    pen.rect("rpm", legs[0] - half_width - 0.2, -SIZES.TAIL_L / 2 - 2.28, legs[-1] + half_width + 0.2, SIZES.TAIL_L / 2 + 2.28)
+    tail_end = legs[-1] + half_width
+    pen.rect("met2", legs[0] - half_width, head[0], tail_end, head[1])
+    flipped = sides[1][0]
+    flipped.rect("met2", inner[2], head[0], tail_end, head[1])
+    cs = straps["cs"]
+    flipped.rect("met2", inner[2], min(head[0], cs[0]), inner[2] + 0.45, max(head[1], cs[1]))
 
     # HEADER
     finger = SIZES.HEADER_W / SIZES.HEADER_NF
     per_row = math.ceil(SIZES.HEADER_FINGERS / HEADER_ROWS)
     head_x = tail_end + 4.0
+    width = per_row * SIZES.HEADER_NF * 0.48 + 0.29
     for r, (half, _) in enumerate(sides):
         count = min(per_row, SIZES.HEADER_FINGERS - r * per_row) * SIZES.HEADER_NF
         y0 = 0.8
-        columns, gates, width = mos(half, head_x, y0, finger, 0.15, count, "psdm")
-        half.rect("hvtp", head_x - 0.18, y0 - 0.18, head_x + width + 0.18, y0 + finger + 0.18)
+        columns, gates, row_width = mos(half, head_x, y0, finger, 0.15, count, "psdm")
+        half.rect("hvtp", head_x - 0.18, y0 - 0.18, head_x + row_width + 0.18, y0 + finger + 0.18)
         gate_bar(half, gates, 0.15, y0, finger)
-        strap(half, columns, range(1, count + 1, 2), y0 + 0.3, y0 + 3.7, head_x - 2.0, head_x + width)
-        strap(half, columns, range(0, count + 1, 2), y0 + 4.3, y0 + 7.7, head_x, head_x + width + 1.6)
+        strap(half, columns, range(1, count + 1, 2), y0 + 0.3, y0 + finger / 2 - 0.3, head_x - 2.0, head_x + row_width)
+        strap(half, columns, range(0, count + 1, 2), y0 + finger / 2 + 0.3, y0 + finger - 0.3, head_x, head_x + width + 1.6)
         t = y0 + finger
         half.rect("met2", head_x, t + 0.205, head_x + width + 2.5, t + 0.605)
-        half.cuts("via1", head_x + 0.5, t + 0.33, head_x + width - 0.5, t + 0.48, 0.15, 0.17)
-    pen.rect("met2", tail_end - 0.2, 3.0, head_x, 4.5)
-    pen.rect("met3", head_x - 1.8, -4.5, head_x - 0.3, 4.5)
+        half.cuts("via1", head_x + 0.5, t + 0.33, head_x + row_width - 0.5, t + 0.48, 0.15, 0.17)
+    reach = max(y0 + finger / 2 - 0.3, head[1])
+    pen.rect("met3", tail_end - 1.5, -reach, head_x - 0.3, reach)
+    pen.cuts("via2", tail_end - 1.4, head[0] + 0.09, tail_end - 0.1, head[1] - 0.09, 0.2, 0.2)
     for half, _ in sides:
-        half.cuts("via2", head_x - 1.7, 1.2, head_x - 0.4, 4.4, 0.2, 0.2)
+        half.cuts("via2", head_x - 1.7, y0 + 0.4, head_x - 0.4, y0 + finger / 2 - 0.4, 0.2, 0.2)
     gx = head_x + width + 1.8
     pen.rect("met3", gx - 0.4, -(t + 0.605), gx + 0.4, t + 0.605)
     for half, _ in sides:
@@ -464,7 +477,7 @@ def build():
     inner = (head_x - 0.9, -(t + 1.2), head_x + width + 0.9, t + 1.2)
     ring(pen, *inner, "n")
     for half, _ in sides:
-        half.cuts("via1", inner[2] + 0.075, y0 + 4.385, inner[2] + 0.375, y0 + 7.615, 0.15, 0.17)
+        half.cuts("via1", inner[2] + 0.075, y0 + finger / 2 + 0.385, inner[2] + 0.375, y0 + finger - 0.385, 0.15, 0.17)
     pen.rect("nwell", inner[0] - 0.63, inner[1] - 0.63, inner[2] + 0.63, inner[3] + 0.63)
     pen.label(1, "vdd", inner[2], -0.5, inner[2] + 0.45, 0.5)
 
