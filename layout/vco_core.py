@@ -8,6 +8,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "layout" / "vco_core.gds"
 
+# SIZES FROM THE SCHEMATIC'S GENERATOR
 _spec = importlib.util.spec_from_file_location("vco_core_sizes", ROOT / "cells" / "vco_core.py")
 SIZES = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(SIZES)
@@ -40,7 +41,7 @@ BIAS_WIDTH = 0.35           # res_high_po_0p35
 
 
 def snap(value):
-    return round(value * 200) / 200
+    return round(value * 200) / 200  # 5 nm grid
 
 
 class Pen:
