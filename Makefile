@@ -31,14 +31,14 @@ check-args:
 	@$(PYTHON) -c "import sys; v = float('$(VTUNE)'); sys.exit(0 if 0 <= v <= 1.8 else 1)" 2>/dev/null \
 	  || { echo "VTUNE must be a voltage from 0 to 1.8 V, not '$(VTUNE)'"; exit 2; }
 
-# The core is not drawn yet, so these runs are of the schematic.
-sim: check-args cells
-	@echo "dibtank $(SIGNOFF_CORNER) corner, $(TEMP) C, code $(CODE), vtune $(VTUNE) V, schematic (the core is not drawn yet)"
+# Both run the extracted core, with the tank, buffers and prescaler as schematics.
+sim: check-args cells layout
+	@echo "dibtank $(SIGNOFF_CORNER) corner, $(TEMP) C, code $(CODE), vtune $(VTUNE) V, extracted core"
 	@signoff sim $(CONFIG) chain --corner $(SIGNOFF_CORNER) --at temp=$(TEMP) --at code=$(CODE) --at vtune_v=$(VTUNE) \
 	  | $(PYTHON) benches/summary.py
 
-wake: check-args cells
-	@echo "dibtank wake, $(SIGNOFF_CORNER) corner, schematic (the core is not drawn yet)"
+wake: check-args cells layout
+	@echo "dibtank wake, $(SIGNOFF_CORNER) corner, extracted core"
 	@signoff sim $(CONFIG) wake --corner $(SIGNOFF_CORNER)
 
 test: cells layout
@@ -65,7 +65,7 @@ temp_vdd_low_vaon_high := 27
 temp_vdd_high_vaon_low := 27
 crossing_at = $(if $(filter swing,$(*D)), --at temp=$(temp_$(*F)))
 
-crossings: cells
+crossings: cells layout
 	rm -rf build/crossings
 	@$(MAKE) --no-print-directory -j 3 crossing-runs
 	$(PYTHON) crossings/table.py --benches "$(CROSSING_BENCHES)" --crossings "$(CROSSINGS)" build/crossings doc/crossings.md

@@ -20,8 +20,8 @@ UNIT_MIM = 5.3              # um, square cap_mim_m3_1 of a bank unit
 SWITCH_W = 16.0
 SWITCH_NF = 4
 BIAS_L = 20.0               # res_high_po_0p35, about 19 kohm
-FIXED_MIM_W = 9.5           # differential band-centring capacitor
-FIXED_MIM_L = 9.5
+FIXED_MIM_W = 7.0           # differential band-centring capacitor
+FIXED_MIM_L = 7.0
 INVERTER_P_W = 1.0          # bit inverters drive only bias resistors
 INVERTER_N_W = 0.5
 
