@@ -19,7 +19,7 @@ SIGNOFF_CORNER := $(corner_$(CORNER))
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
 
-cells: cells/vco_core.spice cells/isolation.spice
+cells: cells/vco_core.spice
 
 check-args:
 	@test -n "$(SIGNOFF_CORNER)" || { echo "CORNER must be tt, ss or ff (or typical, slow, fast), not '$(CORNER)'"; exit 2; }
