@@ -54,6 +54,18 @@ def chain():
     emit("t_settle_ns", measure.settle_time(t, v, t_enable) * 1e9)
 
 
+def presc():
+    wave = load("presc.raw")
+    f_count, t_first, t_last = fdiv_frequency(wave, 0.0)
+    t, v = tank(wave)
+    f_drive = measure.frequency(t, v, 0.0, t_first, t_last)
+    divider = wave["v(d2p)"] - wave["v(d2n)"]
+    emit("f_in_ghz", f_drive / 1e9)
+    emit("divide_ratio", f_drive / (f_count / 16))
+    emit("div_swing_v", measure.peak_swing(t, divider, t_first, t_last))
+    emit("div_offset_mv", measure.average(t, divider, t_first, t_last) * 1e3)
+
+
 def span():
     wave = load("span.raw")
     f_count, _, _ = fdiv_frequency(wave, 15e-9)
@@ -207,7 +219,7 @@ def noise():
     emit("pn_1mhz_dbc", pn)
 
 
-BENCHES = {"chain": chain, "span": span, "startup": startup, "wake": wake, "wake_short": wake,
+BENCHES = {"chain": chain, "presc": presc, "span": span, "startup": startup, "wake": wake, "wake_short": wake,
            "swing": swing, "power": power, "sleep": sleep, "pushing": pushing, "stress": stress,
            "noise": noise}
 
