@@ -8,11 +8,11 @@ Cen en_buf vss 5f  $ wire load, timer and flop resets
 * START TIMER
 * The prescaler's first nanoseconds after a wake are not whole periods. At the fast corner the
 * TSPC stages run on a half-driven clock and d16 toggles near 1 GHz until the buffers reach the
-* rails, so the flops below must not count before this timer trips. R and C move together over
-* the corners, far less than a chain of gates, and the nfet empties C at once when en falls, so
-* every wake restarts the full delay whatever the sleep before it.
+* rails, so the flops below must not count before this timer trips. The RC trips 8.0 to 12.5 ns
+* after en from the fast to the slow corner, a far smaller spread than a chain of gates. The nfet
+* empties the MIM at once when en falls, so every wake restarts the full delay.
 XRtimer en_buf timer vss sky130_fd_pr__res_high_po_0p35 l=42  $ about 40 kohm
-XCtimer timer vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ about 310 fF, trips near 8 ns typical
+XCtimer timer vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ about 310 fF
 XMclear timer en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the MIM in well under 1 ns
 Xtrip timer vss vss vaon vaon armed sky130_fd_sc_hd__buf_1
 Ctimer timer vss 2f  $ wire load
