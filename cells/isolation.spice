@@ -13,7 +13,7 @@ Cen en_buf vss 5f  $ wire load, timer and flop resets
 * empties the MIM at once when en falls, so every wake restarts the full delay.
 XRtimer en_buf timer vss sky130_fd_pr__res_high_po_0p35 l=42  $ about 40 kohm
 XCtimer timer vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ about 310 fF
-XMclear timer en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the MIM in well under 1 ns
+XMclear timer en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the MIM within 2 ns at the slow corner
 Xtrip timer vss vss vaon vaon armed sky130_fd_sc_hd__buf_1
 Ctimer timer vss 2f  $ wire load
 
