@@ -17,7 +17,7 @@ XMcore vdd hdr_gate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=640 l=0.15 nf=80 ad=92
 * At resonance the tank is about 350 ohm differential, so each side is a sine through 175 ohm
 * with the pair's gates and drains and the top-metal run at the node. The open-circuit amplitude
 * is raised for that pole, so that the nodes carry about the swing row's 0.8 V peak differential.
-.param r_side=175 c_pair=150f  $ 80 um of pair gate and the other side's drains
+.param r_side=175 c_pair=150f  $ pair gates and drains, about 150 fF a side
 .param c_node={c_pair+20f}
 .param amplitude={0.4*sqrt(1+(2*3.14159265*f_in*r_side*c_node)**2)}
 Vtp tp_open 0 sin(0 {amplitude} {f_in} 0 0 0)

@@ -167,8 +167,9 @@ def main():
         "- vdd and vaon at opposite ends of the supply range, both ways round, at the typical process and 27 C",
         "",
         "The crossings are corners of crossings/dibtank.toml. It includes signoff/dibtank.toml, so the "
-        "testbenches, cells and rows are those of CI, while `make test` leaves the crossings out. Every "
-        "figure is from the schematic with estimated wire loads.",
+        "testbenches, cells and rows are those of CI, while `make test` leaves the crossings out. The "
+        "core is simulated from its extracted layout, and the other blocks from their schematics with "
+        "estimated wire loads.",
         "",
         "| Crossing | Process | vdd (V) | vaon (V) | Temperature (C) | R and C |",
         "|---|---|---|---|---|---|",

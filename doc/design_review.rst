@@ -31,8 +31,11 @@ description and stand in signoff/pending.
    * - R3
      - Isolation released one gate after en, so the prescaler's power-up edges reach the PLL.
      - minor
-     - SLEEP rises with en at once and falls after an en-gated chain of kit delay cells on vaon.
-     - Bench wake: t_fdiv_ns, t_release_ns, presc_edges_early and fdiv_edges_early at every corner.
+     - SLEEP rises with en at once. It falls only after an RC timer on vaon has run out and two
+       kit flops, cleared by en, have then counted two falls of the prescaler's output. The first
+       cut's chain of delay cells released 45 ns after en at the slow corner.
+     - Bench wake: t_fdiv_ns (row wake_fdiv), t_release_ns, presc_edges_early and fdiv_edges_early
+       at every corner.
    * - R4
      - Code 0 unreachable, and a dead fdiv ends in done.
      - minor
@@ -54,8 +57,9 @@ description and stand in signoff/pending.
    * - R7
      - MIM spread moves the band corners by 50 to 80 MHz more than planned.
      - minor
-     - Band aimed at 3.45 to 4.45 GHz typical, divider to 3.1 to 4.9 GHz.
-     - Benches span_low and span_high at every corner. Model fit pending.
+     - Band aimed at 3.45 to 4.45 GHz typical, divider to 3.0 to 4.9 GHz.
+     - Benches span_low and span_high at every corner on the extracted core, benches presc_low and
+       presc_high (3.0 and 4.9 GHz) at every corner and under mismatch. Model fit pending.
    * - R8
      - CI run time undercounted, model bench near the time-out.
      - minor
@@ -77,7 +81,7 @@ description and stand in signoff/pending.
    * - S3
      - A sleep shorter than the isolation delay lets the prescaler's start reach fdiv.
      - minor
-     - Every stage of the delay chain is gated by en, so en low clears it at once.
+     - en low empties the release timer and clears the edge counter at once.
      - Bench wake_short (5 ns sleep), rows short_sleep_release and short_sleep_edges.
    * - S4
      - Calibration counts before a real PLL has brought vtune to 0.9 V.

@@ -2,7 +2,7 @@
 
 dibtank is a self-calibrating 3.7 to 4.1 GHz LC VCO hard macro on SKY130 for the clock-multiplying PLL of a network-link chip. A cross-coupled pfet_01v8 pair drives a tank of two lumped 1 nH inductors, a 4-bit binary-weighted MIM bank and pfet inversion-mode varactors. Its tail current is set by a res_high_po resistor instead of a FET source, so no tail 1/f noise is up-converted. Two pfet headers on one enable let the macro sleep between bursts, and the band code is held on the always-on supply, so it wakes on its held code in well under 30 ns. A divide-by-16 prescaler feeds the PLL and the calibration logic.
 
-The project now holds the whole analog circuit as first-cut transistors, judged on its schematic. The calibration logic, the Verilog-A model, the drawn core and the datasheet are not built yet (see Open items).
+The core (pair, tail, header, varactors and bank) is drawn by a klayout.db script, passes DRC and LVS, and every transistor row is judged on its extraction. The tank, the headers' driver, the buffers and the prescaler stay schematics. The calibration logic, the Verilog-A model and the datasheet are not built yet (see Open items).
 
 ## Block diagram
 
@@ -25,34 +25,52 @@ The project now holds the whole analog circuit as first-cut transistors, judged 
                │             cml2cmos ──► tspc_div2 x 3 ──► isolation ──┴──► fdiv (f/16)
 ```
 
-The isolation gate is the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on vaon. Its SLEEP rises as soon as en falls and falls only after a 12-stage chain of kit delay cells, each stage gated by en, so the prescaler's power-up states never reach fdiv, even after a sleep shorter than the chain.
+The isolation gate is the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on vaon. Its SLEEP rises as soon as en falls. After a wake it falls only once an RC timer of res_high_po and MIM on vaon has run out (8 to 13 ns) and two kit flops have then counted two falls of the prescaler's output, so the half-formed edges of the prescaler's start never reach fdiv and the first fdiv pulse is whole. en low empties the timer and clears the flops at once, so a short sleep restarts the whole delay.
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, in the CI run of 2026-12-25 (`signoff run signoff/dibtank.toml`, verdict SIGNOFF OPEN). The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv.
+Every figure below is from the CI run of 2026-12-25 (`signoff run signoff/dibtank.toml`, verdict SIGNOFF OPEN). The core is simulated from its extraction (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff's own table labels these rows "met on the schematic" because some blocks of the deck have no layout; the run's netlist holds the extracted core. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| lowest setting, code 15 at 1.3 V (GHz) | at most 3.65 | 3.323 | 3.214 | 3.440 |
-| highest setting, code 0 at 0.5 V (GHz) | at least 4.15 | 4.457 | 4.439 | 4.511 |
-| highest setting under mismatch, 8 samples (GHz) | at least 4.15 | 4.456 to 4.459 | | |
-| code 8 at 0.9 V (GHz) | 3.7 to 4.1 | 3.850 | | |
+| lowest setting, code 15 at 1.3 V (GHz) | at most 3.65 | 3.368 | 3.268 | 3.469 |
+| highest setting, code 0 at 0.5 V (GHz) | at least 4.15 | 4.396 | 4.383 | 4.451 |
+| highest setting under mismatch, 8 samples (GHz) | at least 4.15 | 4.395 to 4.397 | | |
+| code 8 at 0.9 V (GHz) | 3.7 to 4.1 | 3.867 | | |
 | tank over fdiv frequency, code 8 at 0.9 V | 15.9 to 16.1 | 16.00 | 16.00 | 16.00 |
-| start-up to 10% of final swing (ns) | at most 30 | 7.5 | 11.8 | 6.5 |
-| wake after 60 ns sleep to 10% of final swing (ns) | at most 30 | 7.5 | 9.2 | 6.8 |
-| buffer outputs within 10% of each rail after wake (ns) | at most 30 | 5.0 | 7.2 | 4.3 |
-| fdiv while asleep (mV) | at most 100 | 0.008 | 0.006 | 0.058 |
-| differential swing, code 0 at 0.9 V (V) | at least 0.8 | | 1.879 (-40 C), 1.771 (85 C) | |
-| differential swing, code 15 at 0.9 V (V) | at least 0.8 | | 1.132 (-40 C), 1.102 (85 C) | |
-| active power near 3.9 GHz, code 7 at 0.9 V (mW) | at most 30 | 21.5 | | |
-| sleep current from vdd (uA) | at most 2 | | | 0.0064 |
+| start-up to 10% of final swing (ns) | at most 30 | 10.6 | 14.9 | 10.0 |
+| start-up under mismatch, 8 samples (ns) | at most 30 | 10.4 to 11.6 | | |
+| wake after 60 ns sleep to 10% of final swing (ns) | at most 30 | 10.8 | 14.8 | 10.3 |
+| buffer outputs within 10% of each rail after wake (ns) | at most 30 | 6.9 | 12.1 | 6.4 |
+| first fdiv rise after wake (ns) | at most 30 | 16.1 | 22.5 | 16.9 |
+| fdiv while asleep (mV) | at most 100 | 0.008 | 0.005 | 0.052 |
+| differential swing, code 0 at 0.9 V (V) | at least 0.8 | | 2.001 (-40 C), 1.858 (85 C) | |
+| differential swing, code 15 at 0.9 V (V) | at least 0.8 | | 1.242 (-40 C), 1.008 (85 C) | |
+| active power near 3.9 GHz, code 7 at 0.9 V (mW) | at most 30 | 22.2 | | |
+| sleep current from vdd (uA) | at most 2 | | | 0.0067 |
 | buffer bias loop phase margin (deg) | at least 45 | 81.2 | 76.6 | 89.1 |
-| isolation release after a 5 ns sleep (ns) | at least 10 | 24.7 | 45.3 | 16.3 |
+| isolation release after a 5 ns sleep (ns) | at least 10 | 17.2 | 19.6 | 16.4 |
 | fdiv edges before that release | 0 | 0 | 0 | 0 |
-| phase noise at 1 MHz, estimate from .noise and loaded Q (dBc/Hz) | at most -112, stretch | -121.1 | | |
-| frequency pushing (MHz/V) | at most 150, stretch, missed | 161.3 | | |
+| prescaler alone, input over fdiv frequency at 3.0 and 4.9 GHz | 15.9 to 16.1 | 16.00 | 16.00 | 16.00 |
+| prescaler at 4.9 GHz under mismatch, 8 samples | 15.9 to 16.1 | 16.00 | | |
+| phase noise at 1 MHz, estimate from .noise and loaded Q (dBc/Hz) | at most -112, stretch | -121.3 | | |
+| frequency pushing (MHz/V) | at most 150, stretch | 120.7 | | |
 
-The power testbench gives no figure unless the tank runs within 1% of 3.9 GHz. Its frequency, 3.910 GHz, was read from `signoff sim signoff/dibtank.toml power --corner typical` on the same schematic, since the CI report keeps only the row figures. The calibration rows, the model's agreement and the logic's bench, reset test and slack are not measured yet, since those parts are not built. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula.
+The power testbench gives no figure unless the tank runs within 1% of 3.9 GHz, and its post log in the same run reads 3.921 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. The calibration rows, the model's agreement and the logic's bench, reset test and slack are not measured yet, since those parts are not built.
+
+## Drawn core
+
+The core is drawn by layout/vco_core.py, which takes every size from cells/vco_core.py. From left to right it holds the bit inverters, the bank of 15 units in bit order with a dummy at each end, the fixed capacitor, the varactors, the pair in common centroid (ABBA over BAAB) inside its guard ring, the tail legs and the header. The two halves are mirrored about the axis between tp and tn, and tp and tn leave on met5 toward the inductor.
+
+| Figure | Value |
+|---|---|
+| area (um2) | 18610 |
+| extracted wiring capacitance, all nets (fF) | 1086 |
+| swing at code 15 and 0.9 V, core with tank and buffer load (V), typical / slow / fast | 1.570 / 1.243 / 1.727 |
+
+These come from `signoff run signoff/core.toml` (SIGNOFF PASS), which also runs DRC in the kit's KLayout deck and Magic's full rules, LVS and the planted layout fault.
+
+![vco_core layout](doc/vco_core_layout.png)
 
 ## Pins
 
@@ -83,20 +101,20 @@ These come from `signoff sim signoff/dibtank.toml stress --corner fast` on the s
 
 ## Sign-off
 
-The project needs `signoff` (1.6), the sign-off command installed on this machine, which simulates every bench at the typical, slow and fast corners and holds each figure to the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. While parts are missing the verdict is SIGNOFF OPEN, and every unmet row or unbuilt part is listed in signoff/pending, which `make test` prints.
+The project needs `signoff` (1.6), the sign-off command installed on this machine. signoff/dibtank.toml simulates every bench of the macro at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/core.toml judges the drawn core alone with DRC, LVS, extraction and one row of its own. Only a run whose last line reads SIGNOFF PASS is signed off. While parts are missing the verdict of the macro is SIGNOFF OPEN, and every unmet row or unbuilt part is listed in signoff/pending, which `make test` prints.
 
 ## Setup and use
 
-The machine needs ngspice 45, signoff, the sky130A PDK under $PDK_ROOT and Python 3.11 with numpy. On a fresh machine:
+The machine needs ngspice 45, signoff, Magic, Netgen, KLayout with its Python module, the sky130A PDK under $PDK_ROOT and Python 3.11 with numpy. On a fresh machine:
 
 ```
 .ci/run                                          # installs scipy and pytest, then runs make test
 make sim CORNER=tt TEMP=27 CODE=8 VTUNE=0.9      # frequency, swing and start-up time
 ```
 
-`make sim` runs the whole circuit, counted at fdiv, from the schematic until the core is drawn, and says so. `make wake CORNER=ff` sleeps and wakes on a held code. `make test` runs the pytest tests of the measurement code and `signoff run` on every configuration in signoff/, then prints signoff/pending. `make cal`, `make layout`, `make model-fit` and `make datasheet` stop with a line that names what is not built yet.
+`make sim` runs the whole circuit with the extracted core, counted at fdiv, and says so. `make wake CORNER=ff` sleeps and wakes on a held code. `make layout` draws the core into build/layout/vco_core.gds, and `make layout-png` redraws doc/vco_core_layout.png from it. `make test` draws the core, runs the pytest tests of the measurement code and `signoff run` on every configuration in signoff/, then prints signoff/pending. `make crossings` runs each block's shortest testbench at the crossings of the supply and temperature ranges, outside CI, and writes doc/crossings.md. `make cal`, `make model-fit` and `make datasheet` stop with a line that names what is not built yet.
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 5 min 46 s of wall time.
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took WALLTIME of wall time.
 
 ## Open items
 

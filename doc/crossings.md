@@ -9,7 +9,7 @@ dibtank is signed off at a typical corner and two extremes, slow (ss, 1.71 V, -4
 - the passives against the transistors, slow process with low R and C and fast process with high R and C
 - vdd and vaon at opposite ends of the supply range, both ways round, at the typical process and 27 C
 
-The crossings are corners of crossings/dibtank.toml. It includes signoff/dibtank.toml, so the testbenches, cells and rows are those of CI, while `make test` leaves the crossings out. Every figure is from the schematic with estimated wire loads.
+The crossings are corners of crossings/dibtank.toml. It includes signoff/dibtank.toml, so the testbenches, cells and rows are those of CI, while `make test` leaves the crossings out. The core is simulated from its extracted layout, and the other blocks from their schematics with estimated wire loads.
 
 | Crossing | Process | vdd (V) | vaon (V) | Temperature (C) | R and C |
 |---|---|---|---|---|---|
@@ -28,36 +28,35 @@ Each figure is held to every row that names it, also where the row itself is set
 
 | Block | Figure | Limit | slow | slow_hot | fast_cold_low | fast_hot_low | slow_low_rc | fast_high_rc | vdd_low_vaon_high | vdd_high_vaon_low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| core | span_low.f_ghz | at most 3.65 GHz | 3.224 pass | 3.176 pass | 3.506 pass | 3.447 pass | 3.539 pass | 3.173 pass | 3.333 pass | 3.336 pass |
-| core | span_high.f_ghz | at least 4.15 GHz | 4.471 pass | 4.485 pass | 4.576 pass | 4.613 pass | 4.605 pass | 4.412 pass | 4.536 pass | 4.455 pass |
-| core | startup.t_settle_ns | at most 30 ns | 11.76 pass | 14.76 pass | 5.536 pass | 7.542 pass | 8.549 pass | 10.62 pass | 7.506 pass | 8.107 pass |
-| core | swing.code0_v | at least 0.8 V | 1.861 pass | 1.750 pass | 2.072 pass | 1.934 pass | 2.038 pass | 1.963 pass | 1.898 pass | 2.132 pass |
-| core | swing.code0_core_ma |  | 7.389 | 7.776 | 9.283 | 9.955 | 8.264 | 10.30 | 8.533 | 10.01 |
-| core | swing.code15_v | at least 0.8 V | 1.123 pass | 1.101 pass | 1.710 pass | 1.571 pass | 1.617 pass | 1.426 pass | 1.400 pass | 1.623 pass |
-| core | swing.code15_core_ma |  | 7.265 | 7.920 | 9.902 | 10.52 | 8.638 | 10.95 | 8.952 | 10.68 |
-| headers and drivers | sleep.i_sleep_ua | at most 2 uA | 2.276e-05 pass | 0.0002922 pass | 4.084e-05 pass | 0.005496 pass | 2.284e-05 pass | 0.006435 pass | 6.185e-05 pass | 0.0001353 pass |
+| core | span_low.f_ghz | at most 3.65 GHz | 3.268 pass | 3.200 pass | 3.532 pass | 3.457 pass | 3.553 pass | 3.205 pass | 3.362 pass | 3.373 pass |
+| core | span_high.f_ghz | at least 4.15 GHz | 4.383 pass | 4.406 pass | 4.452 pass | 4.502 pass | 4.473 pass | 4.356 pass | 4.432 pass | 4.365 pass |
+| core | startup.t_settle_ns | at most 30 ns | 14.85 pass | 25.13 pass | 7.933 pass | 13.51 pass | 10.45 pass | 18.51 pass | 11.88 pass | 10.56 pass |
+| core | swing.code0_v | at least 0.8 V | 2.001 pass | 1.857 pass | 2.169 pass | 1.985 pass | 2.127 pass | 2.067 pass | 2.008 pass | 2.245 pass |
+| core | swing.code0_core_ma |  | 7.546 | 8.026 | 9.313 | 10.21 | 8.155 | 10.99 | 8.681 | 10.29 |
+| core | swing.code15_v | at least 0.8 V | 1.242 pass | 1.008 pass | 1.776 pass | 1.529 pass | 1.694 pass | 1.301 pass | 1.461 pass | 1.667 pass |
+| core | swing.code15_core_ma |  | 7.644 | 8.302 | 10.07 | 10.91 | 8.655 | 11.97 | 9.268 | 11.20 |
+| headers and drivers | sleep.i_sleep_ua | at most 2 uA | 0.0001230 pass | 0.0004139 pass | 0.0001476 pass | 0.005762 pass | 0.0001229 pass | 0.006736 pass | 0.0001789 pass | 0.0002601 pass |
 | buffer bias loop | buffer_loop.loop_dc_db |  | 23.67 | 23.24 | 18.99 | 18.70 | 23.67 | 18.42 | 21.23 | 20.89 |
 | buffer bias loop | buffer_loop.f_cross |  | 5.199e+08 | 5.724e+08 | 7.755e+08 | 7.237e+08 | 7.522e+08 | 4.449e+08 | 6.701e+08 | 6.892e+08 |
 | buffer bias loop | buffer_loop.ph_cross |  | -103.4 | -104 | -94.21 | -92.58 | -106.0 | -87.43 | -99.99 | -97.52 |
 | buffer bias loop | buffer_loop.pm_deg | at least 45 deg | 76.57 pass | 76.00 pass | 85.79 pass | 87.42 pass | 74.06 pass | 92.57 pass | 80.01 pass | 82.48 pass |
-| isolation | wake_short.t_settle_ns |  | 9.167 | 12.48 | 5.501 | 6.918 | 5.216 | 10.67 | 7.685 | 6.060 |
-| isolation | wake_short.t_buffer_ns |  | 7.362 | 8.681 | 3.748 | 4.268 | 3.999 | 6.685 | 5.171 | 3.543 |
-| isolation | wake_short.out_sleep_v |  | 5.694e-06 | 7.692e-05 | 2.086e-05 | 6.689e-05 | 3.349e-05 | 5.768e-06 | 9.441e-06 | 9.588e-06 |
-| isolation | wake_short.t_release_ns | at least 10 ns | 45.26 pass | 34.92 pass | 21.21 pass | 19.28 pass | 36.21 pass | 19.73 pass | 22.25 pass | 27.88 pass |
+| isolation | wake_short.t_settle_ns |  | 13.99 | 26.03 | 7.780 | 14.18 | 8.070 | 18.03 | 14.14 | 12.09 |
+| isolation | wake_short.t_buffer_ns |  | 11.30 | 17.89 | 5.140 | 9.678 | 6.385 | 10.62 | 10.29 | 8.294 |
+| isolation | wake_short.out_sleep_v |  | 5.472e-06 | 8.833e-05 | 1.460e-05 | 6.185e-06 | 0.0001550 | 4.890e-06 | 7.903e-06 | 2.515e-05 |
+| isolation | wake_short.t_release_ns | at least 10 ns | 19.62 pass | 25.28 pass | 14.40 pass | 15.82 pass | 16.08 pass | 21.62 pass | 17.86 pass | 14.49 pass |
 | isolation | wake_short.fdiv_edges_early | at most 0 | 0 pass | 0 pass | 0 pass | 0 pass | 0 pass | 0 pass | 0 pass | 0 pass |
-| isolation | wake_short.presc_edges_early |  | 8 | 6 | 5 | 4 | 7 | 3 | 4 | 6 |
-| isolation | wake_short.t_fdiv_ns |  | 47.14 | 37.23 | 21.38 | 19.43 | 37.76 | 21.93 | 24.78 | 28.10 |
-| whole chain | chain.f_vco_ghz | 3.7 to 4.1 GHz | 3.847 pass | 3.717 pass | 4.042 pass | 3.955 pass | 4.085 pass | 3.682 miss | 3.886 pass | 3.859 pass |
-| whole chain | chain.f_tank_ghz |  | 3.847 | 3.717 | 4.042 | 3.955 | 4.085 | 3.682 | 3.886 | 3.859 |
+| isolation | wake_short.presc_edges_early |  | 2 | 2 | 3 | 2 | 3 | 3 | 2 | 2 |
+| isolation | wake_short.t_fdiv_ns |  | 21.72 | 27.41 | 16.45 | 17.91 | 17.98 | 23.92 | 20.02 | 16.57 |
+| whole chain | chain.f_vco_ghz | 3.7 to 4.1 GHz | 3.834 pass | 3.732 pass | 4.006 pass | 3.938 pass | 4.037 pass | 3.712 pass | 3.877 pass | 3.857 pass |
+| whole chain | chain.f_tank_ghz |  | 3.834 | 3.732 | 4.006 | 3.938 | 4.037 | 3.712 | 3.877 | 3.857 |
 | whole chain | chain.divide_ratio | 15.9 to 16.1 | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass |
-| whole chain | chain.swing_v |  | 1.414 | 1.334 | 1.861 | 1.709 | 1.806 | 1.578 | 1.591 | 1.811 |
-| whole chain | chain.t_settle_ns |  | 12.48 | 14.26 | 5.345 | 6.284 | 8.708 | 7.556 | 7.134 | 8.481 |
+| whole chain | chain.swing_v |  | 1.589 | 1.413 | 1.952 | 1.728 | 1.886 | 1.633 | 1.699 | 1.914 |
+| whole chain | chain.t_settle_ns |  | 14.34 | 17.68 | 6.590 | 8.178 | 10.64 | 9.789 | 8.702 | 10.26 |
 
 ## Misses
 
-Of 64 runs, 0 failed. Every miss and failure is listed below, 1 in all.
+Of 64 runs, 0 failed. Every miss and failure is listed below, 0 in all.
 
-- whole chain, fast_high_rc, chain.f_vco_ghz = 3.682 against 3.7 to 4.1 GHz (row function_typical, missed on the schematic). The row itself is set at typical alone (the band centre is placed at the typical corner; every corner is held by function_corners).
 
 ## Commands
 
@@ -126,6 +125,6 @@ Each run is one `signoff sim` of one testbench at one crossing, and `make crossi
 | chain | fast_cold_low | 0 | `signoff sim crossings/dibtank.toml chain --corner fast_cold_low --samples 0 -j 1 --out build/crossings/chain/fast_cold_low` |
 | chain | fast_hot_low | 0 | `signoff sim crossings/dibtank.toml chain --corner fast_hot_low --samples 0 -j 1 --out build/crossings/chain/fast_hot_low` |
 | chain | slow_low_rc | 0 | `signoff sim crossings/dibtank.toml chain --corner slow_low_rc --samples 0 -j 1 --out build/crossings/chain/slow_low_rc` |
-| chain | fast_high_rc | 1 | `signoff sim crossings/dibtank.toml chain --corner fast_high_rc --samples 0 -j 1 --out build/crossings/chain/fast_high_rc` |
+| chain | fast_high_rc | 0 | `signoff sim crossings/dibtank.toml chain --corner fast_high_rc --samples 0 -j 1 --out build/crossings/chain/fast_high_rc` |
 | chain | vdd_low_vaon_high | 0 | `signoff sim crossings/dibtank.toml chain --corner vdd_low_vaon_high --samples 0 -j 1 --out build/crossings/chain/vdd_low_vaon_high` |
 | chain | vdd_high_vaon_low | 0 | `signoff sim crossings/dibtank.toml chain --corner vdd_high_vaon_low --samples 0 -j 1 --out build/crossings/chain/vdd_high_vaon_low` |

@@ -35,3 +35,15 @@ The first pushing testbench altered the supply to 1.75 V, ran, altered it to 1.8
 ## Pushing above its stretch limit
 
 With the pair at 80 um a side and eight tail legs the pushing testbench read 163 MHz/V at the typical corner, against 150 MHz/V. A larger swing was not the cause, since six legs cut the swing by a sixth and the pushing by only 12%. A scan of the pair's width showed its nonlinear gate and drain capacitance behind most of it (210 MHz/V at 120 um a side, 111 MHz/V at 60 um, tail unchanged). The 60 um pair alone could not steer the full tail current at the slow corner and 85 C, where the swing at code 15 fell to 0.70 V. The pair is now 60 um a side with twelve tail legs, which reads 122.6 MHz/V with 0.97 V of swing there. The three attempts are recorded in doc/attempts, with every figure and its run.
+
+## fdiv released 45 ns after a wake
+
+The release chain of twelve en-gated delay stages, each loaded by a MIM, spread almost threefold over the corners. In the wake testbench it released 45.3 ns after en at the slow corner and 16.3 ns at the fast corner, so fdiv reached the PLL at 47.8 ns although the tank had settled at 9.2 ns. Counting the prescaler's own edges alone was tried next and released far too early, since d16 toggles near 1 GHz for about 4.4 ns after a wake at the fast corner while the TSPC stages run on a half-driven clock. The release now waits for an RC timer of res_high_po and a MIM on vaon (8.0 ns at the fast corner, 12.5 ns at the slow corner), and then for two falls of d16, counted by two kit flops that en clears. The first fdiv edge came 15.5 to 22.2 ns after en at the three corners, and at most 23.6 ns at the crossings (schematic runs of the wake and wake_short testbenches).
+
+## Converter stuck at 4.9 GHz with low R and C
+
+At the slow process with low R and C the prescaler testbench at 4.9 GHz gave no fdiv edge. The CML divider divided, but the converter's 4 um pfet mirror left its amplifier node near 0.4 V, below the inverter's trip point, so d2 stuck low. The mirror was widened to 8 um, and the node now swings 0.30 to 1.28 V there (schematic).
+
+## Extracted band 9% low
+
+The first extraction of the drawn core put code 0 at 0.9 V at 4.04 GHz against 4.46 GHz on the schematic (typical corner), so the highest setting would have missed its 4.15 GHz row. The tank nets carry about 175 fF a side of wiring, against the 40 fF that the schematic had estimated, and each off bank unit's bottom-plate nets add a few fF that grow its series capacitance. Laying the tank bus over the bank's top plates and keeping the bottom plates to a narrow tab gained about 1%. The fixed differential capacitor was then cut from 9.5 to 7.0 um a side, which puts the highest setting at 4.40 GHz and the lowest at 3.47 GHz at their worst corners on the extracted core (span testbenches, typical and fast).
