@@ -51,7 +51,7 @@ test: cells layout
 # that fails still reaches the table as a failure.
 CROSSING_CONFIG := crossings/dibtank.toml
 CROSSINGS := slow slow_hot fast_cold_low fast_hot_low slow_low_rc fast_high_rc vdd_low_vaon_high vdd_high_vaon_low
-CROSSING_BENCHES := span_low span_high startup swing sleep buffer_loop wake_short chain
+CROSSING_BENCHES := span_low span_high startup swing sleep buffer_loop wake_short chain presc_low presc_high
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
 
 # The swing rows sweep both temperature ends, so swing is pinned to the crossing's own.

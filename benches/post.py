@@ -179,9 +179,10 @@ def stress():
     for case in ("0_0.5", "0_1.3", "15_0.5", "15_1.3", "8_1.1"):
         wave = load(f"stress_{case}.raw")
         tp, tn, source = wave["v(tp)"], wave["v(tn)"], wave["v(xdut.xcore.cs)"]
-        switch = max(np.abs(wave[f"v(xdut.xcore.{drain})"] - wave[f"v({gate})"]).max()
-                     for drain, gate in (("dp0_0", "code0"), ("dn0_0", "code0"), ("dp3_7", "code3"),
-                                         ("dn3_7", "code3")))
+        # Only bit 0's unit keeps its schematic net names in the extraction. Every off unit is
+        # drawn alike, and bit 0 is off at every case but code 15, where no switch is off.
+        switch = max(np.abs(wave[f"v(xdut.xcore.{drain})"] - wave["v(code0)"]).max()
+                     for drain in ("dp0_0", "dn0_0"))
         oxide = max(np.abs(tp - wave["v(vtune)"]).max(), np.abs(tn - wave["v(vtune)"]).max())
         peaks = dict(zip(names, (switch, oxide, np.abs(source - tn).max(), np.abs(tp - tn).max(),
                                  np.abs(source - tp).max())))

@@ -7,7 +7,7 @@ Ven en_in 0 {vaon}
 
 .tran 5p 30n
 .control
-set probes = "v(tp) v(tn) v(vtune) v(code0) v(code3) v(xdut.xcore.cs) v(xdut.xcore.dp0_0) v(xdut.xcore.dn0_0) v(xdut.xcore.dp3_7) v(xdut.xcore.dn3_7)"
+set probes = "v(tp) v(tn) v(vtune) v(code0) v(xdut.xcore.cs) v(xdut.xcore.dp0_0) v(xdut.xcore.dn0_0)"
 run
 write stress_0_0.5.raw $probes
 alterparam vtune_v=1.3

@@ -9,7 +9,8 @@ CONFIG = "crossings/dibtank.toml"
 
 BLOCKS = {"span_low": "core", "span_high": "core", "startup": "core", "swing": "core",
           "sleep": "headers and drivers", "buffer_loop": "buffer bias loop",
-          "wake_short": "isolation", "chain": "whole chain"}
+          "wake_short": "isolation", "chain": "whole chain", "presc_low": "prescaler",
+          "presc_high": "prescaler"}
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)(?: temp=\S+)?: (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")

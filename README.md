@@ -87,17 +87,17 @@ These come from `signoff run signoff/core.toml` (SIGNOFF PASS), which also runs 
 
 ## Device stress
 
-At the fast corner (ff, 1.89 V, 85 C) the stress testbench (codes 0 and 15 at 0.5 and 1.3 V tuning, schematic) reads the peak device voltages below. Every one is above the kit's 1.95 V rating of the 1.8 V devices. The specification fixes the switch bias at vaon and the tank's DC level at 0 V, so this stands as an open item.
+At the fast corner (ff, 1.89 V, 85 C) the stress testbench reads the peak device voltages below, over codes 0 and 15 at 0.5 and 1.3 V tuning and at a lock point (code 8 at 1.1 V), where the loop settles in ordinary use. Every peak over the band corners is above the kit's 1.95 V rating of the 1.8 V devices, and so are three of the five at the lock point. The specification fixes the switch bias at vaon and the tank's DC level at 0 V, so this stands as an open item.
 
-| Device | Voltage | Peak (V) |
-|---|---|---|
-| bank switch, off | gate to drain | 3.06 |
-| varactor | gate oxide | 2.25 |
-| pair | source to gate | 2.66 |
-| pair | gate to drain | 2.42 |
-| pair | source to drain | 2.66 |
+| Device | Voltage | Peak over the band corners (V) | At the lock point (V) |
+|---|---|---|---|
+| bank switch, off | gate to drain | 2.93 | 2.77 |
+| varactor | gate oxide | 2.24 | 1.93 |
+| pair | source to gate | 2.77 | 2.36 |
+| pair | gate to drain | 2.44 | 1.91 |
+| pair | source to drain | 2.78 | 2.36 |
 
-These come from `signoff sim signoff/dibtank.toml stress --corner fast` on the schematic.
+These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the extracted core. The testbench has no row, so `signoff run` leaves it out.
 
 ## Sign-off
 
@@ -116,6 +116,10 @@ make sim CORNER=tt TEMP=27 CODE=8 VTUNE=0.9      # frequency, swing and start-up
 
 The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took WALLTIME of wall time.
 
+## Corner crossings
+
+`make crossings` ran each block's shortest testbench at eight crossings of process, supply, temperature and the passives on the extracted core, and every figure met its row (doc/crossings.md). The thinnest margins were at the slow process, 1.71 V and 85 C, where start-up took 25.1 ns against 30 ns and the first fdiv rise after a 5 ns sleep came at 27.4 ns.
+
 ## Open items
 
-Every unmet row and every part not yet built stands in signoff/pending with its reason. The design failures met on the way are in doc/failures.md, and the findings of the plan's review with the runs that cover them in doc/design_review.rst.
+Every unmet row and every part not yet built stands in signoff/pending with its reason. The three attempts at the pushing row are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the plan's review with the runs that cover them in doc/design_review.rst.

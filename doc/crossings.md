@@ -52,10 +52,18 @@ Each figure is held to every row that names it, also where the row itself is set
 | whole chain | chain.divide_ratio | 15.9 to 16.1 | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass |
 | whole chain | chain.swing_v |  | 1.589 | 1.413 | 1.952 | 1.728 | 1.886 | 1.633 | 1.699 | 1.914 |
 | whole chain | chain.t_settle_ns |  | 14.34 | 17.68 | 6.590 | 8.178 | 10.64 | 9.789 | 8.702 | 10.26 |
+| prescaler | presc_low.f_in_ghz |  | 3 | 3 | 3 | 3 | 3 | 3 | 3 | 3 |
+| prescaler | presc_low.divide_ratio | 15.9 to 16.1 | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass |
+| prescaler | presc_low.div_swing_v |  | 0.6381 | 0.5921 | 0.6953 | 0.6021 | 0.5520 | 0.8389 | 0.6321 | 0.7756 |
+| prescaler | presc_low.div_offset_mv |  | -0.8168 | -2.285 | -0.6364 | -4.785 | -3.264 | -0.8529 | -1.571 | -0.8446 |
+| prescaler | presc_high.f_in_ghz |  | 4.900 | 4.900 | 4.900 | 4.900 | 4.900 | 4.900 | 4.900 | 4.900 |
+| prescaler | presc_high.divide_ratio | 15.9 to 16.1 | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass | 16 pass |
+| prescaler | presc_high.div_swing_v |  | 0.5133 | 0.4949 | 0.6545 | 0.5388 | 0.3759 | 0.7891 | 0.5593 | 0.7151 |
+| prescaler | presc_high.div_offset_mv |  | -2.296 | -4.715 | -0.9930 | -6.882 | -10.09 | -2.177 | -2.689 | -1.590 |
 
 ## Misses
 
-Of 64 runs, 0 failed. Every miss and failure is listed below, 0 in all.
+Of 80 runs, 0 failed. Every miss and failure is listed below, 0 in all.
 
 
 ## Commands
@@ -128,3 +136,19 @@ Each run is one `signoff sim` of one testbench at one crossing, and `make crossi
 | chain | fast_high_rc | 0 | `signoff sim crossings/dibtank.toml chain --corner fast_high_rc --samples 0 -j 1 --out build/crossings/chain/fast_high_rc` |
 | chain | vdd_low_vaon_high | 0 | `signoff sim crossings/dibtank.toml chain --corner vdd_low_vaon_high --samples 0 -j 1 --out build/crossings/chain/vdd_low_vaon_high` |
 | chain | vdd_high_vaon_low | 0 | `signoff sim crossings/dibtank.toml chain --corner vdd_high_vaon_low --samples 0 -j 1 --out build/crossings/chain/vdd_high_vaon_low` |
+| presc_low | slow | 0 | `signoff sim crossings/dibtank.toml presc_low --corner slow --samples 0 -j 1 --out build/crossings/presc_low/slow` |
+| presc_low | slow_hot | 0 | `signoff sim crossings/dibtank.toml presc_low --corner slow_hot --samples 0 -j 1 --out build/crossings/presc_low/slow_hot` |
+| presc_low | fast_cold_low | 0 | `signoff sim crossings/dibtank.toml presc_low --corner fast_cold_low --samples 0 -j 1 --out build/crossings/presc_low/fast_cold_low` |
+| presc_low | fast_hot_low | 0 | `signoff sim crossings/dibtank.toml presc_low --corner fast_hot_low --samples 0 -j 1 --out build/crossings/presc_low/fast_hot_low` |
+| presc_low | slow_low_rc | 0 | `signoff sim crossings/dibtank.toml presc_low --corner slow_low_rc --samples 0 -j 1 --out build/crossings/presc_low/slow_low_rc` |
+| presc_low | fast_high_rc | 0 | `signoff sim crossings/dibtank.toml presc_low --corner fast_high_rc --samples 0 -j 1 --out build/crossings/presc_low/fast_high_rc` |
+| presc_low | vdd_low_vaon_high | 0 | `signoff sim crossings/dibtank.toml presc_low --corner vdd_low_vaon_high --samples 0 -j 1 --out build/crossings/presc_low/vdd_low_vaon_high` |
+| presc_low | vdd_high_vaon_low | 0 | `signoff sim crossings/dibtank.toml presc_low --corner vdd_high_vaon_low --samples 0 -j 1 --out build/crossings/presc_low/vdd_high_vaon_low` |
+| presc_high | slow | 0 | `signoff sim crossings/dibtank.toml presc_high --corner slow --samples 0 -j 1 --out build/crossings/presc_high/slow` |
+| presc_high | slow_hot | 0 | `signoff sim crossings/dibtank.toml presc_high --corner slow_hot --samples 0 -j 1 --out build/crossings/presc_high/slow_hot` |
+| presc_high | fast_cold_low | 0 | `signoff sim crossings/dibtank.toml presc_high --corner fast_cold_low --samples 0 -j 1 --out build/crossings/presc_high/fast_cold_low` |
+| presc_high | fast_hot_low | 0 | `signoff sim crossings/dibtank.toml presc_high --corner fast_hot_low --samples 0 -j 1 --out build/crossings/presc_high/fast_hot_low` |
+| presc_high | slow_low_rc | 0 | `signoff sim crossings/dibtank.toml presc_high --corner slow_low_rc --samples 0 -j 1 --out build/crossings/presc_high/slow_low_rc` |
+| presc_high | fast_high_rc | 0 | `signoff sim crossings/dibtank.toml presc_high --corner fast_high_rc --samples 0 -j 1 --out build/crossings/presc_high/fast_high_rc` |
+| presc_high | vdd_low_vaon_high | 0 | `signoff sim crossings/dibtank.toml presc_high --corner vdd_low_vaon_high --samples 0 -j 1 --out build/crossings/presc_high/vdd_low_vaon_high` |
+| presc_high | vdd_high_vaon_low | 0 | `signoff sim crossings/dibtank.toml presc_high --corner vdd_high_vaon_low --samples 0 -j 1 --out build/crossings/presc_high/vdd_high_vaon_low` |

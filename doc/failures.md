@@ -46,4 +46,4 @@ At the slow process with low R and C the prescaler testbench at 4.9 GHz gave no 
 
 ## Extracted band 9% low
 
-The first extraction of the drawn core put code 0 at 0.9 V at 4.04 GHz against 4.46 GHz on the schematic (typical corner), so the highest setting would have missed its 4.15 GHz row. The tank nets carry about 175 fF a side of wiring, against the 40 fF that the schematic had estimated, and each off bank unit's bottom-plate nets add a few fF that grow its series capacitance. Laying the tank bus over the bank's top plates and keeping the bottom plates to a narrow tab gained about 1%. The fixed differential capacitor was then cut from 9.5 to 7.0 um a side, which puts the highest setting at 4.40 GHz and the lowest at 3.47 GHz at their worst corners on the extracted core (span testbenches, typical and fast).
+The first extraction of the drawn core put code 0 at 0.9 V at 4.04 GHz against 4.46 GHz on the schematic (typical corner), so the highest setting would have missed its 4.15 GHz row. The tank nets carry about 175 fF a side of wiring, against the 40 fF that the schematic had estimated, and each off bank unit's bottom-plate nets add a few fF that grow its series capacitance. Laying the tank bus over the bank's top plates and keeping the bottom plates to a narrow tab gained about 1%. The fixed differential capacitor was then cut from 9.5 to 7.0 um a side, which puts the highest setting at 4.38 GHz (slow corner) and the lowest at 3.47 GHz (fast corner) on the extracted core (span testbenches, `signoff run signoff/dibtank.toml`).
