@@ -1,6 +1,6 @@
 # Design failures
 
-Each note says what was seen, why, and what was changed. Every run here is a schematic simulation. The figures in the notes on the core header, the pair, the prescaler chain and the isolation delay come from development runs of a block alone (the core with its tank, or one prescaler block with a sine drive) that are not kept in the project. The varactor note quotes the varactor_cv and chain benches.
+Each note says what was seen, why, and what was changed. Every run is a schematic simulation except in the note on the extracted band, whose figures come from the extracted core. The figures in the notes on the core header, the pair, the prescaler chain and the isolation delay come from development runs of a block alone (the core with its tank, or one prescaler block with a sine drive) that are not kept in the project. The varactor note quotes the varactor_cv and chain benches.
 
 ## Core header dropped 66 mV
 
@@ -46,4 +46,4 @@ At the slow process with low R and C the prescaler testbench at 4.9 GHz gave no 
 
 ## Extracted band 9% low
 
-The first extraction of the drawn core put code 0 at 0.9 V at 4.04 GHz against 4.46 GHz on the schematic (typical corner), so the highest setting would have missed its 4.15 GHz row. The tank nets carry about 175 fF a side of wiring, against the 40 fF that the schematic had estimated, and each off bank unit's bottom-plate nets add a few fF that grow its series capacitance. Laying the tank bus over the bank's top plates and keeping the bottom plates to a narrow tab gained about 1%. The fixed differential capacitor was then cut from 9.5 to 7.0 um a side, which puts the highest setting at 4.38 GHz (slow corner) and the lowest at 3.47 GHz (fast corner) on the extracted core (span testbenches, `signoff run signoff/dibtank.toml`).
+The first extraction of the drawn core put code 0 at 0.9 V at 4.04 GHz against 4.46 GHz on the schematic (typical corner, core_swing testbench of signoff/core.toml with the earlier pair and tail, frequency read from its waveforms by dibtank.measure), so the highest setting would have missed its 4.15 GHz row. The tank nets carry about 175 fF a side of wiring, against the 40 fF that the schematic had estimated, and each off bank unit's bottom-plate nets add a few fF that grow its series capacitance. Laying the tank bus over the bank's top plates and keeping the bottom plates to a narrow tab gained about 1%. The fixed differential capacitor was then cut from 9.5 to 7.0 um a side, which puts the highest setting at 4.38 GHz (slow corner) and the lowest at 3.47 GHz (fast corner) on the extracted core (span testbenches, `signoff run signoff/dibtank.toml`).
