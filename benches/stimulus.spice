@@ -1,0 +1,28 @@
+.param b0={code - 2*floor(code/2)} b1={floor(code/2) - 2*floor(code/4)}
+.param b2={floor(code/4) - 2*floor(code/8)} b3={floor(code/8)}
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vaon vaon 0 {vaon}
+
+* CONTROLS THROUGH KIT BUFFERS ON VAON
+Xen en_in 0 0 vaon vaon en sky130_fd_sc_hd__buf_2
+Vc0 c0_in 0 pwl(0 0 0.1n 0 0.15n {b0*vaon})
+Vc1 c1_in 0 pwl(0 0 0.1n 0 0.15n {b1*vaon})
+Vc2 c2_in 0 pwl(0 0 0.1n 0 0.15n {b2*vaon})
+Vc3 c3_in 0 pwl(0 0 0.1n 0 0.15n {b3*vaon})
+Xc0 c0_in 0 0 vaon vaon code0 sky130_fd_sc_hd__buf_2
+Xc1 c1_in 0 0 vaon vaon code1 sky130_fd_sc_hd__buf_2
+Xc2 c2_in 0 0 vaon vaon code2 sky130_fd_sc_hd__buf_2
+Xc3 c3_in 0 0 vaon vaon code3 sky130_fd_sc_hd__buf_2
+
+* LOOP FILTER IMPEDANCE
+Vtune vtune_in 0 {vtune_v}
+Rloop vtune_in vtune 1k
+Cloop vtune 0 2p
+
+* START-UP CHARGE
+* 0.85 fC pushed into tp and pulled from tn at each enable edge gives about 1 mV differential
+* on 1.7 pF a side. Each deck sets t_kick and t_rekick, the times of the two pulses.
+Ikick tn tp pwl(0 0 {t_kick} 0 {t_kick+10e-12} 42.5u {t_kick+30e-12} 42.5u {t_kick+40e-12} 0
++ {t_rekick} 0 {t_rekick+10e-12} 42.5u {t_rekick+30e-12} 42.5u {t_rekick+40e-12} 0)
