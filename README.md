@@ -114,7 +114,7 @@ make sim CORNER=tt TEMP=27 CODE=8 VTUNE=0.9      # frequency, swing and start-up
 
 `make sim` runs the whole circuit with the extracted core, counted at fdiv, and says so. `make wake CORNER=ff` sleeps and wakes on a held code. `make layout` draws the core into build/layout/vco_core.gds, and `make layout-png` redraws doc/vco_core_layout.png from it. `make test` draws the core, runs the pytest tests of the measurement code and `signoff run` on every configuration in signoff/, then prints signoff/pending. `make crossings` runs each block's shortest testbench at the crossings of the supply and temperature ranges, outside CI, and writes doc/crossings.md. `make cal`, `make model-fit` and `make datasheet` stop with a line that names what is not built yet.
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 17 min of wall time (`ci: wall time` line).
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 14 min of wall time (`ci: wall time` line).
 
 ## Corner crossings
 
