@@ -1,0 +1,181 @@
+// Band calibration of dibtank: a binary search of the bank code on a counted fdiv window.
+
+`timescale 1ns / 1ps
+
+module dibtank_cal #(
+    parameter int GUARD = 1,            // counts above target that a kept bit needs
+    parameter int SETTLE_WAIT = 50,     // clk_ref cycles for vtune to reach 0.9 V
+    parameter int TRIAL_SETTLE = 4,     // clk_ref cycles for bank bias and tank
+    parameter int WINDOW = 40,          // clk_ref cycles of counting
+    parameter int RIPPLE = 2            // clk_ref cycles for the ripple counter to settle
+) (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic        fdiv,
+    input  logic [11:0] target,
+    output logic [3:0]  code,
+    output logic        hold,
+    output logic        done,
+    output logic        err
+);
+
+  // RESET AND ENABLE SYNCHRONISERS
+  logic [1:0] reset_sync;
+  logic       reset_n_sync;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n_sync = reset_sync[1];
+
+  logic [1:0] en_sync;
+
+  always_ff @(posedge clk_ref or negedge reset_n_sync)
+    if (!reset_n_sync) en_sync <= 2'b00;
+    else               en_sync <= {en_sync[0], en};
+
+  // A sleep shorter than a clk_ref period still stops fdiv, so en low sets this flop at once
+  // and only a new search clears it.
+  logic slept;
+  logic slept_clear;
+
+  always_ff @(posedge clk_ref or negedge en)
+    if (!en)                               slept <= 1'b1;
+    else if (!reset_n_sync || slept_clear) slept <= 1'b0;
+
+  // FDIV COUNTER
+  // The gating cell's latch is open while fdiv is low, so the window opens and closes on
+  // whole fdiv pulses.
+  logic window;
+  logic count_clear;
+  logic gated_fdiv;
+  logic [11:0] count;
+
+  sky130_fd_sc_hd__dlclkp_1 window_gate (
+      .CLK (fdiv),
+      .GATE(window),
+      .GCLK(gated_fdiv)
+  );
+
+  always_ff @(posedge gated_fdiv or posedge count_clear)
+    if (count_clear) count[0] <= 1'b0;
+    else             count[0] <= ~count[0];
+
+  for (genvar bit_index = 1; bit_index < 12; bit_index++) begin : ripple
+    always_ff @(negedge count[bit_index-1] or posedge count_clear)
+      if (count_clear) count[bit_index] <= 1'b0;
+      else             count[bit_index] <= ~count[bit_index];
+  end
+
+  // SEARCH
+  typedef enum logic [2:0] {
+    WAIT_VTUNE,
+    WAIT_EN,
+    SETTLE,
+    COUNT,
+    SETTLE_RIPPLE,
+    DONE,
+    FAILED
+  } state_t;
+
+  state_t      state;
+  logic [5:0]  timer;
+  logic [3:0]  trial_bit;
+  logic [3:0]  kept;
+  logic [12:0] threshold;
+  logic        fast_enough;
+  logic        dead;
+
+  assign threshold   = {1'b0, target} + 13'(GUARD);
+  assign fast_enough = {1'b0, count} >= threshold;
+  assign dead        = {count, 1'b0} < {1'b0, target};
+
+  always_ff @(posedge clk_ref or negedge reset_n_sync)
+    if (!reset_n_sync) begin
+      state       <= WAIT_VTUNE;
+      timer       <= '0;
+      trial_bit   <= 4'b1000;
+      kept        <= '0;
+      code        <= '0;
+      hold        <= 1'b1;
+      done        <= 1'b0;
+      err         <= 1'b0;
+      window      <= 1'b0;
+      count_clear <= 1'b1;
+      slept_clear <= 1'b0;
+    end else begin
+      slept_clear <= 1'b0;
+      case (state)
+        WAIT_VTUNE:
+          if (timer == 6'(SETTLE_WAIT - 1)) begin
+            timer <= '0;
+            state <= WAIT_EN;
+          end else begin
+            timer <= timer + 1'b1;
+          end
+
+        WAIT_EN:
+          if (en_sync[1]) begin
+            slept_clear <= 1'b1;
+            trial_bit   <= 4'b1000;
+            kept        <= '0;
+            code        <= 4'b1000;
+            count_clear <= 1'b1;
+            timer       <= '0;
+            state       <= SETTLE;
+          end
+
+        SETTLE:
+          if (timer == 6'(TRIAL_SETTLE - 1)) begin
+            timer  <= '0;
+            window <= 1'b1;
+            state  <= COUNT;
+          end else begin
+            timer       <= timer + 1'b1;
+            count_clear <= 1'b0;
+          end
+
+        COUNT:
+          if (timer == 6'(WINDOW - 1)) begin
+            timer  <= '0;
+            window <= 1'b0;
+            state  <= SETTLE_RIPPLE;
+          end else begin
+            timer <= timer + 1'b1;
+          end
+
+        SETTLE_RIPPLE:
+          if (timer != 6'(RIPPLE - 1)) begin
+            timer <= timer + 1'b1;
+          end else if (slept) begin
+            // fdiv stopped inside this search, so it is thrown away
+            timer <= '0;
+            state <= WAIT_EN;
+          end else if (dead) begin
+            err   <= 1'b1;
+            state <= FAILED;
+          end else begin
+            timer       <= '0;
+            count_clear <= 1'b1;
+            if (trial_bit == 4'b0001) begin
+              code  <= fast_enough ? code : kept;
+              hold  <= 1'b0;
+              done  <= 1'b1;
+              state <= DONE;
+            end else begin
+              kept      <= fast_enough ? code : kept;
+              code      <= (fast_enough ? code : kept) | (trial_bit >> 1);
+              trial_bit <= trial_bit >> 1;
+              state     <= SETTLE;
+            end
+          end
+
+        DONE, FAILED: ;
+
+        default: state <= FAILED;
+      endcase
+    end
+
+endmodule
