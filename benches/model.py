@@ -1,0 +1,175 @@
+"""Model bench: fit the model to the whole macro, compare it, and calibrate it with the logic."""
+
+import argparse
+import json
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dibtank import cosim, fit, measure, model, raw  # noqa: E402
+
+TARGETS_HZ = [3.7e9 + 40e6 * step for step in range(11)]
+MEASURE_START = 12e-9
+MEASURE_STOP = 22e-9
+JOBS = int(os.environ.get("MODEL_JOBS", "3"))
+LOAD_CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# TRANSISTOR RUNS
+
+def kit_load(folder):
+    """The fdiv load's kit cell, copied from the PDK for this run only."""
+    library = Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    lines, inside = [], False
+    for line in library.read_text().splitlines():
+        if line.startswith(f".subckt {LOAD_CELL} "):
+            inside = True
+        if inside:
+            lines.append(line)
+            if line.lower().startswith(".ends"):
+                break
+    if not lines or not lines[-1].lower().startswith(".ends"):
+        raise BenchError(f"{LOAD_CELL} not found whole in {library}")
+    path = folder / "load.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def point_name(code, vtune):
+    return f"code{code}_{vtune:.1f}v".replace(".", "p")
+
+
+def write_point(folder, load, code, vtune):
+    run = folder / point_name(code, vtune)
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
+    )
+    (run / "run.sp").write_text(
+        f"dibtank model point, code {code} at {vtune} V tuning\n"
+        f".include {environment('SIGNOFF_HEADER')}\n"
+        f".include {environment('SIGNOFF_NETLIST')}\n"
+        f".include {load}\n"
+        f".param code={code} vtune_v={vtune}\n"
+        ".include benches/model_point.spice\n"
+        ".end\n"
+    )
+    return run
+
+
+def run_point(run):
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+    (run / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed in {run} (exit {result.returncode})")
+    wave = raw.read(run / "point.raw")
+    t = wave["time"]
+    if t[-1] < MEASURE_STOP * 0.999:
+        raise BenchError(f"{run} stopped at {t[-1] * 1e9:.2f} ns, before {MEASURE_STOP * 1e9:.0f} ns")
+    return measure.frequency(t, wave["v(tp)"] - wave["v(tn)"], 0.0, MEASURE_START, MEASURE_STOP)
+
+
+def transistor_frequencies(folder, points):
+    folder.mkdir(parents=True, exist_ok=True)
+    load = kit_load(folder)
+    runs = {point: write_point(folder, load, *point) for point in points}
+    with ThreadPoolExecutor(max_workers=max(JOBS, 1)) as pool:
+        futures = {point: pool.submit(run_point, run) for point, run in runs.items()}
+        return {point: future.result() for point, future in futures.items()}
+
+
+# BENCH
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--fit-only", action="store_true", help="stop after the fit")
+    arguments = parser.parse_args()
+
+    folder = Path(environment("SIGNOFF_DIR"))
+    vaon = float(environment("SIGNOFF_VAON"))
+
+    # Fit
+    points = list(fit.FIT_POINTS)
+    if not arguments.fit_only:
+        points += [point for point in fit.COMPARE_POINTS if point not in points]
+    transistors = transistor_frequencies(folder / "transistors", points)
+    params = fit.fit(transistors)
+    (folder / "fit.json").write_text(json.dumps(params.as_dict(), indent=2) + "\n")
+    (folder / "transistors.json").write_text(json.dumps(
+        [{"code": code, "vtune_v": vtune, "f_hz": f_hz} for (code, vtune), f_hz in transistors.items()], indent=2) + "\n")
+
+    emit("c_fixed_ff", params.c_fixed * 1e15)
+    for bit, value in enumerate(params.c_bit):
+        emit(f"c_bit{bit}_ff", value * 1e15)
+    for name in ("var_low0", "var_low15", "var_high0", "var_high15"):
+        emit(f"{name}_ff", getattr(params, name) * 1e15)
+    if arguments.fit_only:
+        return
+
+    # Agreement at 0.9 V, and at code 15 and 1.3 V beside it
+    checks = list(fit.COMPARE_POINTS) + [(15, model.VTUNE_HIGH), (8, model.VTUNE_MID)]
+    simulated = cosim.model_frequencies(params, checks, folder / "model")
+    errors = {point: abs(simulated[point] / transistors[point] - 1) * 100
+              for point in checks if point in transistors}
+    for code, vtune in fit.COMPARE_POINTS:
+        emit(f"error_code{code}_pct", errors[(code, vtune)])
+    emit("error_pct", max(errors[point] for point in fit.COMPARE_POINTS))
+    emit("error_code15_1v3_pct", errors[(15, model.VTUNE_HIGH)])
+    emit("f_code8_ghz", simulated[(8, model.VTUNE_MID)] / 1e9)
+
+    # Calibration with the logic
+    results = cosim.calibrate(params, TARGETS_HZ, folder / "calibration", vaon=vaon)
+    hits, times, window_errors = 0, [], []
+    expected_count = model.window_count(simulated[(8, model.VTUNE_MID)])
+    lines = []
+    for f_target, result in zip(TARGETS_HZ, results):
+        vtune = None if result.code is None else model.tuning_voltage(params, result.code, f_target)
+        hits += vtune is not None and result.done and not result.err
+        if result.t_done_us is not None:
+            times.append(result.t_done_us)
+        first_code, first_count = result.trials[0]
+        if first_code != 8:
+            raise BenchError(f"the first trial for {f_target / 1e9:.2f} GHz was code {first_code}, not 8")
+        window_errors.append(abs(first_count - expected_count))
+        lines.append(f"{f_target / 1e9:.2f} GHz: code {result.code}, "
+                     f"vtune {'none' if vtune is None else f'{vtune:.3f} V'}, "
+                     f"done {result.t_done_us if result.t_done_us is None else round(result.t_done_us, 3)} us")
+    print("\n".join(lines))
+
+    emit("cal_hits", hits)
+    emit("window_count_error", max(window_errors))
+    if len(times) < len(TARGETS_HZ):
+        raise BenchError(f"done never rose for {len(TARGETS_HZ) - len(times)} of the targets")
+    emit("cal_time_us", max(times))
+    if max(window_errors) > 1:
+        raise BenchError(f"a window at code 8 counted {max(window_errors):.2f} away from the model's own "
+                         f"{expected_count:.2f}, so the bridge does not count fdiv's edges once each")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, fit.FitError, model.ModelError, measure.MeasureError, raw.RawFileError, cosim.CosimError) as error:
+        sys.exit(f"model bench: {error}")

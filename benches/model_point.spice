@@ -1,0 +1,15 @@
+* Body of the model fit and comparison runs: the whole macro running from its operating point
+* on a 50 mV differential kick, recorded for 22 ns.
+.param t_kick=1u t_rekick=2u
+.include benches/macro.spice
+.param code_at_start=1
+Ven en_in 0 {vaon}
+
+* 42.5 fC into tp and out of tn puts about 50 mV across the tank
+Ikick50 tn tp pwl(0 0 50p 0 60p 2.125m 80p 2.125m 90p 0)
+
+.tran 5p 22n
+.control
+run
+write point.raw v(tp) v(tn)
+.endc
