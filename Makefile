@@ -15,7 +15,7 @@ corner_ff := fast
 corner_fast := fast
 SIGNOFF_CORNER := $(corner_$(CORNER))
 
-.PHONY: sim wake test cells check-args crossings crossing-runs cal layout layout-png model-fit datasheet
+.PHONY: sim wake test cells check-args crossings crossing-runs cal logic layout layout-png model-fit datasheet
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
@@ -79,6 +79,9 @@ build/crossings/%.log:
 
 cal:
 	@echo "make cal: the calibration logic and the model are not built yet"; exit 1
+
+logic:
+	$(PYTHON) tb/run.py
 
 layout: build/layout/vco_core.gds
 
