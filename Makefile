@@ -15,7 +15,7 @@ corner_ff := fast
 corner_fast := fast
 SIGNOFF_CORNER := $(corner_$(CORNER))
 
-.PHONY: sim wake test cells check-args crossings crossing-runs cal logic layout layout-png model-fit datasheet
+.PHONY: sim wake test cells check-args crossings crossing-runs cal logic layout layout-png model-fit held-code stress datasheet
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
@@ -91,8 +91,29 @@ build/layout/vco_core.gds: layout/vco_core.py cells/vco_core.py
 layout-png: layout
 	$(PYEDA) layout/png.py
 
-model-fit:
-	@echo "make model-fit: the Verilog-A model and its fit are not built yet"; exit 1
+# MODEL
+# Each fit is eleven extracted-core runs a corner, so the three corners run side by side.
+model-fit: cells layout
+	rm -rf build/model-fit
+	@$(MAKE) --no-print-directory -j 3 $(foreach corner,typical slow fast,build/model-fit/$(corner).log)
+	$(PYTHON) model/collect.py build/model-fit model/fit
+
+build/model-fit/%.log:
+	@mkdir -p $(@D)
+	MODEL_JOBS=2 signoff sim $(CONFIG) model_fit --corner $* --samples 0 -j 1 --out build/model-fit/$* > $@ 2>&1; \
+	  status=$$?; cat $@; exit $$status
+
+# Twelve fits at the ends of the supply and temperature range, then calibrations on them.
+held-code: cells layout
+	$(PYTHON) model/held_code.py fits --jobs 4
+	$(PYTHON) model/held_code.py report
+
+stress: cells layout
+	@mkdir -p doc/runs
+	@command="signoff sim $(CONFIG) stress --corner fast --samples 0 -j 1 --out build/stress"; \
+	  echo "$$command" > doc/runs/stress.txt; $$command >> doc/runs/stress.txt 2>&1; status=$$?; \
+	  cat doc/runs/stress.txt; exit $$status
 
 datasheet:
-	@echo "make datasheet: the datasheet is not built yet"; exit 1
+	@test -f build/signoff/dibtank/report.json || $(MAKE) --no-print-directory test
+	$(PYTHON) doc/datasheet.py

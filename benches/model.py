@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import math
 import os
 import subprocess
 import sys
@@ -138,6 +137,9 @@ def main():
     emit("error_pct", max(errors[point] for point in fit.COMPARE_POINTS))
     emit("error_code15_1v3_pct", errors[(15, model.VTUNE_HIGH)])
     emit("f_code8_ghz", simulated[(8, model.VTUNE_MID)] / 1e9)
+    (folder / "agreement.json").write_text(json.dumps(
+        [{"code": code, "vtune_v": vtune, "model_hz": simulated[(code, vtune)], "transistors_hz": transistors.get((code, vtune))}
+         for code, vtune in checks], indent=2) + "\n")
 
     # Calibration with the logic
     results = cosim.calibrate(params, TARGETS_HZ, folder / "calibration", vaon=vaon)
@@ -157,6 +159,11 @@ def main():
                      f"vtune {'none' if vtune is None else f'{vtune:.3f} V'}, "
                      f"done {result.t_done_us if result.t_done_us is None else round(result.t_done_us, 3)} us")
     print("\n".join(lines))
+    (folder / "calibration.json").write_text(json.dumps([
+        {"target_hz": f_target, "code": result.code, "trials": result.trials, "done": result.done, "err": result.err,
+         "t_done_us": result.t_done_us,
+         "vtune_v": None if result.code is None else model.tuning_voltage(params, result.code, f_target)}
+        for f_target, result in zip(TARGETS_HZ, results)], indent=2) + "\n")
 
     emit("cal_hits", hits)
     emit("window_count_error", max(window_errors))

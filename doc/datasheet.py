@@ -1,0 +1,413 @@
+"""Writes doc/datasheet.md and its plots from the last signoff runs and the recorded make runs."""
+
+import csv
+import json
+import subprocess
+import sys
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from dibtank import model, raw  # noqa: E402
+
+MACRO_RUN = ROOT / "build/signoff/dibtank"
+CORE_RUN = ROOT / "build/signoff/core"
+DOC = ROOT / "doc"
+CORNERS = ["typical", "slow", "fast"]
+CORNER_WORDS = {"typical": "tt, 1.8 V, 27 C", "slow": "ss, 1.71 V, -40 C, high R and C",
+                "fast": "ff, 1.89 V, 85 C, low R and C"}
+COLOURS = {"typical": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def need(path, how):
+    if not path.exists():
+        raise DatasheetError(f"{path.relative_to(ROOT)} is missing; {how}")
+    return path
+
+
+def read_json(path, how):
+    try:
+        return json.loads(need(path, how).read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path.relative_to(ROOT)} is not JSON: {error}") from error
+
+
+# INPUTS
+
+SIGNOFF_HOW = "run `make test` (or `signoff run` on both configurations) first"
+
+
+def macro_report():
+    report = read_json(MACRO_RUN / "report.json", SIGNOFF_HOW)
+    values = {}
+    with need(MACRO_RUN / "spec/values.csv", SIGNOFF_HOW).open() as handle:
+        for row in csv.DictReader(handle):
+            values.setdefault(row["row"], []).append(row)
+    return report, values
+
+
+def spec_rows():
+    rows = []
+    for name in ("signoff/dibtank.limits.toml", "signoff/dibtank.toml"):
+        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    return rows
+
+
+def model_run(corner):
+    folder = MACRO_RUN / "spec/model" / corner
+    how = "the model bench of the last signoff run did not finish at this corner"
+    params = model.Params.from_dict(read_json(folder / "fit.json", how))
+    transistors = read_json(folder / "transistors.json", how)
+    calibration = read_json(folder / "calibration.json", how)
+    agreement = read_json(folder / "agreement.json", how)
+    return params, transistors, calibration, agreement
+
+
+def recorded_line(path, bench):
+    text = need(path, f"run `make {path.stem}` to record it").read_text()
+    for line in text.splitlines():
+        if line.startswith(f"{bench} ") and ":" in line and "=" in line:
+            return dict((name.strip(), float(value)) for name, value in
+                        (item.split("=") for item in line.split(":", 1)[1].split(",")))
+    raise DatasheetError(f"{path.relative_to(ROOT)} holds no figures of {bench}")
+
+
+# PLOTS
+
+def plot_tuning(fits, values, output):
+    figure, axes = plt.subplots(1, 3, figsize=(11, 3.8), sharey=True)
+    vtune = np.linspace(0.4, 1.4, 101)
+    for axis, corner in zip(axes, CORNERS):
+        params, transistors = fits[corner][0], fits[corner][1]
+        for code in range(16):
+            axis.plot(vtune, [model.frequency(params, code, v) / 1e9 for v in vtune], color="0.55", lw=0.8)
+        axis.plot([p["vtune_v"] for p in transistors], [p["f_hz"] / 1e9 for p in transistors], "o",
+                  color=COLOURS[corner], ms=4, label="transistors, fit runs")
+        span = [(1.3, row_value(values, "coverage_low", corner)), (0.5, row_value(values, "coverage_high", corner))]
+        axis.plot([v for v, _ in span], [f for _, f in span], "s", mfc="none", color="k", ms=6,
+                  label="transistors, span runs")
+        axis.axhspan(3.7, 4.1, color="tab:orange", alpha=0.12)
+        axis.set_title(f"{corner} ({CORNER_WORDS[corner].split(',')[0]})")
+        axis.set_xlabel("vtune (V)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("tank frequency (GHz)")
+    axes[0].legend(fontsize=7, loc="lower left")
+    figure.suptitle("Tuning curves of codes 0 (top) to 15, model fitted to the extracted core", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    plt.close(figure)
+
+
+def plot_start(output):
+    figure, axes = plt.subplots(1, 2, figsize=(11, 3.4))
+    for corner in ("typical", "slow"):
+        wave = raw.read(need(MACRO_RUN / f"spec/startup/{corner}/startup.raw", SIGNOFF_HOW))
+        axes[0].plot(wave["time"] * 1e9, wave["v(tp)"] - wave["v(tn)"], lw=0.5, color=COLOURS[corner], label=corner)
+        wave = raw.read(need(MACRO_RUN / f"spec/wake/{corner}/wake.raw", SIGNOFF_HOW))
+        axes[1].plot(wave["time"] * 1e9, wave["v(tp)"] - wave["v(tn)"], lw=0.5, color=COLOURS[corner], label=corner)
+        axes[1].plot(wave["time"] * 1e9, wave["v(fdiv)"] + 2.5, lw=0.8, color=COLOURS[corner])
+    axes[0].set_title("first start-up, code 15 at 1.3 V (en rises at 1 ns)", fontsize=9)
+    axes[1].set_title("sleep at 40 ns, wake at 100 ns, held code 15; fdiv above", fontsize=9)
+    for axis in axes:
+        axis.set_xlabel("time (ns)")
+        axis.set_ylabel("V")
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    plt.close(figure)
+
+
+def plot_calibration(calibration, output, f_target=3.9e9):
+    record = min(calibration, key=lambda item: abs(item["target_hz"] - f_target))
+    figure, axis = plt.subplots(figsize=(7, 3.2))
+    times = [trial[2] / 1e3 for trial in record["trials"]]
+    codes = [trial[0] for trial in record["trials"]]
+    axis.step([0] + times + [record["t_done_us"]], [0] + codes + [record["code"]], where="post", color="tab:blue")
+    target = round(model.window_count(record["target_hz"]))
+    for time, code, count in zip(times, codes, (trial[1] for trial in record["trials"])):
+        axis.annotate(f"{count}", (time, code), textcoords="offset points", xytext=(4, 4), fontsize=8)
+    axis.axvline(record["t_done_us"], color="0.5", ls="--", lw=0.8)
+    axis.set_xlabel("time after reset release (us)")
+    axis.set_ylabel("trial code")
+    axis.set_title(f"Calibration for {record['target_hz'] / 1e9:.2f} GHz (target count {target}) at the typical "
+                   f"corner, model with logic; counts beside each window's close", fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    plt.close(figure)
+
+
+# TABLES
+
+def row_value(values, name, corner):
+    for row in values.get(name, []):
+        if row["where"] == corner:
+            return float(row["value"])
+    raise DatasheetError(f"the last signoff run has no figure of {name} at {corner}")
+
+
+def margin(row, value):
+    if "min" in row and "max" in row:
+        return min(value - row["min"], row["max"] - value)
+    return value - row["min"] if "min" in row else row["max"] - value
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts)
+
+
+def source(figure):
+    bench = figure.split(".")[0]
+    if bench == "model":
+        return "model with logic, fitted to the extracted core"
+    if bench == "logic":
+        return "RTL in Icarus"
+    if bench == "flow":
+        return "routed logic"
+    return "extracted core"
+
+
+def rows_table(report, values):
+    statuses = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    lines = ["| Row | Limit | Worst | Where | Margin | Source | Status |", "|---|---|---|---|---|---|---|"]
+    for row in spec_rows():
+        unit = row.get("unit", "")
+        measured = [(float(item["value"]), item["where"]) for item in values.get(row["name"], []) if item["value"]]
+        if measured:
+            worst_value, where = min(measured, key=lambda item: margin(row, item[0]))
+            worst = f"{worst_value:.4g} {unit}".strip()
+            room = f"{margin(row, worst_value):.3g} {unit}".strip()
+        else:
+            worst, where, room = "not measured", "", ""
+        status = statuses.get(row["name"], "not judged")
+        kind = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"| {row['about']} | {limit_text(row)} {unit}{kind} | {worst} | {where} | {room} | "
+                     f"{source(row['figure'])} | {status} |")
+    return lines
+
+
+def tuning_table(fits):
+    lines = ["| Code | " + " | ".join(f"{corner} {v} V" for corner in CORNERS for v in (0.5, 0.9, 1.3)) + " |",
+             "|---|" + "---|" * 9]
+    for code in range(16):
+        cells = [f"{model.frequency(fits[corner][0], code, v) / 1e9:.3f}" for corner in CORNERS for v in (0.5, 0.9, 1.3)]
+        lines.append(f"| {code} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def calibration_table(fits, values):
+    lines = ["| Target (GHz) | " + " | ".join(f"{corner} code, vtune (V)" for corner in CORNERS) + " |",
+             "|---|---|---|---|"]
+    for index, record in enumerate(fits["typical"][2]):
+        cells = []
+        for corner in CORNERS:
+            entry = fits[corner][2][index]
+            vtune = "misses" if entry["vtune_v"] is None else f"{entry['vtune_v']:.3f}"
+            cells.append(f"{entry['code']}, {vtune}")
+        lines.append(f"| {record['target_hz'] / 1e9:.2f} | " + " | ".join(cells) + " |")
+    lines += ["", "| Figure | " + " | ".join(CORNERS) + " |", "|---|---|---|---|"]
+    for name, label in (("cal_targets", "targets held (of 11)"), ("cal_time", "reset release to done, worst (us)"),
+                        ("model_agreement", "model against transistors, worst of codes 0, 7, 15 (%)")):
+        lines.append(f"| {label} | " + " | ".join(f"{row_value(values, name, corner):.4g}" for corner in CORNERS) + " |")
+    return lines
+
+
+def agreement_table(fits):
+    lines = ["| Corner | Code | vtune (V) | Transistors (GHz) | Model (GHz) | Error (%) |", "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for item in fits[corner][3]:
+            if item["transistors_hz"] is None:
+                continue
+            error = (item["model_hz"] / item["transistors_hz"] - 1) * 100
+            lines.append(f"| {corner} | {item['code']} | {item['vtune_v']} | {item['transistors_hz'] / 1e9:.4f} | "
+                         f"{item['model_hz'] / 1e9:.4f} | {error:+.3f} |")
+    return lines
+
+
+# DOCUMENT
+
+def main():
+    report, values = macro_report()
+    core = read_json(CORE_RUN / "report.json", SIGNOFF_HOW)
+    fits = {corner: model_run(corner) for corner in CORNERS}
+    stress = recorded_line(DOC / "runs/stress.txt", "stress")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    when = datetime.fromtimestamp((MACRO_RUN / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+
+    plot_tuning(fits, values, DOC / "tuning_curves.png")
+    plot_start(DOC / "startup_wake.png")
+    plot_calibration(fits["typical"][2], DOC / "calibration.png")
+
+    pending = (ROOT / "signoff/pending").read_text().strip().splitlines()
+    figure = report["figures"]
+    text = [
+        "# dibtank datasheet",
+        "",
+        "dibtank is a self-calibrating LC VCO hard macro for 3.7 to 4.1 GHz on SKY130, with a divide-by-16 output",
+        "(fdiv) and a band calibration that finds the 4-bit bank code from a 25 MHz reference. It sleeps between",
+        "bursts and wakes on its held code.",
+        "",
+        f"Generated by `make datasheet` (doc/datasheet.py) on {when} from `signoff run signoff/dibtank.toml` "
+        f"(verdict SIGNOFF {report['verdict']}) and `signoff run signoff/core.toml` of that day, at commit {commit}, and from",
+        "the recorded runs named below. Transistor figures are from the whole macro with the core simulated from its",
+        "extraction (capacitance only) and the tank, buffers and prescaler from their schematics with estimated wire",
+        "loads. Calibration figures are from the Verilog-A model, fitted to those transistor runs at the same corner,",
+        "co-simulated with the RTL of the logic.",
+        "",
+        "## Pins",
+        "",
+        "| Pin | Type | Domain | Function |",
+        "|---|---|---|---|",
+        "| vdd | supply | 1.71 to 1.89 V | gated supply of the core and the prescaler |",
+        "| vaon | supply | 1.71 to 1.89 V | always-on supply of the bank bias, the isolation gate and the logic |",
+        "| vss | ground | | common ground, inductor centre tap |",
+        "| vtune | analog in | 0.5 to 1.3 V | varactor control, a higher vtune gives a lower frequency |",
+        "| en | digital in | vaon | high runs, low sleeps |",
+        "| code0 to code3 | digital in | vaon | band code, code 15 gives the lowest band |",
+        "| fdiv | digital out | vaon | tank frequency divided by 16, held low in sleep |",
+        "| tp, tn | analog | | tank nodes, to the 1 nH inductors outside the drawn core |",
+        "",
+        "The calibration logic (rtl/dibtank_cal.sv) runs on vaon.",
+        "",
+        "| Port | Direction | Function |",
+        "|---|---|---|",
+        "| clk_ref | in | 25 MHz reference |",
+        "| rst_n | in | asynchronous reset, released synchronously; a release starts a calibration |",
+        "| en | in | the macro's enable; low during a search discards it, and the search restarts when en is high |",
+        "| fdiv | in | the macro's output |",
+        "| target[11:0] | in | expected count of fdiv rises in one 1.6 us window, f_target x 1.6 us / 16 (390 at 3.9 GHz) |",
+        "| code[3:0] | out | band code to the macro, held through sleep until rst_n |",
+        "| hold | out | asks the PLL to hold vtune at 0.9 V, from reset until done |",
+        "| done | out | the code is final |",
+        "| err | out | a window counted under half the target (dead fdiv); done stays low |",
+        "",
+        "vtune must reach 0.9 V within 2 us of the release of rst_n, the wait before the first trial.",
+        "",
+        "## Operating conditions",
+        "",
+        "| Condition | Range |",
+        "|---|---|",
+        "| vdd, vaon | 1.71 to 1.89 V |",
+        "| temperature | -40 to 85 C |",
+        "| vtune | 0.5 to 1.3 V |",
+        "| clk_ref | 25 MHz |",
+        "| inductor | 1 nH a side, Q of 10, centre tap to vss |",
+        "",
+        "The corners of every figure are " + "; ".join(f"{corner} ({words})" for corner, words in CORNER_WORDS.items()) + ".",
+        "",
+        "## Specification rows",
+        "",
+        "Worst value over the corners of each row and its margin to the limit (positive is met).",
+        "",
+        *rows_table(report, values),
+        "",
+        "## Tuning",
+        "",
+        "![tuning curves](tuning_curves.png)",
+        "",
+        "Tank frequency in GHz of every code from the model of each corner (model bench of the signoff run). The",
+        "transistor points of the fit runs and of the span testbenches are marked in the plot.",
+        "",
+        *tuning_table(fits),
+        "",
+        "The model against the transistors (model bench, whole macro with the extracted core, 10 ns measured at the tank):",
+        "",
+        *agreement_table(fits),
+        "",
+        f"The chain testbench counts code 8 at 0.9 V at {row_value(values, 'function_typical', 'typical'):.4f} GHz on the transistors at the typical",
+        "corner, over a longer record than the model bench's.",
+        "",
+        "## Start-up and wake",
+        "",
+        "![start-up and wake](startup_wake.png)",
+        "",
+        "| Figure | " + " | ".join(CORNERS) + " |",
+        "|---|---|---|---|",
+        *[f"| {label} | " + " | ".join(f"{row_value(values, name, corner):.3g}" for corner in CORNERS) + " |"
+          for name, label in (("startup_time", "first start-up to 10% of final swing (ns)"),
+                              ("wake_time", "wake after 60 ns sleep to 10% of final swing (ns)"),
+                              ("buffer_start", "buffers within 10% of each rail after wake (ns)"),
+                              ("wake_fdiv", "first fdiv rise after wake (ns)"),
+                              ("short_sleep_release", "isolation release after a 5 ns sleep (ns)"))],
+        "",
+        "These come from the startup, wake and wake_short testbenches of the signoff run (extracted core).",
+        "",
+        "## Calibration",
+        "",
+        "![calibration](calibration.png)",
+        "",
+        "Chosen code and the tuning voltage that holds each target, by the model of each corner (model bench).",
+        "",
+        *calibration_table(fits, values),
+        "",
+        "A held code must also hold its target after the supply and temperature move to the other end of their",
+        "range. `make held-code` calibrates at one end and checks at the other, both ways round. Its recorded result",
+        "is in held_code.md.",
+        "",
+        "## Power, noise and pushing",
+        "",
+        "| Figure | Value | Run |",
+        "|---|---|---|",
+        f"| active power, code 7 at 0.9 V, typical (mW) | {figure['spec.active_power']:.3g} | power testbench, extracted core |",
+        f"| sleep current from vdd, fast, 1.89 V, 85 C (uA) | {figure['spec.sleep_current']:.3g} | sleep testbench, extracted core |",
+        f"| phase noise at 1 MHz, typical (dBc/Hz) | {figure['spec.phase_noise']:.4g} | noise testbench: an estimate from .noise and the loaded tank Q in Leeson's formula, since ngspice has no periodic noise analysis |",
+        f"| frequency pushing by vdd near 3.9 GHz, typical (MHz/V) | {figure['spec.pushing']:.4g} | pushing testbench, extracted core |",
+        "",
+        "## Device voltages",
+        "",
+        "Peak voltages at the fast corner over codes 0 and 15 at 0.5 and 1.3 V, and at a lock point (code 8 at 1.1 V),",
+        "against the kit's 1.95 V rating of the 1.8 V devices. They come from the stress testbench (extracted core),",
+        "recorded by `make stress` in runs/stress.txt. Every band-corner peak is above the rating, an open item.",
+        "",
+        "| Device | Voltage | Band corners (V) | Lock point (V) |",
+        "|---|---|---|---|",
+        *[f"| {device} | {what} | {stress[name]:.3g} | {stress['lock_' + name]:.3g} |"
+          for device, what, name in (("bank switch, off", "gate to drain", "switch_vgd_v"),
+                                     ("varactor", "gate oxide", "varactor_oxide_v"),
+                                     ("pair", "source to gate", "pair_vgs_v"),
+                                     ("pair", "gate to drain", "pair_vgd_v"),
+                                     ("pair", "source to drain", "pair_vds_v"))],
+        "",
+        "## Area",
+        "",
+        f"The drawn core (pair, tail, header, varactors and bank) is {core['figures']['vco_core.area_um2']:.0f} um2, with "
+        f"{core['figures']['vco_core.wiring_fF']:.0f} fF of extracted wiring (`signoff run signoff/core.toml`, "
+        f"SIGNOFF {core['verdict']}).",
+        "",
+        "![layout](vco_core_layout.png)",
+        "",
+        "## Open items",
+        "",
+        "Every item of signoff/pending at generation:",
+        "",
+        *[f"- {line}" for line in pending if line.strip()],
+        "",
+    ]
+    (DOC / "datasheet.md").write_text("\n".join(text))
+    print(f"wrote {(DOC / 'datasheet.md').relative_to(ROOT)} and its plots from the runs of {when}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (DatasheetError, model.ModelError, raw.RawFileError, KeyError) as error:
+        sys.exit(f"make datasheet: {error}")
