@@ -15,7 +15,7 @@ corner_ff := fast
 corner_fast := fast
 SIGNOFF_CORNER := $(corner_$(CORNER))
 
-.PHONY: sim wake test cells check-args crossings crossing-runs cal layout layout-png model-fit datasheet
+.PHONY: sim wake test cells check-args crossings crossing-runs model cal layout layout-png model-fit datasheet
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
@@ -76,6 +76,15 @@ build/crossings/%.log:
 	@mkdir -p $(@D)
 	@command="signoff sim $(CROSSING_CONFIG) $(*D) --corner $(*F)$(crossing_at) --samples 0 -j 1 --out build/crossings/$*"; \
 	  echo "$$command"; echo "$$command" > $@; $$command >> $@ 2>&1; echo "exit $$?" >> $@
+
+# MODEL
+MODEL_PARAMS = model/fit/$(SIGNOFF_CORNER).json
+
+model: build/model/dibtank.osdi
+
+build/model/dibtank.osdi: model/dibtank.va
+	@mkdir -p $(@D)
+	openvaf model/dibtank.va -o $@
 
 cal:
 	@echo "make cal: the calibration logic and the model are not built yet"; exit 1
