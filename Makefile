@@ -86,8 +86,11 @@ build/model/dibtank.osdi: model/dibtank.va
 	@mkdir -p $(@D)
 	openvaf model/dibtank.va -o $@
 
-cal:
-	@echo "make cal: the calibration logic and the model are not built yet"; exit 1
+cal: build/model/dibtank.osdi
+	@test -n "$(SIGNOFF_CORNER)" || { echo "CORNER must be tt, ss or ff (or typical, slow, fast), not '$(CORNER)'"; exit 2; }
+	@test -n "$(FTARGET)" || { echo "FTARGET must give the target in Hz, for example make cal FTARGET=3.9e9"; exit 2; }
+	@test -f $(MODEL_PARAMS) || { echo "$(MODEL_PARAMS) is missing, so the $(SIGNOFF_CORNER) corner has no fitted model yet (make model-fit)"; exit 2; }
+	$(PYTHON) -m dibtank.cosim cal --params $(MODEL_PARAMS) --target '$(FTARGET)' --folder build/cal/$(SIGNOFF_CORNER)
 
 layout: build/layout/vco_core.gds
 
