@@ -483,7 +483,9 @@ def read_calibration(log, path, plan):
             fdiv = measure.frequency(vectors["time"], vectors[name], plan.vaon / 2,
                                      t_start=window[0], t_stop=window[1])
         except measure.MeasureError as error:
-            raise CosimError(f"first window of the {result.target_hz / 1e9:.4f} GHz copy: {error}") from None
+            # A dead fdiv is an outcome of the run (err), so it is noted, not raised
+            result.note = "; ".join(filter(None, [result.note, f"no model frequency in the first window: {error}"]))
+            continue
         result.first_window_hz = float(model.DIVIDE * fdiv)
     return results
 

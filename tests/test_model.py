@@ -73,6 +73,15 @@ def test_calibration_ends_on_a_code_that_holds_the_target(calibration_run):
     assert model.tuning_voltage(model.Params(), result.code, 3.9e9) is not None
 
 
+def test_dead_fdiv_ends_in_err_with_a_note(tmp_path):
+    asleep = model.Params(t_start=20e-6)
+    (result,) = cosim.calibrate(asleep, [3.9e9], tmp_path)
+    assert result.err and not result.done
+    assert result.code is None and result.t_done_us is None
+    assert result.trials == [(8, 0)]
+    assert "err rose" in result.note
+
+
 # FAILED RUNS
 
 def test_truncated_raw_file_is_an_error(frequencies_run, tmp_path):
