@@ -29,6 +29,8 @@ CODE_EDGE_S = 100e-12
 TARGET_BITS = 12
 MAX_COPIES = 32                 # the Icarus shim carries at most 32 bits a port
 
+# The model's phase has no truncation error, so nothing but these bounds keeps the steps short
+# enough to sample every fdiv edge.
 FREQUENCY_STEPS = 64            # steps an fdiv period in the model-only run
 FREQUENCY_PERIODS = 80          # fdiv periods of the slowest point that are measured
 CAL_STEPS = 8                   # steps an fdiv period of the fastest band

@@ -1,4 +1,4 @@
-// Copies of the band calibration logic for one co-simulation, one copy a target, reporting each trial.
+// Copies of the band calibration logic for co-simulation, one a target, with a report of each trial.
 
 `timescale 1ns / 1ps
 
@@ -20,8 +20,9 @@ module dibtank_cal_bank #(
     output logic [COPIES-1:0] err
 );
 
-  // d_cosim's Icarus shim carries at most 32 bits a port, so the codes leave bit by bit and the
-  // targets come in as a parameter.
+  // libvvp runs one simulation a process, so every copy shares this one d_cosim instance. The
+  // Icarus shim carries at most 32 bits a port, so the codes leave bit by bit and the targets
+  // come in as a parameter.
 
   initial $display("dibtank_cal_bank copies %0d guard %0d", COPIES, GUARD);
 
