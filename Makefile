@@ -15,7 +15,7 @@ corner_ff := fast
 corner_fast := fast
 SIGNOFF_CORNER := $(corner_$(CORNER))
 
-.PHONY: sim wake test cells check-args crossings crossing-runs cal logic layout layout-png model-fit held-code stress datasheet
+.PHONY: sim wake test cells check-args crossings crossing-runs model cal logic layout layout-png model-fit held-code stress datasheet
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
@@ -77,8 +77,20 @@ build/crossings/%.log:
 	@command="signoff sim $(CROSSING_CONFIG) $(*D) --corner $(*F)$(crossing_at) --samples 0 -j 1 --out build/crossings/$*"; \
 	  echo "$$command"; echo "$$command" > $@; $$command >> $@ 2>&1; echo "exit $$?" >> $@
 
-cal:
-	@echo "make cal: the calibration logic and the model are not built yet"; exit 1
+# MODEL
+MODEL_PARAMS = model/fit/$(SIGNOFF_CORNER).json
+
+model: build/model/dibtank.osdi
+
+build/model/dibtank.osdi: model/dibtank.va
+	@mkdir -p $(@D)
+	openvaf model/dibtank.va -o $@
+
+cal: build/model/dibtank.osdi
+	@test -n "$(SIGNOFF_CORNER)" || { echo "CORNER must be tt, ss or ff (or typical, slow, fast), not '$(CORNER)'"; exit 2; }
+	@test -n "$(FTARGET)" || { echo "FTARGET must give the target in Hz, for example make cal FTARGET=3.9e9"; exit 2; }
+	@test -f $(MODEL_PARAMS) || { echo "$(MODEL_PARAMS) is missing, so the $(SIGNOFF_CORNER) corner has no fitted model yet (make model-fit)"; exit 2; }
+	$(PYTHON) -m dibtank.cosim cal --params $(MODEL_PARAMS) --target '$(FTARGET)' --folder build/cal/$(SIGNOFF_CORNER)
 
 logic:
 	$(PYTHON) tb/run.py

@@ -151,7 +151,7 @@ def main():
         hits += vtune is not None and result.done and not result.err
         if result.t_done_us is not None:
             times.append(result.t_done_us)
-        first_code, first_count = result.trials[0]
+        first_code, first_count, _ = result.trials[0]
         if first_code != 8:
             raise BenchError(f"the first trial for {f_target / 1e9:.2f} GHz was code {first_code}, not 8")
         window_errors.append(abs(first_count - expected_count))

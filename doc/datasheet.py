@@ -134,7 +134,7 @@ def plot_start(output):
 def plot_calibration(calibration, output, f_target=3.9e9):
     record = min(calibration, key=lambda item: abs(item["target_hz"] - f_target))
     figure, axis = plt.subplots(figsize=(7, 3.2))
-    times = [trial[2] / 1e3 for trial in record["trials"]]
+    times = [trial[2] for trial in record["trials"]]
     codes = [trial[0] for trial in record["trials"]]
     axis.step([0] + times + [record["t_done_us"]], [0] + codes + [record["code"]], where="post", color="tab:blue")
     target = round(model.window_count(record["target_hz"]))
