@@ -1,0 +1,1 @@
+set ::sta_preset_clear_arcs_enabled 1
