@@ -15,7 +15,7 @@ corner_ff := fast
 corner_fast := fast
 SIGNOFF_CORNER := $(corner_$(CORNER))
 
-.PHONY: sim wake test cells check-args crossings crossing-runs cal layout layout-png model-fit datasheet
+.PHONY: sim wake test cells check-args crossings crossing-runs cal flow layout layout-png model-fit datasheet
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
@@ -79,6 +79,10 @@ build/crossings/%.log:
 
 cal:
 	@echo "make cal: the calibration logic and the model are not built yet"; exit 1
+
+# The calibration logic through the stock OpenROAD flow, in build/flow.
+flow:
+	$(PYTHON) flow/run.py
 
 layout: build/layout/vco_core.gds
 
