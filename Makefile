@@ -15,7 +15,7 @@ corner_ff := fast
 corner_fast := fast
 SIGNOFF_CORNER := $(corner_$(CORNER))
 
-.PHONY: sim wake test cells check-args crossings crossing-runs model cal logic layout layout-png model-fit held-code stress datasheet
+.PHONY: sim wake test cells check-args crossings crossing-runs model cal logic flow layout layout-png model-fit held-code stress datasheet
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
@@ -94,6 +94,10 @@ cal: build/model/dibtank.osdi
 
 logic:
 	$(PYTHON) tb/run.py
+
+# The calibration logic through the stock OpenROAD flow, in build/flow.
+flow:
+	$(PYTHON) flow/run.py
 
 layout: build/layout/vco_core.gds
 

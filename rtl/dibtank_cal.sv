@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module dibtank_cal #(
-    parameter int GUARD = 1,            // counts above target that a kept bit needs
+    parameter int GUARD = 4,            // counts above target; most room for a held code over supply and temperature
     parameter int SETTLE_WAIT = 50,     // clk_ref cycles for vtune to reach 0.9 V
     parameter int TRIAL_SETTLE = 4,     // clk_ref cycles for bank bias and tank
     parameter int WINDOW = 40,          // clk_ref cycles of counting
@@ -44,6 +44,14 @@ module dibtank_cal #(
   always_ff @(posedge clk_ref or negedge en)
     if (!en)                               slept <= 1'b1;
     else if (!reset_n_sync || slept_clear) slept <= 1'b0;
+
+  // The set lands at any time, so the search reads it only through two more flops. A sleep
+  // inside a window is still seen by the compare, two cycles after the window closes.
+  logic [1:0] slept_sync;
+
+  always_ff @(posedge clk_ref or negedge reset_n_sync)
+    if (!reset_n_sync) slept_sync <= 2'b00;
+    else               slept_sync <= {slept_sync[0], slept};
 
   // FDIV COUNTER
   // The gating cell's latch is open while fdiv is low, so the window opens and closes on
@@ -149,7 +157,7 @@ module dibtank_cal #(
         SETTLE_RIPPLE:
           if (timer != 6'(RIPPLE - 1)) begin
             timer <= timer + 1'b1;
-          end else if (slept) begin
+          end else if (slept_sync[1]) begin
             // fdiv stopped inside this search, so it is thrown away
             timer <= '0;
             state <= WAIT_EN;
