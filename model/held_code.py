@@ -3,6 +3,7 @@
 import argparse
 import json
 import subprocess
+from datetime import date
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -57,12 +58,13 @@ def report(runs, output):
         "| Corner | Calibrated at | Checked at | Held targets | Least room up (MHz) | Least room down (MHz) |",
         "|---|---|---|---|---|---|",
     ]
-    worst = None
+    worst, guard = None, None
     for corner in CORNERS:
         for first, second in PAIRS:
             calibrated, checked = load(runs, corner, first), load(runs, corner, second)
             supply = ENDS[first][1]
             results = cosim.calibrate(calibrated, TARGETS_HZ, runs / "calibration" / f"{corner}_{first}", vaon=supply)
+            guard = results[0].guard
             held, room_up, room_down = 0, [], []
             for f_target, result in zip(TARGETS_HZ, results):
                 if result.code is None or not result.done:
@@ -78,9 +80,11 @@ def report(runs, output):
             lines.append(f"| {corner} | {describe[first]} | {describe[second]} | {held} of {len(TARGETS_HZ)} | "
                          f"{min(room_up) / 1e6:.1f} | {min(room_down) / 1e6:.1f} |")
             print(lines[-1], flush=True)
-    lines += ["", f"Worst room over every case: {worst / 1e6:.1f} MHz.", ""]
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    lines += ["", f"The logic's guard was {guard} counts. Worst room over every case: {worst / 1e6:.1f} MHz.",
+              "", f"Run on {date.today().isoformat()} at commit {commit}.", ""]
     output.write_text("\n".join(lines))
-    print(lines[-2])
+    print(lines[-4])
     return worst
 
 
