@@ -86,7 +86,7 @@ build/model/dibtank.osdi: model/dibtank.va
 	@mkdir -p $(@D)
 	openvaf model/dibtank.va -o $@
 
-cal: build/model/dibtank.osdi
+cal:
 	@test -n "$(SIGNOFF_CORNER)" || { echo "CORNER must be tt, ss or ff (or typical, slow, fast), not '$(CORNER)'"; exit 2; }
 	@test -n "$(FTARGET)" || { echo "FTARGET must give the target in Hz, for example make cal FTARGET=3.9e9"; exit 2; }
 	@test -f $(MODEL_PARAMS) || { echo "$(MODEL_PARAMS) is missing, so the $(SIGNOFF_CORNER) corner has no fitted model yet (make model-fit)"; exit 2; }

@@ -5,6 +5,7 @@ import json
 import os
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -110,11 +111,14 @@ def main():
     vaon = float(environment("SIGNOFF_VAON"))
 
     # Fit
+    started = time.monotonic()
+    seconds = {}
     points = list(fit.FIT_POINTS)
     if not arguments.fit_only:
         points += [point for point in fit.COMPARE_POINTS if point not in points]
     transistors = transistor_frequencies(folder / "transistors", points)
     params = fit.fit(transistors)
+    seconds["transistor_runs"] = time.monotonic() - started
     (folder / "fit.json").write_text(json.dumps(params.as_dict(), indent=2) + "\n")
     (folder / "transistors.json").write_text(json.dumps(
         [{"code": code, "vtune_v": vtune, "f_hz": f_hz} for (code, vtune), f_hz in transistors.items()], indent=2) + "\n")
@@ -127,9 +131,16 @@ def main():
     if arguments.fit_only:
         return
 
+    def record_times():
+        seconds["whole_bench"] = time.monotonic() - started
+        (folder / "seconds.json").write_text(json.dumps({name: round(value, 1) for name, value in seconds.items()},
+                                                        indent=2) + "\n")
+
     # Agreement at 0.9 V, and at code 15 and 1.3 V beside it
     checks = list(fit.COMPARE_POINTS) + [(15, model.VTUNE_HIGH), (8, model.VTUNE_MID)]
+    mark = time.monotonic()
     simulated = cosim.model_frequencies(params, checks, folder / "model")
+    seconds["model_runs"] = time.monotonic() - mark
     errors = {point: abs(simulated[point] / transistors[point] - 1) * 100
               for point in checks if point in transistors}
     for code, vtune in fit.COMPARE_POINTS:
@@ -142,7 +153,10 @@ def main():
          for code, vtune in checks], indent=2) + "\n")
 
     # Calibration with the logic
+    mark = time.monotonic()
     results = cosim.calibrate(params, TARGETS_HZ, folder / "calibration", vaon=vaon)
+    seconds["co_simulation"] = time.monotonic() - mark
+    record_times()
     hits, times, window_errors = 0, [], []
     expected_count = model.window_count(simulated[(8, model.VTUNE_MID)])
     lines = []
@@ -160,7 +174,8 @@ def main():
                      f"done {result.t_done_us if result.t_done_us is None else round(result.t_done_us, 3)} us")
     print("\n".join(lines))
     (folder / "calibration.json").write_text(json.dumps([
-        {"target_hz": f_target, "code": result.code, "trials": result.trials, "done": result.done, "err": result.err,
+        {"target_hz": f_target, "target_count": result.target_count, "guard": result.guard, "code": result.code,
+         "trials": result.trials, "done": result.done, "err": result.err,
          "t_done_us": result.t_done_us,
          "vtune_v": None if result.code is None else model.tuning_voltage(params, result.code, f_target)}
         for f_target, result in zip(TARGETS_HZ, results)], indent=2) + "\n")

@@ -73,7 +73,8 @@ def model_run(corner):
     transistors = read_json(folder / "transistors.json", how)
     calibration = read_json(folder / "calibration.json", how)
     agreement = read_json(folder / "agreement.json", how)
-    return params, transistors, calibration, agreement
+    seconds = read_json(folder / "seconds.json", how)
+    return params, transistors, calibration, agreement, seconds
 
 
 def recorded_line(path, bench):
@@ -89,13 +90,13 @@ def recorded_line(path, bench):
 
 def plot_tuning(fits, values, output):
     figure, axes = plt.subplots(1, 3, figsize=(11, 3.8), sharey=True)
-    vtune = np.linspace(0.4, 1.4, 101)
+    vtune = np.linspace(model.VTUNE_LOW, model.VTUNE_HIGH, 81)
     for axis, corner in zip(axes, CORNERS):
         params, transistors = fits[corner][0], fits[corner][1]
         for code in range(16):
             axis.plot(vtune, [model.frequency(params, code, v) / 1e9 for v in vtune], color="0.55", lw=0.8)
         axis.plot([p["vtune_v"] for p in transistors], [p["f_hz"] / 1e9 for p in transistors], "o",
-                  color=COLOURS[corner], ms=4, label="transistors, fit runs")
+                  color=COLOURS[corner], ms=4, label="transistors, fit and comparison runs")
         span = [(1.3, row_value(values, "coverage_low", corner)), (0.5, row_value(values, "coverage_high", corner))]
         axis.plot([v for v, _ in span], [f for _, f in span], "s", mfc="none", color="k", ms=6,
                   label="transistors, span runs")
@@ -133,18 +134,23 @@ def plot_start(output):
 
 def plot_calibration(calibration, output, f_target=3.9e9):
     record = min(calibration, key=lambda item: abs(item["target_hz"] - f_target))
+    threshold = record["target_count"] + record["guard"]
     figure, axis = plt.subplots(figsize=(7, 3.2))
-    times = [trial[2] for trial in record["trials"]]
-    codes = [trial[0] for trial in record["trials"]]
-    axis.step([0] + times + [record["t_done_us"]], [0] + codes + [record["code"]], where="post", color="tab:blue")
-    target = round(model.window_count(record["target_hz"]))
-    for time, code, count in zip(times, codes, (trial[1] for trial in record["trials"])):
-        axis.annotate(f"{count}", (time, code), textcoords="offset points", xytext=(4, 4), fontsize=8)
-    axis.axvline(record["t_done_us"], color="0.5", ls="--", lw=0.8)
+    for code, count, closed in record["trials"]:
+        kept = count >= threshold
+        axis.hlines(code, closed - model.WINDOW_S * 1e6, closed, lw=5, color="tab:green" if kept else "tab:red")
+        axis.annotate(f"{count}", (closed, code), textcoords="offset points", xytext=(4, -3), fontsize=8)
+    axis.hlines(record["code"], record["t_done_us"], record["t_done_us"] + 0.6, lw=2, color="tab:blue", ls="--")
+    axis.annotate(f"held code {record['code']}", (record["t_done_us"] + 0.6, record["code"]),
+                  textcoords="offset points", xytext=(4, -3), fontsize=8)
+    axis.axvline(record["t_done_us"], color="0.5", ls=":", lw=0.8)
+    axis.set_xlim(0, record["t_done_us"] + 2.0)
+    axis.set_ylim(-0.5, 15.5)
     axis.set_xlabel("time after reset release (us)")
     axis.set_ylabel("trial code")
-    axis.set_title(f"Calibration for {record['target_hz'] / 1e9:.2f} GHz (target count {target}) at the typical "
-                   f"corner, model with logic; counts beside each window's close", fontsize=9)
+    axis.set_title(f"Calibration for {record['target_hz'] / 1e9:.2f} GHz, typical corner, model with logic", fontsize=9)
+    axis.text(0.1, 13.5, f"windows and their counts; a bit is kept (green) at {threshold} counts or more\n"
+              f"(target {record['target_count']} plus a guard of {record['guard']})", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
@@ -195,7 +201,7 @@ def rows_table(report, values):
         if measured:
             worst_value, where = min(measured, key=lambda item: margin(row, item[0]))
             worst = f"{worst_value:.4g} {unit}".strip()
-            room = f"{margin(row, worst_value):.3g} {unit}".strip()
+            room = f"{margin(row, worst_value):.3g}" + ("" if unit.startswith("of ") else f" {unit}".rstrip())
         else:
             worst, where, room = "not measured", "", ""
         status = statuses.get(row["name"], "not judged")
@@ -240,6 +246,25 @@ def agreement_table(fits):
             error = (item["model_hz"] / item["transistors_hz"] - 1) * 100
             lines.append(f"| {corner} | {item['code']} | {item['vtune_v']} | {item['transistors_hz'] / 1e9:.4f} | "
                          f"{item['model_hz'] / 1e9:.4f} | {error:+.3f} |")
+    return lines
+
+
+def code8_model(fits):
+    for item in fits["typical"][3]:
+        if item["code"] == 8 and item["vtune_v"] == model.VTUNE_MID:
+            return item["model_hz"]
+    raise DatasheetError("the typical model bench has no code 8 at 0.9 V")
+
+
+def run_log(report, fits):
+    lines = ["| Model bench corner | Transistor runs (s) | Model runs (s) | Co-simulation (s) | Whole bench (s) |",
+             "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        seconds = fits[corner][4]
+        lines.append(f"| {corner} | " + " | ".join(f"{seconds[name]:.0f}" for name in
+                     ("transistor_runs", "model_runs", "co_simulation", "whole_bench")) + " |")
+    lines += ["", "| signoff check | Seconds |", "|---|---|"]
+    lines += [f"| {name} | {check['seconds']:.0f} |" for name, check in report["checks"].items() if check["seconds"] > 0]
     return lines
 
 
@@ -333,8 +358,8 @@ def main():
         "",
         *agreement_table(fits),
         "",
-        f"The chain testbench counts code 8 at 0.9 V at {row_value(values, 'function_typical', 'typical'):.4f} GHz on the transistors at the typical",
-        "corner, over a longer record than the model bench's.",
+        f"At the typical corner the model puts code 8 at 0.9 V at {code8_model(fits) / 1e9:.4f} GHz, and the chain testbench counts",
+        f"{row_value(values, 'function_typical', 'typical'):.4f} GHz at fdiv on the transistors over a longer record.",
         "",
         "## Start-up and wake",
         "",
@@ -394,6 +419,13 @@ def main():
         f"SIGNOFF {core['verdict']}).",
         "",
         "![layout](vco_core_layout.png)",
+        "",
+        "## Run log",
+        "",
+        "Wall times of the signoff run behind this datasheet, on the machine that ran it. Every model bench runs",
+        "its eleven transistor runs three at a time, and signoff runs its benches side by side.",
+        "",
+        *run_log(report, fits),
         "",
         "## Open items",
         "",

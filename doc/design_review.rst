@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had no part in it, working concrete
 cases by hand. A second reading of the plan against the specification added four cases (S1 to S4).
 Each finding below is the failing case in a few words, its severity, what we changed, and the
-bench or later part that covers it. Parts that are not built yet carry their rule in their
-description and stand in signoff/pending.
+bench or run that covers it. Faults found later, while building the logic and the model, are in
+the last table.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,10 @@ description and stand in signoff/pending.
      - A smooth model fdiv crosses the bridge's unknown band, and every edge is counted twice.
      - serious
      - adc_bridge with equal thresholds at vaon/2, step bounded to an eighth of the fdiv period.
-     - Model bench, one-window count check. Pending (model not built).
+     - Model bench at every corner: the first window of every calibration counts code 8, and the
+       bench fails when it lies more than one count from the model's own f T/16 (0.26 to 0.41
+       counts in the development runs). A one-off run with the bridge's thresholds set apart
+       counted 628 against 388.7. tests/test_model.py holds the same count check.
    * - R3
      - Isolation released one gate after en, so the prescaler's power-up edges reach the PLL.
      - minor
@@ -39,16 +42,18 @@ description and stand in signoff/pending.
    * - R4
      - Code 0 unreachable, and a dead fdiv ends in done.
      - minor
-     - Search on the complement, keep a bit when the count is below the target, err on a count
-       below half the target.
-     - Logic bench. Pending (logic not built).
+     - Superseded by V3. The search keeps a bit when the count reaches the target plus the guard,
+       so a target above the band ends on code 0. A count under half the target raises err and
+       leaves done low.
+     - Logic bench: a target above the band, a target that only code 0 reaches, and a dead fdiv
+       (err high, done low).
    * - R5
      - A count equal to the target leaves the code above the target.
      - minor
-     - Strict comparison, and a tuning range of at least 1.3 code steps on the side the loop
-       tunes toward.
-     - Logic bench and model bench. Pending. The varactor misses this from 0.9 toward 0.5 V
-       (doc/failures.md), so the logic must tune toward 1.3 V.
+     - Superseded by V3. The chosen code sits at least g - 1 counts above the target at 0.9 V,
+       and the loop tunes from there toward 1.3 V.
+     - Logic bench cases at exactly target plus the guard and one count under it. The model bench
+       prints the tuning voltage that holds each target (0.90 to 1.01 V in the development runs).
    * - R6
      - Tail current at the slow corner and -40 C below its budget.
      - minor
@@ -59,25 +64,29 @@ description and stand in signoff/pending.
      - minor
      - Band aimed at 3.45 to 4.45 GHz typical, divider to 3.0 to 4.9 GHz.
      - Benches span_low and span_high at every corner on the extracted core, benches presc_low and
-       presc_high (3.0 and 4.9 GHz) at every corner and under mismatch. Model fit pending.
+       presc_high (3.0 and 4.9 GHz) at every corner and under mismatch. The model bench's
+       fitted bit 3 at the slow and fast corners is 1.11 and 0.87 of typical.
    * - R8
      - CI run time undercounted, model bench near the time-out.
      - minor
      - span_high kept short, model bench with minutes = 60.
-     - The CI wall time recorded in the README.
+     - The CI wall time recorded in the README, and each model run's time in the datasheet.
    * - S1
      - A held code has almost no tuning margin when supply or temperature moves after
        calibration.
      - serious
      - Varactor and code rule to cover one step, one count and the worst drift, both ways
        from 0.9 V.
-     - Pending (needs the model and the logic). A run that calibrates at one supply end and
-       checks the other will come with them.
+     - make held-code (doc/held_code.md): fits at the four supply and temperature ends of each
+       process corner, calibration with the logic at one end and a check at the other, both ways
+       round. Every target is held in every case with the guard of 4 counts, with 6.7 MHz of room
+       in the worst case.
    * - S2
      - A sleep during calibration loses fdiv pulses, and a badly wrong code ends with done high.
      - serious
      - en goes to the logic. en low discards the search, which restarts when en is high again.
-     - Pending (logic not built). The logic bench will hold this sequence.
+     - Logic bench: 20 ns sleeps in the first, second and fourth windows, en low at reset release,
+       and a sleep after done with the code held.
    * - S3
      - A sleep shorter than the isolation delay lets the prescaler's start reach fdiv.
      - minor
@@ -88,7 +97,9 @@ description and stand in signoff/pending.
      - minor
      - hold asserted during reset, first trial 2 us after reset release, and the port table
        states that vtune must settle to 0.9 V within that time.
-     - Pending (logic not built).
+     - Logic bench: hold is checked against done at every sample, and every undisturbed search
+       ends 9.47 us after reset release, which includes the 2 us wait. The datasheet's port table
+       states the settling time.
 
 Review of the changed plan
 --------------------------
@@ -113,23 +124,24 @@ part in the change worked cases by hand from the measured span table and found V
      - serious
      - The model's C(vtune) is monotone and exact at its fit points, in two segments joined at
        0.9 V, and its change scales with the code. Code 15 at 0.5 and 1.3 V joins the fit runs.
-     - Model bench, error at code 15 and 1.3 V beside the model's agreement. Pending (model not
-       built).
+     - Model bench at every corner: error_code15_1v3_pct beside error_pct (row
+       model_agreement).
    * - V2
      - A fit on the core, tank and buffers alone leaves out the wiring outside the core and the
        divider's load, about 12 MHz low for every 10 fF a side near 3.95 GHz.
      - serious
      - Fit and comparison runs simulate the whole macro with the extracted core.
-     - Model bench at every corner, model code 8 against the chain bench. Pending (model not
-       built).
+     - Model bench at every corner on the whole macro with the extracted core. Its f_code8_ghz
+       (model) stands beside the chain bench's f_vco_ghz in the datasheet.
    * - V3
      - A guard of g counts leaves only g - 1 counts, since the count is the floor or the ceiling
        of f T/16.
      - minor
-     - g = 1 + D/10 MHz for a drift D each way, and the varactor's range from 0.9 toward 1.3 V
-       holds one step, 10 MHz and 2D.
-     - Logic bench case at exactly target plus g, and the held-code run at the supply and
-       temperature ends. Pending (logic not built).
+     - The plan's g = 1 + D/10 MHz gave g = 12 for the measured D of about 107 MHz and lost a
+       held code from hot to cold (doc/failures.md). The hot end has varactor room toward 0.5 V,
+       so the guard is chosen by the held-code run, which left the most room at 4 counts.
+     - Logic bench case at exactly target plus g (read from the RTL) and one under, and make
+       held-code.
    * - V4
      - Every lock now sits between about 0.92 and 1.10 V of tuning, so the varactor oxide sees
        1.8 to 2.0 V in ordinary lock at the fast corner.
@@ -144,4 +156,40 @@ part in the change worked cases by hand from the measured span table and found V
      - serious
      - en low sets a flop asynchronously that every compare reads, a sleep restarts the search,
        and the 10 us applies to a search that no sleep interrupts.
-     - Logic bench, 20 ns sleep inside a window. Pending (logic not built).
+     - Logic bench, 20 ns sleeps inside the first, second and fourth windows: the search restarts
+       and ends on the undisturbed code.
+
+Found while building the logic and the model
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The sleep flop, set asynchronously by en, was read straight by the compare, which updates
+       state, code, hold, done and err together. A sleep on that clock edge could split them.
+     - serious
+     - The search reads the flop through two clk_ref flops. The compare comes two cycles after the
+       window closes, so a sleep inside a window is still seen.
+     - Logic bench sleep cases. The flow times the synchroniser as ordinary clk_ref paths.
+   * - L2
+     - The window register drives the clock-gating cell's enable asynchronously to fdiv, so a
+       window edge close to an fdiv rise can leave the latch late or give a runt pulse.
+     - minor
+     - None in the logic. Every path to the enable is held to one fdiv period (3.2 ns) in the
+       constraints, and the count is already taken as the floor or the ceiling of f T/16, which
+       the guard covers.
+     - Flow bench (setup slack of that path), logic bench, which accepts either count.
+   * - L3
+     - Eleven copies of the logic in one ngspice run: libvvp runs one simulation a process, and
+       Icarus's shim carries at most 32 bits a port.
+     - minor
+     - One d_cosim instance holds every copy, the codes leave one bit a copy on four ports, and the
+       targets are a parameter.
+     - Model bench: the log's target line of every copy is checked against the expected count.

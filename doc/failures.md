@@ -47,3 +47,19 @@ At the slow process with low R and C the prescaler testbench at 4.9 GHz gave no 
 ## Extracted band 9% low
 
 The first extraction of the drawn core put code 0 at 0.9 V at 4.04 GHz against 4.46 GHz on the schematic (typical corner, core_swing testbench of signoff/core.toml with the earlier pair and tail, frequency read from its waveforms by dibtank.measure), so the highest setting would have missed its 4.15 GHz row. The tank nets carry about 175 fF a side of wiring, against the 40 fF that the schematic had estimated, and each off bank unit's bottom-plate nets add a few fF that grow its series capacitance. Laying the tank bus over the bank's top plates and keeping the bottom plates to a narrow tab gained about 1%. The fixed differential capacitor was then cut from 9.5 to 7.0 um a side, which puts the highest setting at 4.38 GHz (slow corner) and the lowest at 3.47 GHz (fast corner) on the extracted core (span testbenches, `signoff run signoff/dibtank.toml`).
+
+## Fit runs started on a ringing tank
+
+The first model fit runs used the shared testbench fragment as it was, in which the code steps in at 0.1 ns while the tank already runs from its operating point. The step rang the tank at about 4.4 GHz with 2 V of swing, the swing fell to 0.75 V by 12 ns and grew again, and the frequency at code 8 was still 0.03% from its final value after 25 ns (slow corner, extracted core, a development run in build/ that is not kept). The fragment now takes a parameter, code_at_start, which the fit runs set so that the code is applied from the operating point. From a 50 mV kick the swing is then full by 4 ns and the frequency between 12 and 22 ns lies within 0.02% of its value at 30 ns. The other testbenches still step the code at 0.1 ns, since several of them rely on that step to start the tank.
+
+## Guard from the plan's drift rule
+
+The plan set the calibration guard at g = 1 + D/10 MHz counts for a drift D each way, so that a held code never needs the varactor from 0.9 V toward 0.5 V. The model fits at the supply and temperature ends (make held-code) put D near 107 MHz at code 8 and the slow corner, from -40 C and 1.71 V to 85 C and 1.89 V, so g would be 12. A code calibrated hot then needs one step, g counts and D toward 1.3 V at the cold end, where the varactor gives about 210 MHz. A Python estimate of the search on the same fits (a development script that is not kept) lost that case by 68 MHz already at g = 11. The hot end has 40 to 130 fF of varactor room from 0.9 toward 0.5 V, so a cold-to-hot drift can be followed downward instead. The guard is now chosen by the held-code run with the logic co-simulated: 3 counts left 2.8 MHz in the worst case, 4 counts 6.7 MHz and 5 counts -1.3 MHz, so the logic uses 4.
+
+## Co-simulation of eleven copies of the logic
+
+Each copy of the logic first had its own d_cosim instance. The second instance stopped with "This VVP simulation has already run and can not be reused", since libvvp runs one simulation a process, and a second copy of the library aborted ngspice. A 132-bit target port turned one copy's code into x, because the Icarus shim carries at most 32 bits a port, and that run crawled for over 10 minutes. All copies now share one d_cosim instance, the codes leave as one bit a copy on four ports, and the targets are a parameter of the wrapper.
+
+## Sleep flop read straight by the search
+
+The flop that en low sets asynchronously was first read directly by the compare, which updates the state, code, hold, done and err flops together. A sleep landing on that clock edge could have split them, for example restarting the search with hold already released. The flow's timing review found it, since no constraint can cover an asynchronous set read by several flops. The flop is now read through two clk_ref flops. A sleep inside a window still reaches the compare, which comes two cycles after the window closes, and the logic testbench's three sleep cases pass.
