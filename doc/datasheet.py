@@ -249,6 +249,14 @@ def agreement_table(fits):
     return lines
 
 
+def held_code_summary():
+    text = need(DOC / "held_code.md", "run `make held-code` to record it").read_text()
+    for line in text.splitlines():
+        if line.startswith("The logic's guard was"):
+            return line
+    raise DatasheetError("doc/held_code.md has no summary line")
+
+
 def code8_model(fits):
     for item in fits["typical"][3]:
         if item["code"] == 8 and item["vtune_v"] == model.VTUNE_MID:
@@ -261,7 +269,7 @@ def run_log(report, fits):
              "|---|---|---|---|---|"]
     for corner in CORNERS:
         seconds = fits[corner][4]
-        lines.append(f"| {corner} | " + " | ".join(f"{seconds[name]:.0f}" for name in
+        lines.append(f"| {corner} | " + " | ".join(f"{seconds[name]:.1f}" for name in
                      ("transistor_runs", "model_runs", "co_simulation", "whole_bench")) + " |")
     lines += ["", "| signoff check | Seconds |", "|---|---|"]
     lines += [f"| {name} | {check['seconds']:.0f} |" for name, check in report["checks"].items() if check["seconds"] > 0]
@@ -385,8 +393,8 @@ def main():
         *calibration_table(fits, values),
         "",
         "A held code must also hold its target after the supply and temperature move to the other end of their",
-        "range. `make held-code` calibrates at one end and checks at the other, both ways round. Its recorded result",
-        "is in held_code.md.",
+        "range. `make held-code` calibrates at one end and checks at the other, both ways round, at each process",
+        f"corner. Its recorded result (held_code.md) reads: {held_code_summary()}",
         "",
         "## Power, noise and pushing",
         "",

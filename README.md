@@ -29,7 +29,7 @@ The isolation gate is the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on vaon. It
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-25 (`signoff run signoff/dibtank.toml`, verdict SIGNOFF OPEN). The core is simulated from its extraction (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff's own table labels these rows "met on the schematic" because some blocks of the deck have no layout; the run's netlist holds the extracted core. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv.
+Every figure below is from the CI run of 2026-12-25 at commit 6ef2f64 (`signoff run signoff/dibtank.toml`, verdict SIGNOFF PASS). The core is simulated from its extraction (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff's own table labels these rows "met on the schematic" because some blocks of the deck have no layout; the run's netlist holds the extracted core. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -55,8 +55,16 @@ Every figure below is from the CI run of 2026-12-25 (`signoff run signoff/dibtan
 | prescaler at 4.9 GHz under mismatch, 8 samples | 15.9 to 16.1 | 16.00 | | |
 | phase noise at 1 MHz, estimate from .noise and loaded Q (dBc/Hz) | at most -112, stretch | -121.3 | | |
 | frequency pushing (MHz/V) | at most 150, stretch | 120.7 | | |
+| model against the extracted macro, worst of codes 0, 7 and 15 at 0.9 V (%) | at most 1 | 0.388 | 0.674 | 0.210 |
+| targets from 3.7 to 4.1 GHz held by the calibrated code within 0.5 to 1.3 V (of 11) | at least 10 | 11 | 11 | 11 |
+| reset release to done, worst of the 11 targets (us) | at most 10 | 9.46 | 9.46 | 9.46 |
+| logic testbench failures | 0 | 0 | | |
+| outputs unknown after reset, Icarus reset test | 0 | 0 | | |
+| setup slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.330 | | |
+| hold slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.178 | | |
+| routing and antenna violations of the stock flow | 0 | 0 | | |
 
-The power testbench gives no figure unless the tank runs within 1% of 3.9 GHz, and its post log in the same run reads 3.921 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. The calibration rows, the model's agreement and the logic's bench, reset test and slack are not measured yet, since those parts are not built.
+The power testbench gives no figure unless the tank runs within 1% of 3.9 GHz, and its post log in the same run reads 3.921 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the extracted core at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself. The planted faults (a TSPC output on its clock, a strict compare in the logic, and the core's last code pin on code2) were each caught, by presc_low_ratio, logic_bench and cal_targets. The datasheet (doc/datasheet.md) was generated from this run.
 
 ## Calibration
 
@@ -109,7 +117,7 @@ These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the
 
 ## Sign-off
 
-The project needs `signoff` (1.6), the sign-off command installed on this machine. signoff/dibtank.toml simulates every bench of the macro at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/core.toml judges the drawn core alone with DRC, LVS, extraction and one row of its own. Only a run whose last line reads SIGNOFF PASS is signed off. Every item that stays open is listed in signoff/pending, which `make test` prints, and the macro's verdict is SIGNOFF OPEN while the list holds an item that fails a check.
+The project needs `signoff` (1.6), the sign-off command installed on this machine. signoff/dibtank.toml simulates every bench of the macro at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/core.toml judges the drawn core alone with DRC, LVS, extraction and one row of its own. Only a run whose last line reads SIGNOFF PASS is signed off. Both configurations read SIGNOFF PASS in the last CI run. signoff/pending, which `make test` prints, still holds two items of the project's own that no check judges: the device voltages above the kit's rating, and the converter case that only `make crossings` holds.
 
 ## Setup and use
 
@@ -137,7 +145,7 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 
 `make cal` refuses a target that is not a number or lies outside 3.0 to 5.0 GHz, and runs nothing. The logic is timed against the kit's stock slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty files, the nearest to vaon's 1.71 to 1.89 V. matplotlib is used only by `make datasheet`.
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 14 min of wall time (`ci: wall time` line).
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 21 min of wall time (`ci: wall time` line), of which the macro's rows took 16 min and its planted faults 4 min.
 
 ## Corner crossings
 
