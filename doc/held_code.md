@@ -23,3 +23,5 @@ can't reach the target there.
 | fast | 85 C, 1.71 V | -40 C, 1.89 V | 11 of 11 | 64.5 | 32.7 |
 
 The logic's guard was 4 counts. Worst room over every case: 6.7 MHz.
+
+Run on 2026-12-25 at commit e1e48a0.
