@@ -70,7 +70,7 @@ The power testbench gives no figure unless the tank runs within 1% of 3.9 GHz, a
 
 The logic (rtl/dibtank_cal.sv) runs on vaon from a 25 MHz clk_ref. After rst_n is released it asserts hold, so that the PLL parks vtune at 0.9 V, and waits 2 us. It then searches the code from its MSB. Each trial applies the code, waits 4 cycles, counts fdiv rises for 40 cycles (1.6 us, 390 counts at 3.9 GHz) in a ripple counter whose clock is gated by the kit's sky130_fd_sc_hd__dlclkp_1, waits 2 cycles for the ripple, and keeps the trial bit when the count reaches target plus a guard of 4 counts. The search ends on the highest code that runs at or above the target at 0.9 V, so the loop tunes from there toward 1.3 V. A count under half the target raises err. en low during a search discards it through a flop that en sets at once, and the search restarts when en is high again. The code is held through sleep until rst_n. The whole search takes 9.46 us from reset release.
 
-The guard of 4 counts was chosen by `make held-code`, which fits the model at the four ends of the supply and temperature range of each process corner, calibrates at one end and checks the held code at the other, both ways round. With 4 counts every target is still held everywhere, with 6.7 MHz of room in the worst case (doc/held_code.md). After a drift from cold to hot the loop may have to tune below 0.9 V, where the varactor has 40 to 130 fF of room at the hot end. The plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md).
+The guard of 4 counts was chosen by `make held-code`, which fits the model at the four ends of the supply and temperature range of each process corner, calibrates at one end and checks the held code at the other, both ways round. With 4 counts every target is still held everywhere, with 6.7 MHz of room in the worst case (doc/held_code.md). After a drift from cold to hot the loop may have to tune below 0.9 V, where the varactor has 39 to 174 fF of room at 85 C (the held-code fits). The plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md).
 
 The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the macro: a fixed capacitance, the four bit capacitances, and a varactor in two straight segments joined at 0.9 V whose change grows with the bank's share of the capacitance. It integrates f = 1/(2 pi sqrt(L C)) into phase on an internal node and drives fdiv as a smooth function of phase/16. The model bench (benches/model.py) fits it at each corner from eleven runs of the whole macro with the extracted core, compares it with those runs, and co-simulates it with the logic through d_cosim (Icarus) for eleven targets from 3.7 to 4.1 GHz. `make model-fit` writes the fitted parameters of each corner to model/fit, from which `make cal` runs.
 

@@ -54,7 +54,7 @@ The first model fit runs used the shared testbench fragment as it was, in which 
 
 ## Guard from the plan's drift rule
 
-The plan set the calibration guard at g = 1 + D/10 MHz counts for a drift D each way, so that a held code never needs the varactor from 0.9 V toward 0.5 V. The model fits at the supply and temperature ends (make held-code) put D near 107 MHz at code 8 and the slow corner, from -40 C and 1.71 V to 85 C and 1.89 V, so g would be 12. A code calibrated hot then needs one step, g counts and D toward 1.3 V at the cold end, where the varactor gives about 210 MHz. A Python estimate of the search on the same fits (a development script that is not kept) lost that case by 68 MHz already at g = 11. The hot end has 40 to 130 fF of varactor room from 0.9 toward 0.5 V, so a cold-to-hot drift can be followed downward instead. The guard is now chosen by the held-code run with the logic co-simulated: 3 counts left 2.8 MHz in the worst case, 4 counts 6.7 MHz and 5 counts -1.3 MHz, so the logic uses 4.
+The plan set the calibration guard at g = 1 + D/10 MHz counts for a drift D each way, so that a held code never needs the varactor from 0.9 V toward 0.5 V. The model fits at the supply and temperature ends (make held-code) put D near 107 MHz at code 8 and the slow corner, from -40 C and 1.71 V to 85 C and 1.89 V, so g would be 12. A code calibrated hot then needs one step, g counts and D toward 1.3 V at the cold end, where the varactor gives about 210 MHz. A Python estimate of the search on the same fits (a development script that is not kept) lost that case by 68 MHz already at g = 11. The hot end has 39 to 174 fF of varactor room from 0.9 toward 0.5 V over the corners and supplies, so a cold-to-hot drift can be followed downward instead. The guard is now chosen by the held-code run with the logic co-simulated: 3 counts left 2.8 MHz in the worst case, 4 counts 6.7 MHz and 5 counts -1.3 MHz, so the logic uses 4.
 
 ## Co-simulation of eleven copies of the logic
 
