@@ -14,11 +14,9 @@ sys.path.insert(0, str(ROOT))
 
 from dibtank import cosim, fit, measure, model, raw  # noqa: E402
 
-TARGETS_HZ = [3.7e9 + 40e6 * step for step in range(11)]
 MEASURE_START = 12e-9
 MEASURE_STOP = 22e-9
 JOBS = int(os.environ.get("MODEL_JOBS", "3"))
-LOAD_CELL = "sky130_fd_sc_hd__dfxtp_1"
 
 
 class BenchError(Exception):
@@ -38,29 +36,11 @@ def emit(name, value):
 
 # TRANSISTOR RUNS
 
-def kit_load(folder):
-    """The fdiv load's kit cell, copied from the PDK for this run only."""
-    library = Path(environment("PDK_ROOT")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    lines, inside = [], False
-    for line in library.read_text().splitlines():
-        if line.startswith(f".subckt {LOAD_CELL} "):
-            inside = True
-        if inside:
-            lines.append(line)
-            if line.lower().startswith(".ends"):
-                break
-    if not lines or not lines[-1].lower().startswith(".ends"):
-        raise BenchError(f"{LOAD_CELL} not found whole in {library}")
-    path = folder / "load.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def point_name(code, vtune):
     return f"code{code}_{vtune:.1f}v".replace(".", "p")
 
 
-def write_point(folder, load, code, vtune):
+def write_point(folder, code, vtune):
     run = folder / point_name(code, vtune)
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(
@@ -71,7 +51,6 @@ def write_point(folder, load, code, vtune):
         f"dibtank model point, code {code} at {vtune} V tuning\n"
         f".include {environment('SIGNOFF_HEADER')}\n"
         f".include {environment('SIGNOFF_NETLIST')}\n"
-        f".include {load}\n"
         f".param code={code} vtune_v={vtune}\n"
         ".include benches/model_point.spice\n"
         ".end\n"
@@ -92,9 +71,7 @@ def run_point(run):
 
 
 def transistor_frequencies(folder, points):
-    folder.mkdir(parents=True, exist_ok=True)
-    load = kit_load(folder)
-    runs = {point: write_point(folder, load, *point) for point in points}
+    runs = {point: write_point(folder, *point) for point in points}
     with ThreadPoolExecutor(max_workers=max(JOBS, 1)) as pool:
         futures = {point: pool.submit(run_point, run) for point, run in runs.items()}
         return {point: future.result() for point, future in futures.items()}
@@ -154,13 +131,12 @@ def main():
 
     # Calibration with the logic
     mark = time.monotonic()
-    results = cosim.calibrate(params, TARGETS_HZ, folder / "calibration", vaon=vaon)
+    results = cosim.calibrate(params, model.CAL_TARGETS_HZ, folder / "calibration", vaon=vaon)
     seconds["co_simulation"] = time.monotonic() - mark
     record_times()
     hits, times, window_errors = 0, [], []
-    expected_count = model.window_count(simulated[(8, model.VTUNE_MID)])
     lines = []
-    for f_target, result in zip(TARGETS_HZ, results):
+    for f_target, result in zip(model.CAL_TARGETS_HZ, results):
         vtune = None if result.code is None else model.tuning_voltage(params, result.code, f_target)
         hits += vtune is not None and result.done and not result.err
         if result.t_done_us is not None:
@@ -168,7 +144,9 @@ def main():
         first_code, first_count, _ = result.trials[0]
         if first_code != 8:
             raise BenchError(f"the first trial for {f_target / 1e9:.2f} GHz was code {first_code}, not 8")
-        window_errors.append(abs(first_count - expected_count))
+        if result.first_window_count is None:
+            raise BenchError(f"no model frequency in the first window for {f_target / 1e9:.2f} GHz: {result.note}")
+        window_errors.append(abs(first_count - result.first_window_count))
         lines.append(f"{f_target / 1e9:.2f} GHz: code {result.code}, "
                      f"vtune {'none' if vtune is None else f'{vtune:.3f} V'}, "
                      f"done {result.t_done_us if result.t_done_us is None else round(result.t_done_us, 3)} us")
@@ -178,16 +156,16 @@ def main():
          "trials": result.trials, "done": result.done, "err": result.err,
          "t_done_us": result.t_done_us,
          "vtune_v": None if result.code is None else model.tuning_voltage(params, result.code, f_target)}
-        for f_target, result in zip(TARGETS_HZ, results)], indent=2) + "\n")
+        for f_target, result in zip(model.CAL_TARGETS_HZ, results)], indent=2) + "\n")
 
     emit("cal_hits", hits)
     emit("window_count_error", max(window_errors))
-    if len(times) < len(TARGETS_HZ):
-        raise BenchError(f"done never rose for {len(TARGETS_HZ) - len(times)} of the targets")
+    if len(times) < len(model.CAL_TARGETS_HZ):
+        raise BenchError(f"done never rose for {len(model.CAL_TARGETS_HZ) - len(times)} of the targets")
     emit("cal_time_us", max(times))
     if max(window_errors) > 1:
-        raise BenchError(f"a window at code 8 counted {max(window_errors):.2f} away from the model's own "
-                         f"{expected_count:.2f}, so the bridge does not count fdiv's edges once each")
+        raise BenchError(f"a window at code 8 counted {max(window_errors):.2f} away from the model's own f T/16 "
+                         "in that window, so the bridge does not count fdiv's edges once each")
 
 
 if __name__ == "__main__":

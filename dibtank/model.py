@@ -10,6 +10,7 @@ DIVIDE = 16
 REF_HZ = 25e6
 WINDOW_CYCLES = 40
 WINDOW_S = WINDOW_CYCLES / REF_HZ
+CAL_TARGETS_HZ = [3.7e9 + 40e6 * step for step in range(11)]
 
 
 class ModelError(Exception):

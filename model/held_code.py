@@ -17,7 +17,6 @@ CONFIG = "signoff/dibtank.toml"
 CORNERS = ["typical", "slow", "fast"]
 ENDS = {"cold_low": (-40, 1.71), "hot_high": (85, 1.89), "cold_high": (-40, 1.89), "hot_low": (85, 1.71)}
 PAIRS = [("cold_low", "hot_high"), ("hot_high", "cold_low"), ("cold_high", "hot_low"), ("hot_low", "cold_high")]
-TARGETS_HZ = [3.7e9 + 40e6 * step for step in range(11)]
 
 
 def run_name(corner, end):
@@ -63,10 +62,10 @@ def report(runs, output):
         for first, second in PAIRS:
             calibrated, checked = load(runs, corner, first), load(runs, corner, second)
             supply = ENDS[first][1]
-            results = cosim.calibrate(calibrated, TARGETS_HZ, runs / "calibration" / f"{corner}_{first}", vaon=supply)
+            results = cosim.calibrate(calibrated, model.CAL_TARGETS_HZ, runs / "calibration" / f"{corner}_{first}", vaon=supply)
             guard = results[0].guard
             held, room_up, room_down = 0, [], []
-            for f_target, result in zip(TARGETS_HZ, results):
+            for f_target, result in zip(model.CAL_TARGETS_HZ, results):
                 if result.code is None or not result.done:
                     raise SystemExit(f"held code: calibration at {corner} {first} for {f_target / 1e9:.2f} GHz never finished")
                 up = model.frequency(checked, result.code, model.VTUNE_LOW) - f_target
@@ -77,7 +76,7 @@ def report(runs, output):
             margin = min(min(room_up), min(room_down))
             worst = margin if worst is None else min(worst, margin)
             describe = {end: f"{ENDS[end][0]} C, {ENDS[end][1]} V" for end in (first, second)}
-            lines.append(f"| {corner} | {describe[first]} | {describe[second]} | {held} of {len(TARGETS_HZ)} | "
+            lines.append(f"| {corner} | {describe[first]} | {describe[second]} | {held} of {len(model.CAL_TARGETS_HZ)} | "
                          f"{min(room_up) / 1e6:.1f} | {min(room_down) / 1e6:.1f} |")
             print(lines[-1], flush=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
