@@ -127,7 +127,8 @@ held-code: cells layout
 stress: cells layout
 	@mkdir -p doc/runs
 	@command="signoff sim $(CONFIG) stress --corner fast --samples 0 -j 1 --out build/stress"; \
-	  echo "$$command" > doc/runs/stress.txt; $$command >> doc/runs/stress.txt 2>&1; status=$$?; \
+	  echo "# run on $$(date -u +%F) at commit $$(git rev-parse --short HEAD), extracted core" > doc/runs/stress.txt; \
+	  echo "$$command" >> doc/runs/stress.txt; $$command >> doc/runs/stress.txt 2>&1; status=$$?; \
 	  cat doc/runs/stress.txt; exit $$status
 
 datasheet:

@@ -189,6 +189,10 @@ def source(figure):
         return "RTL in Icarus"
     if bench == "flow":
         return "routed logic"
+    if bench in ("presc_low", "presc_high"):
+        return "schematic, prescaler alone"
+    if bench == "buffer_loop":
+        return "schematic, buffer alone"
     return "extracted core"
 
 

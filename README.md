@@ -48,11 +48,11 @@ Every figure below is from the CI run of 2026-12-25 at commit 6ef2f64 (`signoff 
 | differential swing, code 15 at 0.9 V (V) | at least 0.8 | | 1.242 (-40 C), 1.008 (85 C) | |
 | active power near 3.9 GHz, code 7 at 0.9 V (mW) | at most 30 | 22.2 | | |
 | sleep current from vdd (uA) | at most 2 | | | 0.0067 |
-| buffer bias loop phase margin (deg) | at least 45 | 81.2 | 76.6 | 89.1 |
+| buffer bias loop phase margin, buffer alone, schematic (deg) | at least 45 | 81.2 | 76.6 | 89.1 |
 | isolation release after a 5 ns sleep (ns) | at least 10 | 17.2 | 19.6 | 16.4 |
 | fdiv edges before that release | 0 | 0 | 0 | 0 |
-| prescaler alone, input over fdiv frequency at 3.0 and 4.9 GHz | 15.9 to 16.1 | 16.00 | 16.00 | 16.00 |
-| prescaler at 4.9 GHz under mismatch, 8 samples | 15.9 to 16.1 | 16.00 | | |
+| prescaler alone (schematic), input over fdiv frequency at 3.0 and 4.9 GHz | 15.9 to 16.1 | 16.00 | 16.00 | 16.00 |
+| prescaler alone at 4.9 GHz under mismatch (schematic), 8 samples | 15.9 to 16.1 | 16.00 | | |
 | phase noise at 1 MHz, estimate from .noise and loaded Q (dBc/Hz) | at most -112, stretch | -121.3 | | |
 | frequency pushing (MHz/V) | at most 150, stretch | 120.7 | | |
 | model against the extracted macro, worst of codes 0, 7 and 15 at 0.9 V (%) | at most 1 | 0.388 | 0.674 | 0.210 |
@@ -84,7 +84,7 @@ The core is drawn by layout/vco_core.py, which takes every size from cells/vco_c
 | extracted wiring capacitance, all nets (fF) | 1086 |
 | swing at code 15 and 0.9 V, core with tank and buffer load (V), typical / slow / fast | 1.570 / 1.243 / 1.727 |
 
-These come from `signoff run signoff/core.toml` (SIGNOFF PASS), which also runs DRC in the kit's KLayout deck and Magic's full rules, LVS and the planted layout fault.
+These come from `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS, extracted core), which also runs DRC in the kit's KLayout deck and Magic's full rules, LVS and the planted layout fault.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
