@@ -72,7 +72,7 @@ Worst value over the corners of each row and its margin to the limit (positive i
 | whole circuit, code 8 at 0.9 V tuning, tank frequency over prescaler output frequency | at least 15.9, at most 16.1  | 16 | typical | 0.1 | extracted core | pass |
 | highest prescaler output level while asleep | at most 0.1 V | 5.215e-05 V | fast | 0.0999 V | extracted core | pass |
 | enable after sleep to both self-biased buffer outputs swinging within 10% of each rail | at most 30 ns | 12.07 ns | slow | 17.9 ns | extracted core | pass |
-| phase margin of the buffer's resistive bias loop | at least 45 deg | 76.57 deg | slow | 31.6 deg | extracted core | pass |
+| phase margin of the buffer's resistive bias loop | at least 45 deg | 76.57 deg | slow | 31.6 deg | schematic, buffer alone | pass |
 | highest setting counted at the prescaler output, under mismatch | at least 4.15 GHz | 4.395 GHz | typical sample 8 | 0.245 GHz | extracted core | pass |
 | self-checking bench of the calibration logic around a model of the oscillator and prescaler | at most 0  | 0 | typical | 0 | RTL in Icarus | pass |
 | outputs unknown after reset in the Icarus reset test | at most 0  | 0 | typical | 0 | RTL in Icarus | pass |
@@ -85,9 +85,9 @@ Worst value over the corners of each row and its margin to the limit (positive i
 | fdiv edges between the enable edge and the isolation release, after a 5 ns sleep | at most 0  | 0 | typical | 0 | extracted core | pass |
 | first enable to differential tank swing within 10% of final, 1 mV imbalance at enable, under mismatch | at most 30 ns | 11.65 ns | typical sample 6 | 18.4 ns | extracted core | pass |
 | enable after a 60 ns sleep to the first fdiv rise, which follows the isolation release | at most 30 ns | 22.48 ns | slow | 7.52 ns | extracted core | pass |
-| prescaler alone, 3.0 GHz sine through the tank's impedance at about 0.8 V peak differential, input over fdiv frequency | at least 15.9, at most 16.1  | 16 | typical | 0.1 | extracted core | pass |
-| prescaler alone, 4.9 GHz sine through the tank's impedance at about 0.8 V peak differential, input over fdiv frequency | at least 15.9, at most 16.1  | 16 | typical | 0.1 | extracted core | pass |
-| prescaler alone at 4.9 GHz, input over fdiv frequency, under mismatch | at least 15.9, at most 16.1  | 16 | typical sample 1 | 0.1 | extracted core | pass |
+| prescaler alone, 3.0 GHz sine through the tank's impedance at about 0.8 V peak differential, input over fdiv frequency | at least 15.9, at most 16.1  | 16 | typical | 0.1 | schematic, prescaler alone | pass |
+| prescaler alone, 4.9 GHz sine through the tank's impedance at about 0.8 V peak differential, input over fdiv frequency | at least 15.9, at most 16.1  | 16 | typical | 0.1 | schematic, prescaler alone | pass |
+| prescaler alone at 4.9 GHz, input over fdiv frequency, under mismatch | at least 15.9, at most 16.1  | 16 | typical sample 1 | 0.1 | schematic, prescaler alone | pass |
 
 ## Tuning
 
