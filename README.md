@@ -145,7 +145,7 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 
 `make cal` refuses a target that is not a number or lies outside 3.0 to 5.0 GHz, and runs nothing. The logic is timed against the kit's stock slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty files, the nearest to vaon's 1.71 to 1.89 V. matplotlib is used only by `make datasheet`.
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 21 min of wall time (`ci: wall time` line), of which the macro's rows took 16 min and its planted faults 4 min.
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 21 min of wall time (`ci: wall time` line) at commit 6ef2f64, of which the macro's rows took 16 min and its planted faults 4 min. A second run at commit a7dad12, after the review's mends to the model bench, took 20 min and gave identical figures in every row.
 
 ## Corner crossings
 
