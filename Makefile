@@ -119,9 +119,11 @@ build/model-fit/%.log:
 	MODEL_JOBS=2 signoff sim $(CONFIG) model_fit --corner $* --samples 0 -j 1 --out build/model-fit/$* > $@ 2>&1; \
 	  status=$$?; cat $@; exit $$status
 
-# Twelve fits at the ends of the supply and temperature range, then calibrations on them.
+# Transistor runs at the four ends of the supply and temperature range of each corner, then the
+# search repeated from them for every target word. A few hundred runs, eight at a time.
 held-code: cells layout
-	$(PYTHON) model/held_code.py fits --jobs 4
+	rm -rf build/held-code
+	$(PYTHON) model/held_code.py runs --jobs 8
 	$(PYTHON) model/held_code.py report
 
 stress: cells layout

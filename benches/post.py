@@ -72,6 +72,12 @@ def span():
     emit("f_ghz", f_count / 1e9)
 
 
+def point():
+    wave = load("point.raw")
+    t, v = tank(wave)
+    emit("f_ghz", measure.frequency(t, v, 0.0, 12e-9, 22e-9) / 1e9)
+
+
 def startup():
     wave = load("startup.raw")
     t, v = tank(wave)
@@ -224,7 +230,7 @@ def noise():
     emit("pn_1mhz_dbc", pn)
 
 
-BENCHES = {"chain": chain, "presc": presc, "span": span, "startup": startup, "wake": wake, "wake_short": wake,
+BENCHES = {"chain": chain, "presc": presc, "span": span, "point": point, "startup": startup, "wake": wake, "wake_short": wake,
            "swing": swing, "power": power, "sleep": sleep, "pushing": pushing, "stress": stress,
            "noise": noise}
 
