@@ -188,11 +188,12 @@ def resistor(pen, x, y0, width, length):
     return heads
 
 
-def mim(pen, x, y0, side):
-    """cap_mim_m3_1 square centred on x from y0 upward, top plate on met4; returns the met4 plate."""
-    pen.rect("capm", x - side / 2, y0, x + side / 2, y0 + side)
-    pen.rect("met3", x - side / 2 - 0.14, y0 - 0.14, x + side / 2 + 0.14, y0 + side + 0.14)
-    plate = (x - side / 2 + 0.195, y0 + 0.195, x + side / 2 - 0.195, y0 + side - 0.195)
+def mim(pen, x, y0, side, length=None):
+    """cap_mim_m3_1 centred on x from y0 upward, top plate on met4; returns the met4 plate."""
+    length = side if length is None else length
+    pen.rect("capm", x - side / 2, y0, x + side / 2, y0 + length)
+    pen.rect("met3", x - side / 2 - 0.14, y0 - 0.14, x + side / 2 + 0.14, y0 + length + 0.14)
+    plate = (x - side / 2 + 0.195, y0 + 0.195, x + side / 2 - 0.195, y0 + length - 0.195)
     pen.rect("met4", *plate)
     pen.cuts("via3", plate[0] + 0.2, plate[1] + 0.2, plate[2] - 0.2, plate[3] - 0.2, 0.2, 0.2)
     return plate
@@ -380,7 +381,7 @@ def build():
     # FIXED CAPACITOR
     side = SIZES.FIXED_MIM_W
     fixed_x = bank_end + 2.5 + side / 2
-    fixed_plate = mim(pen, fixed_x, -SIZES.FIXED_MIM_L / 2, side)
+    fixed_plate = mim(pen, fixed_x, -SIZES.FIXED_MIM_L / 2, side, SIZES.FIXED_MIM_L)
     bottom = -SIZES.FIXED_MIM_L / 2
     pen.rect("met3", fixed_x - 2.0, bottom - 2.5, fixed_x + 2.0, bottom)
     pen.via(fixed_x - 2.0, bottom - 2.5, fixed_x + 2.0, bottom - 1.2, 3, 4)
@@ -398,6 +399,9 @@ def build():
             half.cuts("via3", xr - 0.4, BAND[0] + 0.2, xr + 0.4, BAND[1] - 0.2, 0.2, 0.2)
     inner = (var_x - 1.6, -height - 0.5, var_x + width + 1.6, height + 0.5)
     ring(pen, *inner, "n")
+    # Well tap along the axis, under both halves' vtune strips, since four rows put the first
+    # row's middle beyond the latch-up distance from the ring.
+    tap(pen, inner[0], -0.45, inner[2], 0.45, "n")
     pen.rect("nwell", inner[0] - 0.63, inner[1] - 0.63, inner[2] + 0.63, inner[3] + 0.63)
     pen.label(1, "vtune", inner[0] - 0.45, -0.5, inner[0], 0.5)
 

@@ -63,3 +63,12 @@ Each copy of the logic first had its own d_cosim instance. The second instance s
 ## Sleep flop read straight by the search
 
 The flop that en low sets asynchronously was first read directly by the compare, which updates the state, code, hold, done and err flops together. A sleep landing on that clock edge could have split them, for example restarting the search with hold already released. The flow's timing review found it, since no constraint can cover an asynchronous set read by several flops. The flop is now read through two clk_ref flops. A sleep inside a window still reaches the compare, which comes two cycles after the window closes, and the logic testbench's three sleep cases pass.
+
+## Held code lost on transistors
+
+The guard of 4 counts had been chosen on the model, fitted at the ends of the supply and temperature range, which left 6.7 MHz of room in the worst case. Repeated on the extracted macro's transistors, the same search left none. At the slow process, target word 401 calibrated at 85 C and 1.89 V ends on code 2 when code 3 reads 404 counts, and at -40 C and 1.71 V code 2 then tunes down only to 4010.0 MHz at 1.3 V (held_point testbench). The model's error at the codes it is not fitted on, up to 0.674 % at the slow corner, is several times that room, so the model could not choose the guard. The room of both directions together, about 20 MHz at the slow process, is set by the design and not by the guard: the varactor's ranges toward 0.5 V and 1.3 V, less twice the drift and one bank step. The varactor now has 15 instances a side instead of 12, the fixed capacitor is 2 um wide instead of 7 um to keep the band in place, and the guard is 5 counts. `make held-code` now checks every target word on transistors, and the two attempts are recorded in doc/attempts.
+
+## Fourth varactor row beyond the latch-up distance
+
+With fifteen varactor instances a side in rows of four, Magic's LU.3 rule flagged the middle of the first row, which the fourth row had moved more than 15 um from the well ring (`signoff run signoff/core.toml --only drc`). A well tap now runs along the axis between the two halves, under their vtune strips.
+
