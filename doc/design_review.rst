@@ -77,10 +77,8 @@ the last table.
      - serious
      - Varactor and code rule to cover one step, one count and the worst drift, both ways
        from 0.9 V.
-     - make held-code (doc/held_code.md): fits at the four supply and temperature ends of each
-       process corner, calibration with the logic at one end and a check at the other, both ways
-       round. Every target is held in every case with the guard of 4 counts, with 6.7 MHz of room
-       in the worst case.
+     - Superseded by W1, since the first check ran on the model alone. make held-code
+       (doc/held_code.md) now runs on the extracted macro's transistors.
    * - S2
      - A sleep during calibration loses fdiv pulses, and a badly wrong code ends with done high.
      - serious
@@ -139,7 +137,7 @@ part in the change worked cases by hand from the measured span table and found V
      - minor
      - The plan's g = 1 + D/10 MHz gave g = 12 for the measured D of about 107 MHz and lost a
        held code from hot to cold (doc/failures.md). The hot end has varactor room toward 0.5 V,
-       so the guard is chosen by the held-code run, which left the most room at 4 counts.
+       so the guard is chosen by the held-code run, now on transistors (W1), at 5 counts.
      - Logic bench case at exactly target plus g (read from the RTL) and one under, and make
        held-code.
    * - V4
@@ -193,3 +191,65 @@ Found while building the logic and the model
      - One d_cosim instance holds every copy, the codes leave one bit a copy on four ports, and the
        targets are a parameter.
      - Model bench: the log's target line of every copy is checked against the expected count.
+
+Review of the built macro
+-------------------------
+
+The built macro was read by a reviewer who had no part in it, hunting faults that the project's
+own rows do not catch, and held-out runs tested its claims on the extracted macro. The findings
+that this change covers are below. The others wait for later work and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The held code was proven only on the model, whose error at unfitted codes (up to 0.674 %)
+       is several times the room. At the slow process, target word 401 calibrated at 85 C and
+       1.89 V ends on code 2, which at -40 C and 1.71 V tunes down only to its target.
+     - serious
+     - The room of both directions together, about 20 MHz at the slow process, is the design's, so
+       the varactor grew from 12 to 15 instances a side, with the fixed capacitor cut from 7 to
+       2 um wide to keep the band. The room grew to 44.5 MHz there, and a guard of 5 counts splits
+       it. Two attempts are recorded in doc/attempts.
+     - make held-code on transistors (doc/held_code.md): every target word from 370 to 410 at the
+       three process corners, both diagonals of the supply and temperature range, both ways
+       round, with at least 22.0 MHz of room each way. Rows held_room_down and held_room_up, and
+       their typical twins, hold the worst words in CI.
+
+Review of the plan changed after the build
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The plan's room equations put a count on the wrong side. A kept code can read the ceiling,
+       so the room up is R(0.5 V) - D + (g - 1) counts and the room down R(1.3 V) - D - S - g, and
+       the measured split at 3 counts would have been predicted at 2.
+     - serious
+     - The equations guide the design only. The rooms are taken from the search repeated on
+       transistor frequencies with both counts that a window can read, never from the equations.
+     - make held-code, which gives each least room with the word, the code and the counts that
+       set it.
+   * - X5
+     - A smaller bank step buys about one count of room and squeezes the band's edge. A unit 23 %
+       smaller puts the fast process's lowest setting at -40 C near 3.70 GHz, which the coverage
+       and calibration rows, read at 85 C, would not see.
+     - serious
+     - The room was widened with the varactor, and the bank step is unchanged. Rows fence the
+       band's edges at the other temperature ends.
+     - Rows edge_target_low (fast process, -40 C, 1.89 V, code 15 at 1.3 V, at most 3.69 GHz) and
+       edge_target_high (slow process, 85 C, 1.89 V, code 0 at 0.5 V, at least 4.11 GHz).
+

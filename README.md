@@ -68,9 +68,9 @@ The power testbench gives no figure unless the tank runs within 1% of 3.9 GHz, a
 
 ## Calibration
 
-The logic (rtl/dibtank_cal.sv) runs on vaon from a 25 MHz clk_ref. After rst_n is released it asserts hold, so that the PLL parks vtune at 0.9 V, and waits 2 us. It then searches the code from its MSB. Each trial applies the code, waits 4 cycles, counts fdiv rises for 40 cycles (1.6 us, 390 counts at 3.9 GHz) in a ripple counter whose clock is gated by the kit's sky130_fd_sc_hd__dlclkp_1, waits 2 cycles for the ripple, and keeps the trial bit when the count reaches target plus a guard of 4 counts. The search ends on the highest code that runs at or above the target at 0.9 V, so the loop tunes from there toward 1.3 V. A count under half the target raises err. en low during a search discards it through a flop that en sets at once, and the search restarts when en is high again. The code is held through sleep until rst_n. The whole search takes 9.46 us from reset release.
+The logic (rtl/dibtank_cal.sv) runs on vaon from a 25 MHz clk_ref. After rst_n is released it asserts hold, so that the PLL parks vtune at 0.9 V, and waits 2 us. It then searches the code from its MSB. Each trial applies the code, waits 4 cycles, counts fdiv rises for 40 cycles (1.6 us, 390 counts at 3.9 GHz) in a ripple counter whose clock is gated by the kit's sky130_fd_sc_hd__dlclkp_1, waits 2 cycles for the ripple, and keeps the trial bit when the count reaches target plus a guard of 5 counts. The search ends on the highest code that runs at or above the target at 0.9 V, so the loop tunes from there toward 1.3 V. A count under half the target raises err. en low during a search discards it through a flop that en sets at once, and the search restarts when en is high again. The code is held through sleep until rst_n. The whole search takes 9.46 us from reset release.
 
-The guard of 4 counts was chosen by `make held-code`, which fits the model at the four ends of the supply and temperature range of each process corner, calibrates at one end and checks the held code at the other, both ways round. With 4 counts every target is still held everywhere, with 6.7 MHz of room in the worst case (doc/held_code.md). After a drift from cold to hot the loop may have to tune below 0.9 V, where the varactor has 39 to 174 fF of room at 85 C (the held-code fits). The plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md).
+The guard of 5 counts was chosen by `make held-code` on the extracted macro's transistors. At each process corner it runs the whole macro at the four ends of the supply and temperature range (held_point testbench, 303 runs in all), repeats the logic's search from those frequencies for every target word from 370 to 410 with both counts that a window can read, and checks each code that the search can end on at the opposite end. Every word is held at every corner, both ways round. The least room is 22.0 MHz up (slow process, calibrated at -40 C and 1.71 V, checked at 85 C and 1.89 V) and 22.5 MHz down (slow process, the other way round), against 34.3 and 31.6 MHz at the typical process and 58.5 and 36.2 MHz at the fast one (doc/held_code.md, run of 2026-12-25 at commit 6ee7e41, extracted core). The room of both directions together is set by the design, not by the guard: the varactor's ranges from 0.9 V toward 0.5 and 1.3 V, less twice the drift of a code between the ends and one bank step. The first build had about 20 MHz of it at the slow process and left no room down with a guard of 4, so the varactor now has 15 instances a side instead of 12 (doc/attempts). The model, fitted at each end to the same runs, stands beside the transistors in that record as a comparison only, and its least rooms differ from theirs by up to 15 MHz. The plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md).
 
 The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the macro: a fixed capacitance, the four bit capacitances, and a varactor in two straight segments joined at 0.9 V whose change grows with the bank's share of the capacitance. It integrates f = 1/(2 pi sqrt(L C)) into phase on an internal node and drives fdiv as a smooth function of phase/16. The model bench (benches/model.py) fits it at each corner from eleven runs of the whole macro with the extracted core, compares it with those runs, and co-simulates it with the logic through d_cosim (Icarus) for eleven targets from 3.7 to 4.1 GHz. `make model-fit` writes the fitted parameters of each corner to model/fit, from which `make cal` runs.
 
@@ -107,11 +107,11 @@ At the fast corner (ff, 1.89 V, 85 C) the stress testbench reads the peak device
 
 | Device | Voltage | Peak over the band corners (V) | At the lock point (V) |
 |---|---|---|---|
-| bank switch, off | gate to drain | 2.93 | 2.77 |
-| varactor | gate oxide | 2.24 | 1.93 |
-| pair | source to gate | 2.77 | 2.36 |
-| pair | gate to drain | 2.44 | 1.91 |
-| pair | source to drain | 2.78 | 2.36 |
+| bank switch, off | gate to drain | 2.92 | 2.75 |
+| varactor | gate oxide | 2.20 | 1.89 |
+| pair | source to gate | 2.75 | 2.32 |
+| pair | gate to drain | 2.41 | 1.87 |
+| pair | source to drain | 2.76 | 2.32 |
 
 These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the extracted core, recorded by `make stress` in doc/runs/stress.txt. The testbench has no row, so `signoff run` leaves it out.
 
@@ -135,7 +135,7 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 | `make wake CORNER=ff` | sleep, then wake on a held code |
 | `make cal FTARGET=3.9e9 [CORNER=tt]` | calibration on the fitted model of that corner with the logic; prints each trial's code and count, the chosen code, the time to done and the tuning voltage that holds the target |
 | `make model-fit` | fits the model at the three corners (whole macro, extracted core), writes model/fit and prints the parameters |
-| `make held-code` | fits at the supply and temperature ends of each corner, calibrates at one end and checks at the other; writes doc/held_code.md |
+| `make held-code` | transistor runs at the supply and temperature ends of each corner, the search repeated for every target word and each code checked at the other end; writes doc/held_code.md (about 300 runs, over an hour on 8 cores) |
 | `make logic`, `make flow` | the logic's testbench and reset test, and the stock OpenROAD flow with its timing at both Liberty corners |
 | `make stress` | peak device voltages at the fast corner; writes doc/runs/stress.txt |
 | `make layout`, `make layout-png` | draws the core into build/layout/vco_core.gds, and its picture into doc/ |
