@@ -29,42 +29,48 @@ The isolation gate is the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on vaon. It
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-25 at commit 6ef2f64 (`signoff run signoff/dibtank.toml`, verdict SIGNOFF PASS). The core is simulated from its extraction (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff's own table labels these rows "met on the schematic" because some blocks of the deck have no layout; the run's netlist holds the extracted core. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv.
+Every figure below is from the CI run of 2026-12-25 at commit 7b77c72 (`signoff run signoff/dibtank.toml`, verdict SIGNOFF PASS). The core is simulated from its extraction (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff's own table labels these rows "met on the schematic" because some blocks of the deck have no layout; the run's netlist holds the extracted core. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| lowest setting, code 15 at 1.3 V (GHz) | at most 3.65 | 3.368 | 3.268 | 3.469 |
-| highest setting, code 0 at 0.5 V (GHz) | at least 4.15 | 4.396 | 4.383 | 4.451 |
-| highest setting under mismatch, 8 samples (GHz) | at least 4.15 | 4.395 to 4.397 | | |
+| lowest setting, code 15 at 1.3 V (GHz) | at most 3.65 | 3.328 | 3.249 | 3.403 |
+| highest setting, code 0 at 0.5 V (GHz) | at least 4.15 | 4.390 | 4.410 | 4.416 |
+| highest setting under mismatch, 8 samples (GHz) | at least 4.15 | 4.389 to 4.390 | | |
+| lowest setting at -40 C, edge of the 3.70 GHz target (GHz) | at most 3.69 | | | 3.492 |
+| highest setting at 85 C and 1.89 V, edge of the 4.10 GHz target (GHz) | at least 4.11 | | 4.369 | |
 | code 8 at 0.9 V (GHz) | 3.7 to 4.1 | 3.867 | | |
 | tank over fdiv frequency, code 8 at 0.9 V | 15.9 to 16.1 | 16.00 | 16.00 | 16.00 |
-| start-up to 10% of final swing (ns) | at most 30 | 10.6 | 14.9 | 10.0 |
-| start-up under mismatch, 8 samples (ns) | at most 30 | 10.4 to 11.6 | | |
-| wake after 60 ns sleep to 10% of final swing (ns) | at most 30 | 10.8 | 14.8 | 10.3 |
-| buffer outputs within 10% of each rail after wake (ns) | at most 30 | 6.9 | 12.1 | 6.4 |
-| first fdiv rise after wake (ns) | at most 30 | 16.1 | 22.5 | 16.9 |
-| fdiv while asleep (mV) | at most 100 | 0.008 | 0.005 | 0.052 |
-| differential swing, code 0 at 0.9 V (V) | at least 0.8 | | 2.001 (-40 C), 1.858 (85 C) | |
-| differential swing, code 15 at 0.9 V (V) | at least 0.8 | | 1.242 (-40 C), 1.008 (85 C) | |
+| start-up to 10% of final swing (ns) | at most 30 | 11.3 | 15.1 | 11.2 |
+| start-up under mismatch, 8 samples (ns) | at most 30 | 10.8 to 11.8 | | |
+| wake after 60 ns sleep to 10% of final swing (ns) | at most 30 | 12.0 | 16.1 | 11.7 |
+| buffer outputs within 10% of each rail after wake (ns) | at most 30 | 7.7 | 13.3 | 7.4 |
+| first fdiv rise after wake (ns) | at most 30 | 17.0 | 24.3 | 15.6 |
+| fdiv while asleep (mV) | at most 100 | 0.007 | 0.007 | 0.043 |
+| differential swing, code 0 at 0.9 V (V) | at least 0.8 | | 2.008 (-40 C), 1.858 (85 C) | |
+| differential swing, code 15 at 0.9 V (V) | at least 0.8 | | 1.286 (-40 C), 1.016 (85 C) | |
 | active power near 3.9 GHz, code 7 at 0.9 V (mW) | at most 30 | 22.2 | | |
 | sleep current from vdd (uA) | at most 2 | | | 0.0067 |
 | buffer bias loop phase margin, buffer alone, schematic (deg) | at least 45 | 81.2 | 76.6 | 89.1 |
-| isolation release after a 5 ns sleep (ns) | at least 10 | 17.2 | 19.6 | 16.4 |
+| isolation release after a 5 ns sleep (ns) | at least 10 | 15.2 | 19.9 | 16.0 |
 | fdiv edges before that release | 0 | 0 | 0 | 0 |
 | prescaler alone (schematic), input over fdiv frequency at 3.0 and 4.9 GHz | 15.9 to 16.1 | 16.00 | 16.00 | 16.00 |
 | prescaler alone at 4.9 GHz under mismatch (schematic), 8 samples | 15.9 to 16.1 | 16.00 | | |
 | phase noise at 1 MHz, estimate from .noise and loaded Q (dBc/Hz) | at most -112, stretch | -121.3 | | |
-| frequency pushing (MHz/V) | at most 150, stretch | 120.7 | | |
-| model against the extracted macro, worst of codes 0, 7 and 15 at 0.9 V (%) | at most 1 | 0.388 | 0.674 | 0.210 |
+| frequency pushing (MHz/V) | at most 150, stretch | 137.7 | | |
+| held code, target word 409 on code 1: code 1 at 1.3 V, -40 C and 1.71 V (GHz) | at most 4.08 | | 4.067 | |
+| held code, target word 408 on code 4: code 4 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.09 | | 4.102 | |
+| held code, target word 383 on code 6: code 6 at 1.3 V, -40 C and 1.89 V (GHz) | at most 3.82 | 3.798 | | |
+| held code, target word 405 on code 5: code 5 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.06 | 4.084 | | |
+| model against the extracted macro, worst of codes 0, 7 and 15 at 0.9 V (%) | at most 1 | 0.414 | 0.799 | 0.231 |
 | targets from 3.7 to 4.1 GHz held by the calibrated code within 0.5 to 1.3 V (of 11) | at least 10 | 11 | 11 | 11 |
 | reset release to done, worst of the 11 targets (us) | at most 10 | 9.46 | 9.46 | 9.46 |
 | logic testbench failures | 0 | 0 | | |
 | outputs unknown after reset, Icarus reset test | 0 | 0 | | |
-| setup slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.330 | | |
-| hold slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.178 | | |
+| setup slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 1.127 | | |
+| hold slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.095 | | |
 | routing and antenna violations of the stock flow | 0 | 0 | | |
 
-The power testbench gives no figure unless the tank runs within 1% of 3.9 GHz, and its post log in the same run reads 3.921 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the extracted core at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself. The planted faults (a TSPC output on its clock, a strict compare in the logic, and the core's last code pin on code2) were each caught, by presc_low_ratio, logic_bench and cal_targets. The datasheet (doc/datasheet.md) was generated from this run.
+The power testbench gives no figure unless the tank runs within 1% of 3.9 GHz, and its post log in the same run reads 3.921 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the extracted core at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The held-code rows come from the held_point testbench, which starts the whole macro on a 50 mV kick and times the tank over 12 to 22 ns, and they sit at the ends of the supply and temperature range where the held-code run found the least room (Calibration). The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself. The planted faults (a TSPC output on its clock, a strict compare in the logic, and the core's last code pin on code2) were each caught, by presc_low_ratio, logic_bench and cal_targets. The datasheet (doc/datasheet.md) was generated from this run.
 
 ## Calibration
 
@@ -80,9 +86,9 @@ The core is drawn by layout/vco_core.py, which takes every size from cells/vco_c
 
 | Figure | Value |
 |---|---|
-| area (um2) | 18610 |
-| extracted wiring capacitance, all nets (fF) | 1086 |
-| swing at code 15 and 0.9 V, core with tank and buffer load (V), typical / slow / fast | 1.570 / 1.243 / 1.727 |
+| area (um2) | 18319 |
+| extracted wiring capacitance, all nets (fF) | 1139 |
+| swing at code 15 and 0.9 V, core with tank and buffer load (V), typical / slow / fast | 1.568 / 1.287 / 1.695 |
 
 These come from `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS, extracted core), which also runs DRC in the kit's KLayout deck and Magic's full rules, LVS and the planted layout fault.
 
@@ -117,7 +123,7 @@ These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the
 
 ## Sign-off
 
-The project needs `signoff` (1.6), the sign-off command installed on this machine. signoff/dibtank.toml simulates every bench of the macro at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/core.toml judges the drawn core alone with DRC, LVS, extraction and one row of its own. Only a run whose last line reads SIGNOFF PASS is signed off. Both configurations read SIGNOFF PASS in the last CI run. signoff/pending, which `make test` prints, still holds two items of the project's own that no check judges: the device voltages above the kit's rating, and the converter case that only `make crossings` holds.
+The project needs `signoff` (1.6), the sign-off command installed on this machine. signoff/dibtank.toml simulates every bench of the macro at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/core.toml judges the drawn core alone with DRC, LVS, extraction and one row of its own. Only a run whose last line reads SIGNOFF PASS is signed off. Both configurations read SIGNOFF PASS in the last CI run. signoff/pending, which `make test` prints, holds the project's own open items that no check judges: the device voltages above the kit's rating, the converter case that only `make crossings` holds, the findings of the review of the built macro that wait for later work, the blocks not yet drawn, the assembly and the quadrature mode.
 
 ## Setup and use
 
@@ -145,12 +151,12 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 
 `make cal` refuses a target that is not a number or lies outside 3.0 to 5.0 GHz, and runs nothing. The logic is timed against the kit's stock slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty files, the nearest to vaon's 1.71 to 1.89 V. matplotlib is used only by `make datasheet`.
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 21 min of wall time (`ci: wall time` line) at commit 6ef2f64, of which the macro's rows took 16 min and its planted faults 4 min. A second run at commit a7dad12, after the review's mends to the model bench, took 20 min and gave identical figures in every row.
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 65 min of wall time (`ci: wall time` line) at commit 7b77c72, of which the macro's rows took 51 min and its planted faults 11 min, against 21 min at commit 6ef2f64 before the varactor grew. That is over the 30 min that CI aims at and inside its 120 min limit. The new rows add six runs, and one span_low run of the slow corner took 5.4 min alone with the fifteen-instance varactor against 4.3 min with twelve on the same machine, but the model bench's transistor runs took 2.7 times as long as in the earlier run, which these two causes do not explain.
 
 ## Corner crossings
 
-`make crossings` ran each block's shortest testbench at eight crossings of process, supply, temperature and the passives on the extracted core, and every figure met its row (doc/crossings.md). The thinnest margins were at the slow process, 1.71 V and 85 C, where start-up took 25.1 ns against 30 ns and the first fdiv rise after a 5 ns sleep came at 27.4 ns.
+`make crossings` ran each block's shortest testbench, before the varactor grew from 12 to 15 instances a side, at eight crossings of process, supply, temperature and the passives on the extracted core, and every figure met its row (doc/crossings.md). The thinnest margins were at the slow process, 1.71 V and 85 C, where start-up took 25.1 ns against 30 ns and the first fdiv rise after a 5 ns sleep came at 27.4 ns. They have not been rerun on the present core.
 
 ## Open items
 
-Every unmet row and every open item stands in signoff/pending with its reason. Two remain: the device voltages above the kit's rating (Device stress), and the converter case that only `make crossings` holds. The three attempts at the pushing row are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the plan's review with the runs that cover them in doc/design_review.rst.
+Every unmet row and every open item stands in signoff/pending with its reason. Every binding row is met. The open items are the device voltages above the kit's rating (Device stress), the converter case that only `make crossings` holds, the review's findings on the out-of-band flag, the start-up charge, the bank's settling and the make targets' defaults, the blocks other than the core, which are not drawn yet, the assembly with its abstract, and the quadrature mode. The three attempts at the pushing row and the two at the held code's room are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the plan's review with the runs that cover them in doc/design_review.rst.
