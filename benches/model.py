@@ -14,8 +14,6 @@ sys.path.insert(0, str(ROOT))
 
 from dibtank import cosim, fit, measure, model, raw  # noqa: E402
 
-MEASURE_START = 12e-9
-MEASURE_STOP = 22e-9
 JOBS = int(os.environ.get("MODEL_JOBS", "3"))
 
 
@@ -64,10 +62,10 @@ def run_point(run):
     if result.returncode != 0:
         raise BenchError(f"ngspice failed in {run} (exit {result.returncode})")
     wave = raw.read(run / "point.raw")
-    t = wave["time"]
-    if t[-1] < MEASURE_STOP * 0.999:
-        raise BenchError(f"{run} stopped at {t[-1] * 1e9:.2f} ns, before {MEASURE_STOP * 1e9:.0f} ns")
-    return measure.frequency(t, wave["v(tp)"] - wave["v(tn)"], 0.0, MEASURE_START, MEASURE_STOP)
+    try:
+        return measure.point_frequency(wave["time"], wave["v(tp)"] - wave["v(tn)"])
+    except measure.MeasureError as error:
+        raise BenchError(f"{run}: {error}") from error
 
 
 def transistor_frequencies(folder, points):

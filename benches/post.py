@@ -75,7 +75,7 @@ def span():
 def point():
     wave = load("point.raw")
     t, v = tank(wave)
-    emit("f_ghz", measure.frequency(t, v, 0.0, 12e-9, 22e-9) / 1e9)
+    emit("f_ghz", measure.point_frequency(t, v) / 1e9)
 
 
 def startup():

@@ -56,6 +56,18 @@ def frequency(t, v, level=0.0, t_start=None, t_stop=None, min_periods=16):
     return periods / (times[-1] - times[0])
 
 
+# The fit and held-code runs record 22 ns from a 50 mV kick, and the swing is full by 4 ns.
+POINT_START = 12e-9
+POINT_STOP = 22e-9
+
+
+def point_frequency(t, v):
+    t, v = _waveform(t, v)
+    if t[-1] < POINT_STOP * 0.999:
+        raise MeasureError(f"the record stops at {t[-1] * 1e9:.2f} ns, before {POINT_STOP * 1e9:.0f} ns")
+    return frequency(t, v, 0.0, POINT_START, POINT_STOP)
+
+
 def edges_before(t, v, t_limit, level):
     return int(np.count_nonzero(crossings(t, v, level, "rise") < t_limit))
 

@@ -28,6 +28,20 @@ def test_frequency_needs_min_periods():
         measure.frequency(time, tank)
 
 
+def test_point_frequency_of_a_whole_record():
+    time = simulator_grid(22e-9)
+    tank = 0.6 * np.sin(2 * np.pi * F_TANK * time + 0.3)
+    assert measure.point_frequency(time, tank) == pytest.approx(F_TANK, rel=1e-3)
+
+
+def test_point_frequency_refuses_a_short_record():
+    # 18 ns still holds 23 periods after 12 ns, so only the length check catches it
+    time = simulator_grid(18e-9)
+    tank = 0.6 * np.sin(2 * np.pi * F_TANK * time)
+    with pytest.raises(measure.MeasureError, match="before 22 ns"):
+        measure.point_frequency(time, tank)
+
+
 def test_crossings_rise_and_fall():
     time = np.linspace(0, 3e-9, 3001)
     wave = np.cos(2 * np.pi * 1e9 * time)
