@@ -138,7 +138,7 @@ def rooms(checked, code, word):
 # RUN
 
 def needed(points, corners, words, guard):
-    """Points still missing: the searches first, then the checks and the model's fit points."""
+    """Points that the run needs: the searches' first, then the checks and the model's fit points."""
     wanted = set()
     for corner in corners:
         for end in ENDS:
