@@ -76,7 +76,7 @@ The power testbench gives no figure unless the tank runs within 1% of 3.9 GHz, a
 
 The logic (rtl/dibtank_cal.sv) runs on vaon from a 25 MHz clk_ref. After rst_n is released it asserts hold, so that the PLL parks vtune at 0.9 V, and waits 2 us. It then searches the code from its MSB. Each trial applies the code, waits 4 cycles, counts fdiv rises for 40 cycles (1.6 us, 390 counts at 3.9 GHz) in a ripple counter whose clock is gated by the kit's sky130_fd_sc_hd__dlclkp_1, waits 2 cycles for the ripple, and keeps the trial bit when the count reaches target plus a guard of 5 counts. The search ends on the highest code that runs at or above the target at 0.9 V, so the loop tunes from there toward 1.3 V. A count under half the target raises err. en low during a search discards it through a flop that en sets at once, and the search restarts when en is high again. The code is held through sleep until rst_n. The whole search takes 9.46 us from reset release.
 
-The guard of 5 counts was chosen by `make held-code` on the extracted macro's transistors. At each process corner it runs the whole macro at the four ends of the supply and temperature range (held_point testbench, 303 runs in all), repeats the logic's search from those frequencies for every target word from 370 to 410 with both counts that a window can read, and checks each code that the search can end on at the opposite end. Every word is held at every corner, both ways round. The least room is 22.0 MHz up (slow process, calibrated at -40 C and 1.71 V, checked at 85 C and 1.89 V) and 22.5 MHz down (slow process, the other way round), against 34.3 and 31.6 MHz at the typical process and 58.5 and 36.2 MHz at the fast one (doc/held_code.md, run of 2026-12-25 at commit 6ee7e41, extracted core). The slow process's points come from the run of the second attempt on the same design, with the eight that ran before the varactor's axis tap was drawn repeated after it, and the typical and fast points from a run of their own. The room of both directions together is set by the design, not by the guard: the varactor's ranges from 0.9 V toward 0.5 and 1.3 V, less twice the drift of a code between the ends and one bank step. The first build had about 20 MHz of it at the slow process and left no room down with a guard of 4, so the varactor now has 15 instances a side instead of 12 (doc/attempts). The model, fitted at each end to the same runs, stands beside the transistors in that record as a comparison only, and its least rooms differ from theirs by up to 15 MHz. The plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md).
+The guard of 5 counts was chosen by `make held-code` on the extracted macro's transistors. At each process corner it runs the whole macro at the four ends of the supply and temperature range (held_point testbench, 303 runs in all), repeats the logic's search from those frequencies for every target word from 370 to 410 with both counts that a window can read, and checks each code that the search can end on at the opposite end. Every word is held at every corner, both ways round. The transistors give the room that limits each case (toward 0.5 V for a code calibrated cold and checked hot, toward 1.3 V the other way round), and the other room, at least 64 MHz, comes from the model. The least room is 22.0 MHz up (slow process, calibrated at -40 C and 1.71 V, checked at 85 C and 1.89 V) and 22.5 MHz down (slow process, the other way round), against 34.3 and 31.6 MHz at the typical process and 58.5 and 36.2 MHz at the fast one (doc/held_code.md, run of 2026-12-25 at commit 6ee7e41, extracted core). The slow process's points come from the run of the second attempt on the same design, with the eight that ran before the varactor's axis tap was drawn repeated after it, and the typical and fast points from a run of their own. The room of both directions together is set by the design, not by the guard: the varactor's ranges from 0.9 V toward 0.5 and 1.3 V, less twice the drift of a code between the ends and one bank step. The first build had about 20 MHz of it at the slow process and left no room down with a guard of 4, so the varactor now has 15 instances a side instead of 12 (doc/attempts). The model, fitted at each end to the same runs, stands beside the transistors in that record as a comparison only, and its least rooms differ from theirs by up to 15 MHz. The plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md).
 
 The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the macro: a fixed capacitance, the four bit capacitances, and a varactor in two straight segments joined at 0.9 V whose change grows with the bank's share of the capacitance. It integrates f = 1/(2 pi sqrt(L C)) into phase on an internal node and drives fdiv as a smooth function of phase/16. The model bench (benches/model.py) fits it at each corner from eleven runs of the whole macro with the extracted core, compares it with those runs, and co-simulates it with the logic through d_cosim (Icarus) for eleven targets from 3.7 to 4.1 GHz. `make model-fit` writes the fitted parameters of each corner to model/fit, from which `make cal` runs.
 
