@@ -139,13 +139,20 @@ def wake():
     emit("t_fdiv_ns", (later[0] - t_enable) * 1e9)
 
 
+def swing_figures(wave, prefix):
+    t, v = tank(wave)
+    emit(f"{prefix}v", measure.peak_swing(t, v, 20e-9, 30e-9))
+    tail = (wave["v(xdut.xtank.mp)"] + wave["v(xdut.xtank.mn)"]) / 2.45
+    emit(f"{prefix}core_ma", measure.average(t, tail, 20e-9, 30e-9) * 1e3)
+
+
 def swing():
     for code in (0, 15):
-        wave = load(f"swing{code}.raw")
-        t, v = tank(wave)
-        emit(f"code{code}_v", measure.peak_swing(t, v, 20e-9, 30e-9))
-        tail = (wave["v(xdut.xtank.mp)"] + wave["v(xdut.xtank.mn)"]) / 2.45
-        emit(f"code{code}_core_ma", measure.average(t, tail, 20e-9, 30e-9) * 1e3)
+        swing_figures(load(f"swing{code}.raw"), f"code{code}_")
+
+
+def swing_one():
+    swing_figures(load("swing.raw"), "swing_")
 
 
 def power():
@@ -231,7 +238,7 @@ def noise():
 
 
 BENCHES = {"chain": chain, "presc": presc, "span": span, "point": point, "startup": startup, "wake": wake, "wake_short": wake,
-           "swing": swing, "power": power, "sleep": sleep, "pushing": pushing, "stress": stress,
+           "swing": swing, "swing_one": swing_one, "power": power, "sleep": sleep, "pushing": pushing, "stress": stress,
            "noise": noise}
 
 

@@ -33,8 +33,12 @@ CODE_Y = -3.0               # first code line, then 0.6 um a bit downward
 BIAS_Y = 25.2               # first bias line above the bank, mirrored below
 VSS_Y = -6.2
 BUS_Y = 3.195               # tank bus on met4 over the bank's top plates, mirrored for tn
-BAND = (7.7, 9.3)           # narrower bus over the varactors and the pair
-VARACTOR_ROW = 4            # varactor instances in one row
+VARACTOR_ROW = 32           # gate fingers in one row, tp and tn alternating, all within 15 um of the ring
+CHANNEL = 1.58              # gate contact channel between varactor rows
+LINE_NEAR = 0.33            # centre of a channel's gate line next to a row
+COMB_WIDTH = 1.5            # met4 columns, wide enough for one via4
+COMB_PITCH = 2.0
+PLATE_GAP = 0.8             # tp and tn met5 plates clear the axis by half of met5's spacing
 HEADER_ROWS = 2
 TAIL_WIDTH = 5.73           # res_high_po_5p73
 BIAS_WIDTH = 0.35           # res_high_po_0p35
@@ -280,26 +284,95 @@ def inverter(pen, x0, bit):
         pen.cuts("via2", x - 0.1, y + sy * 0.05, x + 0.1, y + sy * 0.25, 0.2, 0.2)
 
 
-def varactor_half(pen, x0):
-    """Varactor rows of one tank side, gates on that side's met2 lines; returns the rows' width and tops."""
+def varactor_array(pen, x0):
+    """tp and tn gates alternate in shared diffusion rows, so the differential current crosses
+    no vtune metal. Each gate is contacted in the channel below and above its row, and a met4
+    comb of alternating tp and tn columns ties every channel's gate lines."""
     finger = SIZES.VARACTOR_W / SIZES.VARACTOR_NF
-    nf = VARACTOR_ROW * SIZES.VARACTOR_NF
-    rows = math.ceil(SIZES.VARACTOR_FINGERS / VARACTOR_ROW)
-    full = nf * (SIZES.VARACTOR_L + 0.33) + 0.29
-    tops = []
+    length = SIZES.VARACTOR_L
+    per_row = VARACTOR_ROW
+    rows = 2 * SIZES.VARACTOR_FINGERS * SIZES.VARACTOR_NF // per_row
+    pitch = finger + CHANNEL
+    height = rows * finger + (rows + 1) * CHANNEL
+    bottom = -height / 2
+
+    # ROWS
+    width = 0.0
+    gate_x = []
     for r in range(rows):
-        count = min(VARACTOR_ROW, SIZES.VARACTOR_FINGERS - r * VARACTOR_ROW) * SIZES.VARACTOR_NF
-        y0 = 1.0 + r * (finger + 2.1)
-        columns, gates, width = mos(pen, x0, y0, finger, SIZES.VARACTOR_L, count, "psdm")
-        gate_bar(pen, gates, SIZES.VARACTOR_L, y0, finger)
-        top = y0 + finger
-        tops.append(top)
-        pen.rect("met2", x0, top + 0.205, x0 + full, top + 0.605)
-        pen.cuts("via1", x0 + 0.5, top + 0.33, x0 + width - 0.5, top + 0.48, 0.15, 0.17)
-        for x in columns:
-            pen.rect("met1", x - 0.13, y0 - 0.55, x + 0.13, y0)
-        pen.rect("met1", x0 - 1.8, y0 - 0.55, x0 + width + 1.8, y0 - 0.15)
-    return full, tops
+        y0 = bottom + CHANNEL + r * pitch
+        columns, gates, width = mos(pen, x0, y0, finger, length, per_row, "psdm")
+        gate_x = gates
+        strap(pen, columns, range(per_row + 1), y0 + 0.45, y0 + finger - 0.45, x0, x0 + width)
+    nets = ["tp" if k % 2 == 0 else "tn" for k in range(per_row)]
+
+    # GATE CONTACTS
+    # Channel c lies below row c. Its middle line alternates between tn and tp, and the other net
+    # takes the line next to each row.
+    contacts = set()
+    lines = []
+    for c in range(rows + 1):
+        yb = bottom + c * pitch
+        middle = "tn" if c % 2 == 0 else "tp"
+        outer = "tp" if middle == "tn" else "tn"
+        near = []
+        if c > 0:
+            near.append(yb + LINE_NEAR)              # next to the row below
+        if c < rows:
+            near.append(yb + CHANNEL - LINE_NEAR)    # next to the row above
+        lines.append((yb, middle, outer, near))
+        for k, g in enumerate(gate_x):
+            centre = g + length / 2
+            if nets[k] == middle:
+                contacts.add((round(centre, 4), round(yb + CHANNEL / 2, 4)))
+            else:
+                for y in near:
+                    contacts.add((round(centre, 4), round(y, 4)))
+        for y in near + [yb + CHANNEL / 2]:
+            pen.rect("met1", x0 - 0.3, y - 0.16, x0 + width + 0.3, y + 0.16)
+        pen.rect("npc", x0, yb + CHANNEL / 2 - 0.645, x0 + width, yb + CHANNEL / 2 + 0.645)
+
+    # poly from each gate contact below its row to the one above
+    for k, g in enumerate(gate_x):
+        ys = sorted(y for x, y in contacts if abs(x - (g + length / 2)) < 1e-3)
+        for r in range(rows):
+            y0 = bottom + CHANNEL + r * pitch
+            below = max(y for y in ys if y < y0)
+            above = min(y for y in ys if y > y0 + finger)
+            pen.rect("poly", g, below - 0.165, g + length, above + 0.165)
+    for x, y in contacts:
+        pen.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        pen.rect("li", x - 0.09, y - 0.165, x + 0.09, y + 0.165)
+        pen.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+    # COMB
+    # tp columns rise to the tp plate above the axis and tn columns fall to the tn plate below it.
+    count = int((width + 0.3) // COMB_PITCH)
+    start = x0 + (width - count * COMB_PITCH + 0.3) / 2
+    columns = []
+    for j in range(count):
+        xc = start + j * COMB_PITCH + COMB_WIDTH / 2
+        net = "tp" if j % 2 == 0 else "tn"
+        columns.append((xc, net))
+        x1, x2 = xc - COMB_WIDTH / 2, xc + COMB_WIDTH / 2
+        pen.rect("met4", x1, bottom, x2, bottom + height)
+        for yb, middle, outer, near in lines:
+            if net == middle:
+                spans = [(yb + CHANNEL / 2 - 0.16, yb + CHANNEL / 2 + 0.16)]
+            else:
+                spans = [(y - 0.16, y + 0.16) for y in near]
+            for y1, y2 in spans:
+                pen.cuts("via1", x1 + 0.085, y1 + 0.055, x2 - 0.085, y2 - 0.055, 0.15, 0.17)
+            y1, y2 = min(s[0] for s in spans), max(s[1] for s in spans)
+            pen.rect("met2", x1, y1, x2, y2)
+            pen.cuts("via2", x1 + 0.085, y1 + 0.04, x2 - 0.085, y2 - 0.04, 0.2, 0.2)
+            pen.rect("met3", x1, y1 - 0.06, x2, y2 + 0.06)
+            pen.cuts("via3", x1 + 0.09, y1, x2 - 0.09, y2, 0.2, 0.2)
+        if net == "tp":
+            pen.cuts("via4", x1 + 0.31, PLATE_GAP + 0.31, x2 - 0.31, bottom + height - 0.31, 0.8, 0.8)
+        else:
+            pen.cuts("via4", x1 + 0.31, bottom + 0.31, x2 - 0.31, -PLATE_GAP - 0.31, 0.8, 0.8)
+    return width, height
 
 
 def pair_row(pen, x0, pattern):
@@ -320,18 +393,25 @@ def pair_row(pen, x0, pattern):
         pen.rect("met1", x - 0.13, top, x + 0.13, top + 0.3)
     nets["cs"] += [0, count]
 
+    # Each instance's gates are joined by a bar at both ends, which quarters the gate resistance
+    # of a finger contacted at one end. The bar toward the axis is returned for its drop.
+    toward_axis = pen.at(0, 2 * y0 + finger, flip=True)
+    instances = []
     for i, kind in enumerate(pattern):
         first = 1 + i * nf
         drain, gate_net = ("tp", "tn") if kind == "A" else ("tn", "tp")
         for k in range(nf + 1):
             (nets["cs"] if k % 2 == 0 else nets[drain]).append(first + k)
         x1, x2 = gate_bar(pen, gates[first:first + nf], 0.15, y0, finger)
+        gate_bar(toward_axis, gates[first:first + nf], 0.15, y0, finger)
         xm = (x1 + x2) / 2
+        instances.append((xm, gate_net))
         ly1, ly2 = lines[gate_net]
         pen.rect("met1", xm - 0.2, top + 0.205, xm + 0.2, ly2)
         pen.cuts("via1", xm - 0.075, ly1 + 0.085, xm + 0.075, ly2 - 0.085, 0.15, 0.17)
 
     pen.rect("npc", x0 + 0.2, top + 0.135, x0 + width - 0.2, top + 0.505)
+    pen.rect("npc", x0 + 0.2, y0 - 0.505, x0 + width - 0.2, y0 - 0.135)
     band = (finger - 1.1) / 3
     straps = {net: (y0 + 0.15 + k * (band + 0.4), y0 + 0.15 + k * (band + 0.4) + band)
               for k, net in enumerate(("tp", "cs", "tn"))}  # cs parts tp from tn
@@ -340,7 +420,7 @@ def pair_row(pen, x0, pattern):
         strap(pen, columns, sorted(set(nets[net])), s1, s2, x0 - extra, x0 + width + extra)
     for net, (l1, l2) in lines.items():
         pen.rect("met2", x0, l1, x0 + width, l2)
-    return width, straps, lines, top + 2.0
+    return width, straps, lines, top + 2.0, instances
 
 
 # CORE
@@ -388,20 +468,16 @@ def build():
 
     # VARACTORS
     var_x = fixed_x + side / 2 + 4.0
-    for half, _ in sides:
-        width, tops = varactor_half(half, var_x)
-        height = tops[-1] + 0.605
-        for k in range(3):
-            xr = var_x + 2.0 + k * (width - 4.0) / 2
-            half.rect("met3", xr - 0.5, 3.0, xr + 0.5, max(BAND[1], height))
-            for t in tops:
-                half.cuts("via2", xr - 0.4, t + 0.295, xr + 0.4, t + 0.515, 0.2, 0.2)
-            half.cuts("via3", xr - 0.4, BAND[0] + 0.2, xr + 0.4, BAND[1] - 0.2, 0.2, 0.2)
-    inner = (var_x - 1.6, -height - 0.5, var_x + width + 1.6, height + 0.5)
+    var_width, var_height = varactor_array(pen, var_x)
+    inner = (var_x - 1.0, -var_height / 2 - 0.5, var_x + var_width + 1.0, var_height / 2 + 0.5)
     ring(pen, *inner, "n")
-    # Well tap along the axis, under both halves' vtune strips, since four rows put the first
-    # row's middle beyond the latch-up distance from the ring.
-    tap(pen, inner[0], -0.45, inner[2], 0.45, "n")
+    # vtune straps reach the ring's sides
+    for r in range(len(range(0, 2 * SIZES.VARACTOR_FINGERS * SIZES.VARACTOR_NF, VARACTOR_ROW))):
+        y0 = -var_height / 2 + CHANNEL + r * (SIZES.VARACTOR_W / SIZES.VARACTOR_NF + CHANNEL)
+        y1, y2 = y0 + 0.45, y0 + SIZES.VARACTOR_W / SIZES.VARACTOR_NF - 0.45
+        for x in (inner[0] - 0.45, inner[2]):
+            pen.rect("met2", min(x, var_x), y1, max(x + 0.45, var_x + var_width), y2)
+            pen.cuts("via1", x + 0.075, y1 + 0.085, x + 0.375, y2 - 0.085, 0.15, 0.17)
     pen.rect("nwell", inner[0] - 0.63, inner[1] - 0.63, inner[2] + 0.63, inner[3] + 0.63)
     pen.label(1, "vtune", inner[0] - 0.45, -0.5, inner[0], 0.5)
 
@@ -410,27 +486,56 @@ def build():
     n = SIZES.PAIR_FINGERS
     top_row = ["A" if i % 4 in (0, 3) else "B" for i in range(n)]
     bottom_row = ["B" if kind == "A" else "A" for kind in top_row]
+    rows = []
     for (half, _), pattern in zip(sides, (top_row, bottom_row)):
-        width, straps, lines, height = pair_row(half, pair_x, pattern)
+        width, straps, lines, height, instances = pair_row(half, pair_x, pattern)
+        rows.append(instances)
     pair_width = width
-    # tp outermost, so that the risers are mirrored about the pair's centre too
+
+    # gate lines on the axis, fed by the bars toward it
+    axis = {"tp": (0.15, 0.55), "tn": (-0.55, -0.15)}
+    for net, (y1, y2) in axis.items():
+        pen.rect("met2", pair_x, y1, pair_x + width, y2)
+    for instances, offset, bar in zip(rows, (-0.55, 0.55), (1.295, -1.295)):
+        for xm, gate_net in instances:
+            x = xm + offset
+            y1, y2 = axis[gate_net]
+            pen.rect("met1", x - 0.2, min(bar, y1), x + 0.2, max(bar, y2))
+            pen.cuts("via1", x - 0.075, y1 + 0.085, x + 0.075, y2 - 0.085, 0.15, 0.17)
+
+    # Drain risers, tp outermost so that they are mirrored about the pair's centre too. Each
+    # rises past the rows to a met4 pad under its met5 plate.
     spacing = width / 4
-    reach = min(0.5, (spacing - 0.4) / 2)
+    reach = 0.4
+    far = height + 4.0
     for k, net in enumerate(("tp", "tn", "tn", "tp")):
         x = pair_x + spacing * (k + 0.5)
-        far = max(BAND[1], height)
         pen_net, pen_other = (sides[0][0], sides[1][0]) if net == "tp" else (sides[1][0], sides[0][0])
         pen_net.rect("met3", x - reach, -height, x + reach, far)
-        pen_net.cuts("via3", x - reach + 0.09, BAND[0] + 0.2, x + reach - 0.09, BAND[1] - 0.2, 0.2, 0.2)
+        pen_net.rect("met4", x - 0.9, height + 0.4, x + 0.9, far)
+        pen_net.cuts("via3", x - reach + 0.09, height + 0.5, x + reach - 0.09, far - 0.1, 0.2, 0.2)
+        pen_net.cuts("via4", x - 0.59, height + 0.71, x + 0.59, far - 0.31, 0.8, 0.8)
         for p in (pen_net, pen_other):
             for y1, y2 in (straps[net], lines[net]):
                 p.cuts("via2", x - reach + 0.09, y1 + 0.09, x + reach - 0.09, y2 - 0.09, 0.2, 0.2)
+        y1, y2 = axis[net]
+        pen.cuts("via2", x - reach + 0.09, y1 + 0.09, x + reach - 0.09, y2 - 0.09, 0.2, 0.2)
+
+    # Source risers between the drain risers carry the core's current up to the cs plate on met4.
+    s1, s2 = straps["cs"]
+    cs_plate = height - 0.2
+    for k in range(5):
+        x = pair_x + spacing * k
+        pen.rect("met3", x - 0.4, -s2, x + 0.4, s2)
+        for half, _ in sides:
+            half.cuts("via2", x - 0.31, s1 + 0.09, x + 0.31, s2 - 0.09, 0.2, 0.2)
+        pen.cuts("via3", x - 0.31, -s2 + 0.1, x + 0.31, s2 - 0.1, 0.2, 0.2)
+
     inner = (pair_x - 1.6, -height - 0.5, pair_x + width + 1.6, height + 0.5)
     ring(pen, *inner, "n")
     for half, _ in sides:
         for x in (inner[0] - 0.45, inner[2]):
-            s = straps["cs"]
-            half.cuts("via1", x + 0.075, s[0] + 0.085, x + 0.375, s[1] - 0.085, 0.15, 0.17)
+            half.cuts("via1", x + 0.075, s1 + 0.085, x + 0.375, s2 - 0.085, 0.15, 0.17)
     pen.rect("nwell", inner[0] - 0.63, inner[1] - 0.63, inner[2] + 0.63, inner[3] + 0.63)
     guard = (inner[0] - 1.4, inner[1] - 1.4, inner[2] + 1.4, inner[3] + 1.4)
     ring(pen, *guard, "p")
@@ -447,11 +552,18 @@ def build():
             half.cuts("via1", x - half_width + 0.165, head[0] + 0.1, x + half_width - 0.165, head[1] - 0.1, 0.15, 0.17)
     pen.rect("rpm", legs[0] - half_width - 0.2, -SIZES.TAIL_L / 2 - 2.28, legs[-1] + half_width + 0.2, SIZES.TAIL_L / 2 + 2.28)
     tail_end = legs[-1] + half_width
-    pen.rect("met2", legs[0] - half_width, head[0], tail_end, head[1])
+
+    # Both heads' straps are doubled on met3, since the whole core current reaches their ends.
     flipped = sides[1][0]
+    pen.rect("met2", legs[0] - half_width, head[0], tail_end, head[1])
+    pen.rect("met3", legs[0] - half_width, head[0] - 0.4, tail_end, head[1] + 0.4)
+    pen.cuts("via2", legs[0] - half_width + 0.1, head[0] + 0.09, tail_end - 0.1, head[1] - 0.09, 0.2, 0.2)
     flipped.rect("met2", inner[2], head[0], tail_end, head[1])
-    cs = straps["cs"]
-    flipped.rect("met2", inner[2], min(head[0], cs[0]), inner[2] + 0.45, max(head[1], cs[1]))
+    flipped.rect("met3", inner[2], head[0] - 0.4, tail_end - 1.9, head[1] + 0.4)
+    flipped.cuts("via2", inner[2] + 0.1, head[0] + 0.09, tail_end - 2.0, head[1] - 0.09, 0.2, 0.2)
+    flipped.cuts("via3", inner[2] + 0.1, head[0] - 0.3, tail_end - 2.0, head[1] + 0.3, 0.2, 0.2)
+    flipped.rect("met2", inner[2], min(head[0], s1), inner[2] + 0.45, max(head[1], s2))
+    pen.rect("met4", pair_x - 0.5, -cs_plate, tail_end - 1.9, cs_plate)
 
     # HEADER
     finger = SIZES.HEADER_W / SIZES.HEADER_NF
@@ -471,7 +583,6 @@ def build():
         half.cuts("via1", head_x + 0.5, t + 0.33, head_x + row_width - 0.5, t + 0.48, 0.15, 0.17)
     reach = max(y0 + finger / 2 - 0.3, head[1])
     pen.rect("met3", tail_end - 1.5, -reach, head_x - 0.3, reach)
-    pen.cuts("via2", tail_end - 1.4, head[0] + 0.09, tail_end - 0.1, head[1] - 0.09, 0.2, 0.2)
     for half, _ in sides:
         half.cuts("via2", head_x - 1.7, y0 + 0.4, head_x - 0.4, y0 + finger / 2 - 0.4, 0.2, 0.2)
     gx = head_x + width + 1.8
@@ -484,16 +595,30 @@ def build():
     for half, _ in sides:
         half.cuts("via1", inner[2] + 0.075, y0 + finger / 2 + 0.385, inner[2] + 0.375, y0 + finger - 0.385, 0.15, 0.17)
     pen.rect("nwell", inner[0] - 0.63, inner[1] - 0.63, inner[2] + 0.63, inner[3] + 0.63)
-    pen.label(1, "vdd", inner[2], -0.5, inner[2] + 0.45, 0.5)
+    # vdd arrives on met4 over both rows' source straps, not through the well ring.
+    for half, _ in sides:
+        y1, y2 = y0 + finger / 2 + 0.3, y0 + finger - 0.3
+        half.rect("met3", head_x, y1, head_x + row_width, y2)
+        half.cuts("via2", head_x + 0.1, y1 + 0.09, head_x + row_width - 0.1, y2 - 0.09, 0.2, 0.2)
+        half.cuts("via3", head_x + 0.1, y1 + 0.1, head_x + row_width - 0.1, y2 - 0.1, 0.2, 0.2)
+    pen.rect("met4", head_x, -(y0 + finger - 0.3), head_x + row_width, y0 + finger - 0.3)
+    pen.label(4, "vdd", head_x, -0.5, head_x + 1.0, 0.5)
 
-    # TANK BUSES
+    # TANK PLATES
+    # Each side's bus is a met5 plate over its half, on the bank's met4 bus and the varactor comb.
     # The tn bus narrows under the fixed capacitor, whose top plate is tp.
     bus_top = BUS_Y + SIZES.UNIT_MIM - 0.39
     left, right = fixed_plate[0], fixed_plate[2]
     exit_x = fixed_x
+    plate_top = max(var_height / 2, far)
     for half, net in sides:
         half.rect("met4", centres[0] - 2.455, BUS_Y, right if net == "tp" else left - 0.5, bus_top)
-        half.rect("met4", fixed_x, BAND[0], pair_x + pair_width, BAND[1])
+        half.rect("met5", centres[0] - 2.455, BUS_Y, exit_x, bus_top)
+        # via4 only between the MIMs, which Magic would take for the top plate's contact
+        for xc in centres[:-1]:
+            x = xc + BANK_PITCH / 2
+            half.cuts("via4", x - 0.4, BUS_Y + 0.31, x + 0.4, bus_top - 0.31, 0.8, 0.8)
+        half.rect("met5", exit_x - 2.0, PLATE_GAP, pair_x + pair_width + 0.5, plate_top)
     sides[1][0].rect("met4", left - 0.5, -bottom + 0.25, right + 0.5, bus_top)
     for half, net in sides:
         half.via(exit_x - 2.0, -bottom + 0.25, exit_x + 2.0, bus_top, 4, 5)
