@@ -15,7 +15,7 @@ corner_ff := fast
 corner_fast := fast
 SIGNOFF_CORNER := $(corner_$(CORNER))
 
-.PHONY: sim wake test cells check-args crossings crossing-runs model cal logic flow layout layout-png model-fit held-code stress datasheet
+.PHONY: sim wake test cells check-args crossings crossing-runs model cal logic flow layout layout-png current-paths model-fit held-code stress datasheet
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
@@ -101,11 +101,16 @@ flow:
 
 layout: build/layout/vco_core.gds
 
-build/layout/vco_core.gds: layout/vco_core.py cells/vco_core.py
+# The old checkpoint record is removed first, so that a stale one never outlives its GDS.
+build/layout/vco_core.gds: layout/vco_core.py layout/current_paths.py cells/vco_core.py
+	rm -f build/layout/vco_core.paths.json
 	$(PYEDA) layout/vco_core.py
 
 layout-png: layout
 	$(PYEDA) layout/png.py
+
+current-paths: layout
+	$(PYEDA) layout/current_paths.py build/layout/vco_core.gds --markdown build/layout/current_paths.md
 
 # MODEL
 # Each fit is eleven extracted-core runs a corner, so the three corners run side by side.

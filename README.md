@@ -94,6 +94,22 @@ These come from `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS
 
 ![vco_core layout](doc/vco_core_layout.png)
 
+### Supply-current paths
+
+The core carries 8 to 12 mA from vdd through the header, the tail and cs, and signoff checks no current density, so the layout script names the places on that path itself. It records each one with the Checkpoints helper of layout/current_paths.py, and build/layout/vco_core.paths.json is written beside the GDS. A checkpoint on a metal layer is a section across the wire, whose width is the length of the section inside that layer's merged shapes. A checkpoint on a cut layer is a box, and every cut whose centre lies in it counts. Each one also gives the current that it must carry at the fast corner. The checker (`make current-paths`) measures every checkpoint from the GDS, never from the record, and holds it to the kit's average-current rating at 90 C:
+
+| Layer | Rating |
+|---|---|
+| met1, met2 | 2.8 mA/um |
+| met3, met4 | 6.8 mA/um |
+| met5 | 10.17 mA/um |
+| mcon | 0.36 mA a cut |
+| via1 | 0.29 mA a cut |
+| via2, via3 | 0.48 mA a cut |
+| via4 | 2.49 mA a cut |
+
+These are the DCCURRENTDENSITY AVERAGE figures of sky130_fd_sc_hd__nom.tlef under $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef (the min and max files give the same). li has no rating there, so a checkpoint on li fails. The checker exits with 1 when a place is over its rating or its section or box finds nothing, and with 2 when it cannot run (no record, no GDS, an unknown layer or cell). A section must cross only the wire that it names, because any other shape of that layer on it is counted too. The present layout script records no checkpoints yet, so `make current-paths` stops on the missing record.
+
 ## Pins
 
 | Pin | Type | Domain | Function |
@@ -145,6 +161,7 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 | `make logic`, `make flow` | the logic's testbench and reset test, and the stock OpenROAD flow with its timing at both Liberty corners |
 | `make stress` | peak device voltages at the fast corner; writes doc/runs/stress.txt |
 | `make layout`, `make layout-png` | draws the core into build/layout/vco_core.gds, and its picture into doc/ |
+| `make current-paths` | draws the core and checks the supply-current checkpoints that the layout script records; writes build/layout/current_paths.md |
 | `make test` | the pytest tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make datasheet` | doc/datasheet.md and its plots from the last `make test` (which it runs first when there is none) |
 | `make crossings` | each block's shortest testbench at the crossings of the supply and temperature ranges; writes doc/crossings.md |
