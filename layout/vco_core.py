@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from current_paths import Checkpoints, sidecar_for
+
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "layout" / "vco_core.gds"
 
@@ -33,12 +35,15 @@ CODE_Y = -3.0               # first code line, then 0.6 um a bit downward
 BIAS_Y = 25.2               # first bias line above the bank, mirrored below
 VSS_Y = -6.2
 BUS_Y = 3.195               # tank bus on met4 over the bank's top plates, mirrored for tn
-VARACTOR_ROW = 32           # gate fingers in one row, tp and tn alternating, all within 15 um of the ring
-CHANNEL = 1.58              # gate contact channel between varactor rows
-LINE_NEAR = 0.33            # centre of a channel's gate line next to a row
-COMB_WIDTH = 1.5            # met4 columns, wide enough for one via4
-COMB_PITCH = 2.0
+VARACTOR_ROW = 40           # gate fingers in one row
+VARACTOR_BASE = 0.7         # first channel's lower edge, clear of the well tap on the axis
+CHANNEL = 0.7               # gate line channel between varactor rows
+STACK_WIDTH = 1.0           # via stacks from the gate lines to the met4 plate
+STACK_PITCH = 2.4           # a stack and a vtune bus
 PLATE_GAP = 0.8             # tp and tn met5 plates clear the axis by half of met5's spacing
+
+# The core draws at most 12 mA, at the fast corner, and each half carries half of it.
+CORE_MA = 12.0
 HEADER_ROWS = 2
 TAIL_WIDTH = 5.73           # res_high_po_5p73
 BIAS_WIDTH = 0.35           # res_high_po_0p35
@@ -59,6 +64,13 @@ class Pen:
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])
+
+    def point(self, x, y):
+        return self.ox + x, self.oy + self.sy * y
+
+    def box(self, x1, y1, x2, y2):
+        (ax, ay), (bx, by) = self.point(x1, y1), self.point(x2, y2)
+        return min(ax, bx), min(ay, by), max(ax, bx), max(ay, by)
 
     def rect(self, name, x1, y1, x2, y2):
         ya, yb = self.oy + self.sy * y1, self.oy + self.sy * y2
@@ -284,95 +296,55 @@ def inverter(pen, x0, bit):
         pen.cuts("via2", x - 0.1, y + sy * 0.05, x + 0.1, y + sy * 0.25, 0.2, 0.2)
 
 
-def varactor_array(pen, x0):
-    """tp and tn gates alternate in shared diffusion rows, so the differential current crosses
-    no vtune metal. Each gate is contacted in the channel below and above its row, and a met4
-    comb of alternating tp and tn columns ties every channel's gate lines."""
+def varactor_half(pen, x0, stacks, buses):
+    """Varactor rows of one tank side. Each channel between rows holds one gate line that both
+    rows' fingers reach, so every gate is contacted at both ends; a met4 plate over the half ties
+    the lines through via stacks, and vtune's met3 buses cross between the stacks."""
     finger = SIZES.VARACTOR_W / SIZES.VARACTOR_NF
     length = SIZES.VARACTOR_L
-    per_row = VARACTOR_ROW
-    rows = 2 * SIZES.VARACTOR_FINGERS * SIZES.VARACTOR_NF // per_row
+    rows = SIZES.VARACTOR_FINGERS * SIZES.VARACTOR_NF // VARACTOR_ROW
     pitch = finger + CHANNEL
-    height = rows * finger + (rows + 1) * CHANNEL
-    bottom = -height / 2
+    base = VARACTOR_BASE
+    channels = [base + c * pitch + CHANNEL / 2 for c in range(rows + 1)]  # gate line centres
 
     # ROWS
     width = 0.0
-    gate_x = []
+    straps = []
     for r in range(rows):
-        y0 = bottom + CHANNEL + r * pitch
-        columns, gates, width = mos(pen, x0, y0, finger, length, per_row, "psdm")
-        gate_x = gates
-        strap(pen, columns, range(per_row + 1), y0 + 0.45, y0 + finger - 0.45, x0, x0 + width)
-    nets = ["tp" if k % 2 == 0 else "tn" for k in range(per_row)]
+        y0 = base + CHANNEL + r * pitch
+        columns, gates, width = mos(pen, x0, y0, finger, length, VARACTOR_ROW, "psdm")
+        straps.append((y0 + 0.3, y0 + finger - 0.3))
+        strap(pen, columns, range(VARACTOR_ROW + 1), y0 + 0.3, y0 + finger - 0.3, x0 - 0.2, x0 + width + 0.2)
 
-    # GATE CONTACTS
-    # Channel c lies below row c. Its middle line alternates between tn and tp, and the other net
-    # takes the line next to each row.
-    contacts = set()
-    lines = []
-    for c in range(rows + 1):
-        yb = bottom + c * pitch
-        middle = "tn" if c % 2 == 0 else "tp"
-        outer = "tp" if middle == "tn" else "tn"
-        near = []
-        if c > 0:
-            near.append(yb + LINE_NEAR)              # next to the row below
-        if c < rows:
-            near.append(yb + CHANNEL - LINE_NEAR)    # next to the row above
-        lines.append((yb, middle, outer, near))
-        for k, g in enumerate(gate_x):
-            centre = g + length / 2
-            if nets[k] == middle:
-                contacts.add((round(centre, 4), round(yb + CHANNEL / 2, 4)))
-            else:
-                for y in near:
-                    contacts.add((round(centre, 4), round(y, 4)))
-        for y in near + [yb + CHANNEL / 2]:
-            pen.rect("met1", x0 - 0.3, y - 0.16, x0 + width + 0.3, y + 0.16)
-        pen.rect("npc", x0, yb + CHANNEL / 2 - 0.645, x0 + width, yb + CHANNEL / 2 + 0.645)
+    # GATES
+    for g in gates:
+        pen.rect("poly", g, channels[0] - 0.165, g + length, channels[-1] + 0.165)
+        for y in channels:
+            xc = g + length / 2
+            pen.rect("licon", xc - 0.085, y - 0.085, xc + 0.085, y + 0.085)
+            pen.rect("li", xc - 0.09, y - 0.165, xc + 0.09, y + 0.165)
+            pen.rect("mcon", xc - 0.085, y - 0.085, xc + 0.085, y + 0.085)
+    for y in channels:
+        pen.rect("met1", x0, y - 0.16, x0 + width, y + 0.16)
+        pen.rect("npc", x0, y - 0.185, x0 + width, y + 0.185)
 
-    # poly from each gate contact below its row to the one above
-    for k, g in enumerate(gate_x):
-        ys = sorted(y for x, y in contacts if abs(x - (g + length / 2)) < 1e-3)
-        for r in range(rows):
-            y0 = bottom + CHANNEL + r * pitch
-            below = max(y for y in ys if y < y0)
-            above = min(y for y in ys if y > y0 + finger)
-            pen.rect("poly", g, below - 0.165, g + length, above + 0.165)
-    for x, y in contacts:
-        pen.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        pen.rect("li", x - 0.09, y - 0.165, x + 0.09, y + 0.165)
-        pen.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    # STACKS TO THE PLATE
+    for xs in stacks:
+        x1, x2 = xs - STACK_WIDTH / 2, xs + STACK_WIDTH / 2
+        for y in channels:
+            pen.cuts("via1", x1 + 0.085, y - 0.105, x2 - 0.085, y + 0.105, 0.15, 0.17)
+            pen.rect("met2", x1, y - 0.16, x2, y + 0.16)
+            pen.cuts("via2", x1 + 0.085, y - 0.12, x2 - 0.085, y + 0.12, 0.2, 0.2)
+            pen.rect("met3", x1, y - 0.22, x2, y + 0.22)
+            pen.cuts("via3", x1 + 0.09, y - 0.16, x2 - 0.09, y + 0.16, 0.2, 0.2)
+    top = channels[-1] + 0.22
+    pen.rect("met4", x0, channels[0] - 0.22, x0 + width, top)
 
-    # COMB
-    # tp columns rise to the tp plate above the axis and tn columns fall to the tn plate below it.
-    count = int((width + 0.3) // COMB_PITCH)
-    start = x0 + (width - count * COMB_PITCH + 0.3) / 2
-    columns = []
-    for j in range(count):
-        xc = start + j * COMB_PITCH + COMB_WIDTH / 2
-        net = "tp" if j % 2 == 0 else "tn"
-        columns.append((xc, net))
-        x1, x2 = xc - COMB_WIDTH / 2, xc + COMB_WIDTH / 2
-        pen.rect("met4", x1, bottom, x2, bottom + height)
-        for yb, middle, outer, near in lines:
-            if net == middle:
-                spans = [(yb + CHANNEL / 2 - 0.16, yb + CHANNEL / 2 + 0.16)]
-            else:
-                spans = [(y - 0.16, y + 0.16) for y in near]
-            for y1, y2 in spans:
-                pen.cuts("via1", x1 + 0.085, y1 + 0.055, x2 - 0.085, y2 - 0.055, 0.15, 0.17)
-            y1, y2 = min(s[0] for s in spans), max(s[1] for s in spans)
-            pen.rect("met2", x1, y1, x2, y2)
-            pen.cuts("via2", x1 + 0.085, y1 + 0.04, x2 - 0.085, y2 - 0.04, 0.2, 0.2)
-            pen.rect("met3", x1, y1 - 0.06, x2, y2 + 0.06)
-            pen.cuts("via3", x1 + 0.09, y1, x2 - 0.09, y2, 0.2, 0.2)
-        if net == "tp":
-            pen.cuts("via4", x1 + 0.31, PLATE_GAP + 0.31, x2 - 0.31, bottom + height - 0.31, 0.8, 0.8)
-        else:
-            pen.cuts("via4", x1 + 0.31, bottom + 0.31, x2 - 0.31, -PLATE_GAP - 0.31, 0.8, 0.8)
-    return width, height
+    # vtune buses meet each row's strap
+    for xb in buses:
+        for y1, y2 in straps:
+            pen.cuts("via2", xb - 0.31, y1 + 0.09, xb + 0.31, y2 - 0.09, 0.2, 0.2)
+    return width, top, straps
 
 
 def pair_row(pen, x0, pattern):
@@ -430,6 +402,7 @@ def build():
     layout.dbu = 0.001
     top = layout.create_cell("vco_core")
     pen = Pen(top, layout)
+    points = Checkpoints("vco_core")
     sides = ((pen, "tp"), (pen.at(0, 0, flip=True), "tn"))
     bits = [bit for bit in range(4) for _ in range(2 ** bit)]
 
@@ -467,19 +440,30 @@ def build():
     pen.via(fixed_x - 2.0, bottom - 2.5, fixed_x + 2.0, bottom - 1.2, 3, 4)
 
     # VARACTORS
+    # The two sides' rows are mirrored about a well tap on the axis. vtune's buses carry the
+    # differential current from one side's rows to the other's.
     var_x = fixed_x + side / 2 + 4.0
-    var_width, var_height = varactor_array(pen, var_x)
-    inner = (var_x - 1.0, -var_height / 2 - 0.5, var_x + var_width + 1.0, var_height / 2 + 0.5)
+    var_width = VARACTOR_ROW * (SIZES.VARACTOR_L + 0.33) + 0.29
+    count = int((var_width - STACK_WIDTH) // STACK_PITCH) + 1
+    start = var_x + (var_width - (count - 1) * STACK_PITCH) / 2
+    stacks = [start + k * STACK_PITCH for k in range(count)]
+    buses = [x + STACK_PITCH / 2 for x in stacks[:-1]]
+    for half, _ in sides:
+        var_width, var_top, var_straps = varactor_half(half, var_x, stacks, buses)
+    for xb in buses:
+        pen.rect("met3", xb - 0.4, -var_straps[-1][1], xb + 0.4, var_straps[-1][1])
+    inner = (var_x - 1.0, -var_top - 0.4, var_x + var_width + 1.0, var_top + 0.4)
     ring(pen, *inner, "n")
-    # vtune straps reach the ring's sides
-    for r in range(len(range(0, 2 * SIZES.VARACTOR_FINGERS * SIZES.VARACTOR_NF, VARACTOR_ROW))):
-        y0 = -var_height / 2 + CHANNEL + r * (SIZES.VARACTOR_W / SIZES.VARACTOR_NF + CHANNEL)
-        y1, y2 = y0 + 0.45, y0 + SIZES.VARACTOR_W / SIZES.VARACTOR_NF - 0.45
-        for x in (inner[0] - 0.45, inner[2]):
-            pen.rect("met2", min(x, var_x), y1, max(x + 0.45, var_x + var_width), y2)
-            pen.cuts("via1", x + 0.075, y1 + 0.085, x + 0.375, y2 - 0.085, 0.15, 0.17)
+    tap(pen, inner[0], -0.45, inner[2], 0.45, "n")
     pen.rect("nwell", inner[0] - 0.63, inner[1] - 0.63, inner[2] + 0.63, inner[3] + 0.63)
+    for half, _ in sides:
+        for y1, y2 in var_straps:
+            for x in (inner[0] - 0.45, inner[2]):
+                half.rect("met2", min(x, var_x), y1, max(x + 0.45, var_x + var_width), y2)
+                half.cuts("via1", x + 0.075, y1 + 0.085, x + 0.375, y2 - 0.085, 0.15, 0.17)
+        half.cuts("via4", var_x + 0.31, VARACTOR_BASE + 0.31, var_x + var_width - 0.31, var_top - 0.31, 0.8, 0.8)
     pen.label(1, "vtune", inner[0] - 0.45, -0.5, inner[0], 0.5)
+    var_height = 2 * var_top
 
     # CROSS-COUPLED PAIR
     pair_x = inner[2] + 4.5
@@ -531,6 +515,25 @@ def build():
             half.cuts("via2", x - 0.31, s1 + 0.09, x + 0.31, s2 - 0.09, 0.2, 0.2)
         pen.cuts("via3", x - 0.31, -s2 + 0.1, x + 0.31, s2 - 0.1, 0.2, 0.2)
 
+    for (half, net), row_net in zip(sides, ("tp", "tn")):
+        points.cuts("core supply", f"pair, source straps to the source risers, {row_net} row", "via2", CORE_MA / 2,
+                    half.box(pair_x - 0.5, s1, pair_x + width + 0.5, s2))
+    points.cuts("core supply", "pair, source risers to the cs plate", "via3", CORE_MA,
+                (pair_x - 0.5, -s2, pair_x + width + 0.5, s2))
+    for k, net in ((0, "tp"), (3, "tp"), (1, "tn"), (2, "tn")):
+        x = pair_x + spacing * (k + 0.5)
+        half = sides[0][0] if net == "tp" else sides[1][0]
+        points.cuts("core supply", f"pair, {net} drain riser {k} to its met4 pad", "via3", CORE_MA / 4,
+                    half.box(x - 0.5, height + 0.4, x + 0.5, far))
+        points.cuts("core supply", f"pair, {net} drain riser {k} pad to the met5 plate", "via4", CORE_MA / 4,
+                    half.box(x - 0.9, height + 0.4, x + 0.9, far))
+        points.wire("core supply", f"pair, {net} drain riser {k} above the rows", "met3", CORE_MA / 4,
+                    half.point(x - 1.0, height + 0.2), half.point(x + 1.0, height + 0.2))
+        for row, row_half in (("tp", sides[0][0]), ("tn", sides[1][0])):
+            y1, y2 = straps[net]
+            points.cuts("core supply", f"pair, {net} drain strap of the {row} row to riser {k}", "via2", CORE_MA / 8,
+                        row_half.box(x - 0.5, y1, x + 0.5, y2))
+
     inner = (pair_x - 1.6, -height - 0.5, pair_x + width + 1.6, height + 0.5)
     ring(pen, *inner, "n")
     for half, _ in sides:
@@ -564,6 +567,23 @@ def build():
     flipped.cuts("via3", inner[2] + 0.1, head[0] - 0.3, tail_end - 2.0, head[1] + 0.3, 0.2, 0.2)
     flipped.rect("met2", inner[2], min(head[0], s1), inner[2] + 0.45, max(head[1], s2))
     pen.rect("met4", pair_x - 0.5, -cs_plate, tail_end - 1.9, cs_plate)
+    x = pair_right + 1.5
+    points.wire("core supply", "cs plate between the pair and the tail", "met4", CORE_MA, (x, -cs_plate - 0.5), (x, cs_plate + 0.5))
+    points.wire("core supply", "tail cs head strap on met3, at the pair's end", "met3", CORE_MA,
+                flipped.point(x, head[0] - 1.0), flipped.point(x, head[1] + 1.0))
+    points.cuts("core supply", "tail cs head strap to the cs plate", "via3", CORE_MA,
+                flipped.box(inner[2], head[0] - 0.4, tail_end - 1.9, head[1] + 0.4))
+    points.cuts("core supply", "tail cs head strap, met2 to met3", "via2", CORE_MA,
+                flipped.box(inner[2], head[0], tail_end - 1.9, head[1]))
+    x = tail_end - 1.0
+    points.wire("core supply", "tail hv head strap on met3, at the header's end", "met3", CORE_MA,
+                (x, head[0] - 1.0), (x, head[1] + 1.0))
+    points.cuts("core supply", "tail hv head strap, met2 to met3", "via2", CORE_MA,
+                (legs[0] - half_width, head[0], tail_end, head[1]))
+    for k, x in enumerate(legs[:1] + legs[-1:]):
+        for half, name in ((pen, "hv"), (flipped, "cs")):
+            points.cuts("core supply", f"tail leg {0 if k == 0 else len(legs) - 1}, {name} head", "via1",
+                        CORE_MA / len(legs), half.box(x - half_width, head[0], x + half_width, head[1]))
 
     # HEADER
     finger = SIZES.HEADER_W / SIZES.HEADER_NF
@@ -603,6 +623,19 @@ def build():
         half.cuts("via3", head_x + 0.1, y1 + 0.1, head_x + row_width - 0.1, y2 - 0.1, 0.2, 0.2)
     pen.rect("met4", head_x, -(y0 + finger - 0.3), head_x + row_width, y0 + finger - 0.3)
     pen.label(4, "vdd", head_x, -0.5, head_x + 1.0, 0.5)
+    x = head_x + row_width / 2
+    points.wire("core supply", "vdd plate over the header, at its middle", "met4", CORE_MA,
+                (head_x - 0.5, 0.0), (head_x + row_width + 0.2, 0.0))
+    for half, net in sides:
+        y1, y2 = y0 + finger / 2 + 0.3, y0 + finger - 0.3
+        points.cuts("core supply", f"header, vdd plate to the {net} half's met3", "via3", CORE_MA / 2,
+                    half.box(head_x, y1, head_x + row_width, y2))
+        points.cuts("core supply", f"header, {net} half's met3 to its source straps", "via2", CORE_MA / 2,
+                    half.box(head_x, y1, head_x + row_width, y2))
+        points.cuts("core supply", f"header, {net} half's drain straps to the hv block", "via2", CORE_MA / 2,
+                    half.box(head_x - 2.0, y0, head_x - 0.3, y0 + finger / 2))
+        points.wire("core supply", f"header, {net} half's drain strap at the hv block", "met2", CORE_MA / 2,
+                    half.point(head_x - 0.2, y0), half.point(head_x - 0.2, y0 + finger / 2))
 
     # TANK PLATES
     # Each side's bus is a met5 plate over its half, on the bank's met4 bus and the varactor comb.
@@ -622,6 +655,8 @@ def build():
     sides[1][0].rect("met4", left - 0.5, -bottom + 0.25, right + 0.5, bus_top)
     for half, net in sides:
         half.via(exit_x - 2.0, -bottom + 0.25, exit_x + 2.0, bus_top, 4, 5)
+        points.wire("core supply", f"{net} plate between the pair and the exit", "met5", CORE_MA / 2,
+                    half.point(var_x - 1.5, PLATE_GAP - 0.5), half.point(var_x - 1.5, plate_top + 0.5))
 
     # SUBSTRATE GUARD RING
     bbox = top.dbbox()
@@ -633,16 +668,19 @@ def build():
     for half, net in sides:
         half.rect("met5", exit_x - 2.0, -bottom + 0.25, exit_x + 2.0, outer[3] + 0.45)
         half.label(5, net, exit_x - 2.0, outer[3] - 1.55, exit_x + 2.0, outer[3] + 0.45)
+        points.wire("core supply", f"{net} exit on met5", "met5", CORE_MA / 2,
+                    half.point(exit_x - 2.5, outer[3]), half.point(exit_x + 2.5, outer[3]))
 
     bbox = top.dbbox()
     pen.rect("boundary", bbox.left, bbox.bottom, bbox.right, bbox.top)
-    return layout
+    return layout, points
 
 
 def main():
-    layout = build()
+    layout, points = build()
     OUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUT))
+    points.write(sidecar_for(OUT))
     print(f"wrote {OUT.relative_to(ROOT)}")
 
 
