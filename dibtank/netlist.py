@@ -1,0 +1,538 @@
+import argparse
+import fnmatch
+import re
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+from scipy import sparse
+from scipy.sparse import csgraph
+from scipy.sparse.linalg import spsolve
+
+
+class NetlistError(Exception):
+    pass
+
+
+# READER
+
+# Terminal names by model, first match wins
+TERMINALS = (
+    ("*fet*", ("d", "g", "s", "b")),
+    ("*cap_mim*", ("top", "bottom")),
+    ("*res_*", ("a", "b", "substrate")),
+)
+
+_SCALE = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+    "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+}
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", re.IGNORECASE)
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nodes: tuple
+    terminals: dict  # terminal name to node
+    parameters: dict  # name to value as written
+
+
+@dataclass
+class Element:
+    name: str
+    nodes: tuple
+    value: float
+    text: str  # value as written
+    parameters: dict = field(default_factory=dict)
+
+
+@dataclass
+class Netlist:
+    path: str
+    name: str
+    ports: tuple
+    devices: list
+    resistors: list
+    capacitors: list
+    comments: list = field(default_factory=list)  # written above the .subckt line
+
+    def net(self, node):
+        return net_of(node)
+
+    def nodes(self):
+        found = dict.fromkeys(self.ports)
+        for element in (*self.devices, *self.resistors, *self.capacitors):
+            found.update(dict.fromkeys(element.nodes))
+        return list(found)
+
+    def nets(self):
+        return sorted({net_of(node) for node in self.nodes()})
+
+
+def net_of(node):
+    net, separator, _ = node.partition("__")
+    return net if separator and net else node
+
+
+def number(text):
+    match = _NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    scale = _SCALE.get((match.group(2) or "").lower(), 1.0)
+    return float(match.group(1)) * scale
+
+
+def terminal_names(model, count):
+    for pattern, names in TERMINALS:
+        if fnmatch.fnmatch(model, pattern):
+            if len(names) != count:
+                raise ValueError(f"model {model} has terminals {' '.join(names)}, but {count} nodes are given")
+            return names
+    return tuple(str(index + 1) for index in range(count))
+
+
+def _logical_lines(text, path):
+    lines = []
+    last = None  # last line that is not a comment
+    for line_number, written in enumerate(text.splitlines(), start=1):
+        line = written.strip()
+        if not line:
+            continue
+        if line.startswith("+"):
+            if last is None:
+                raise NetlistError(f"{path}:{line_number}: continuation line follows no element")
+            lines[last] = (lines[last][0], lines[last][1] + " " + line[1:].strip())
+            continue
+        if not line.startswith("*"):
+            last = len(lines)
+        lines.append((line_number, line))
+    return lines
+
+
+def _parameters(tokens, where):
+    parameters = {}
+    for token in tokens:
+        key, equals, value = token.partition("=")
+        if not equals or not key or not value:
+            raise NetlistError(f"{where}: expected name=value, found {token!r}")
+        parameters[key] = value
+    return parameters
+
+
+def _device(tokens, where):
+    positional = []
+    for token in tokens:
+        if "=" in token:
+            break
+        positional.append(token)
+    parameters = _parameters(tokens[len(positional):], where)
+    if len(positional) < 3:
+        raise NetlistError(f"{where}: a device needs a name, at least one node and a model")
+    name, *nodes, model = positional
+    try:
+        names = terminal_names(model, len(nodes))
+    except ValueError as error:
+        raise NetlistError(f"{where}: {error}") from None
+    return Device(name, model, tuple(nodes), dict(zip(names, nodes)), parameters)
+
+
+def _element(tokens, where):
+    if len(tokens) < 4:
+        raise NetlistError(f"{where}: expected NAME NODE NODE VALUE")
+    name, first, second, text = tokens[:4]
+    try:
+        value = number(text)
+    except ValueError as error:
+        raise NetlistError(f"{where}: {error}") from None
+    return Element(name, (first, second), value, text, _parameters(tokens[4:], where))
+
+
+def read(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise NetlistError(f"{path}: no such netlist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{path}: cannot read netlist ({error})") from None
+
+    name = None
+    ports = ()
+    comments = []
+    devices, resistors, capacitors = [], [], []
+    seen = set()
+    state = "before"
+    for line_number, line in _logical_lines(text, path):
+        where = f"{path}:{line_number}"
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if line.startswith("*"):
+            if state == "before":
+                comments.append(line)
+            continue
+
+        if state == "before":
+            if keyword != ".subckt":
+                raise NetlistError(f"{where}: expected .subckt before {tokens[0]!r}")
+            if len(tokens) < 2:
+                raise NetlistError(f"{where}: .subckt has no name")
+            if any("=" in token or token.lower() == "params:" for token in tokens[2:]):
+                raise NetlistError(f"{where}: subcircuit parameters are not supported")
+            name, ports = tokens[1], tuple(tokens[2:])
+            if len(set(ports)) != len(ports):
+                raise NetlistError(f"{where}: a port is listed twice")
+            state = "inside"
+            continue
+
+        if state == "after":
+            if keyword == ".end" and len(tokens) == 1:
+                state = "end"
+                continue
+            raise NetlistError(f"{where}: unexpected {tokens[0]!r} after .ends")
+
+        if state == "end":
+            raise NetlistError(f"{where}: unexpected {tokens[0]!r} after .end")
+
+        if keyword == ".ends":
+            if len(tokens) > 2 or (len(tokens) == 2 and tokens[1] != name):
+                raise NetlistError(f"{where}: .ends does not close subcircuit {name}")
+            state = "after"
+            continue
+
+        if keyword.startswith("."):
+            raise NetlistError(f"{where}: {tokens[0]} inside a subcircuit is not supported")
+        if keyword in seen:
+            raise NetlistError(f"{where}: element {tokens[0]} is defined twice")
+        seen.add(keyword)
+        if keyword[0] == "x":
+            devices.append(_device(tokens, where))
+        elif keyword[0] == "r":
+            resistors.append(_element(tokens, where))
+        elif keyword[0] == "c":
+            capacitors.append(_element(tokens, where))
+        else:
+            raise NetlistError(f"{where}: cannot parse {line!r}, only X, R and C elements are read")
+
+    if state == "before":
+        raise NetlistError(f"{path}: no .subckt line")
+    if state == "inside":
+        raise NetlistError(f"{path}: subcircuit {name} has no .ends line")
+    return Netlist(str(path), name, ports, devices, resistors, capacitors, comments)
+
+
+# WRITER
+
+def _line(element, model=None):
+    words = [element.name, *element.nodes, model or element.text]
+    words += [f"{key}={value}" for key, value in element.parameters.items()]
+    return " ".join(words)
+
+
+def write(netlist, path):
+    lines = list(netlist.comments)
+    lines.append(" ".join([".subckt", netlist.name, *netlist.ports]))
+    lines += [_line(device, device.model) for device in netlist.devices]
+    lines += [_line(resistor) for resistor in netlist.resistors]
+    lines += [_line(capacitor) for capacitor in netlist.capacitors]
+    lines.append(f".ends {netlist.name}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# SELECTORS
+
+@dataclass(frozen=True)
+class Condition:
+    terminals: tuple  # holds when any of these is on the net
+    net: str  # fnmatch pattern, {port} is the port's net
+    negate: bool = False
+
+
+@dataclass(frozen=True)
+class Selector:
+    model: str  # fnmatch pattern
+    terminals: tuple  # terminals taken from every selected device
+    conditions: tuple = ()
+
+
+def _holds(condition, device, port_net):
+    pattern = condition.net.replace("{port}", port_net)
+    found = False
+    for terminal in condition.terminals:
+        if terminal not in device.terminals:
+            return False
+        found = found or fnmatch.fnmatchcase(net_of(device.terminals[terminal]), pattern)
+    return found != condition.negate
+
+
+def select(netlist, selector, port):
+    port_net = net_of(port)
+    chosen = []
+    for device in netlist.devices:
+        if not fnmatch.fnmatchcase(device.model, selector.model):
+            continue
+        if all(_holds(condition, device, port_net) for condition in selector.conditions):
+            chosen += [(device, terminal, device.terminals[terminal]) for terminal in selector.terminals]
+    if not chosen:
+        raise NetlistError(f"{netlist.path}: no {selector.model} terminal {'/'.join(selector.terminals)} "
+                           f"meets the selector for port {port}")
+    return chosen
+
+
+PFET = "sky130_fd_pr__pfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+_VARACTOR = (Condition(("d",), "vtune"), Condition(("s",), "vtune"), Condition(("g",), "{port}"))
+
+# Magic orders drain and source of a symmetric FET as it finds them, so half the pair's fingers have
+# cs on the drain. The pair selector therefore takes cs on either. The bank leaves out the dummy
+# MIMs with both plates on the port, which carry no current.
+PRESETS = {
+    "varactor": Selector(PFET, ("g",), _VARACTOR),
+    "pair_gate": Selector(PFET, ("g",), (Condition(("d", "s"), "cs"), Condition(("g",), "{port}"))),
+    "bank": Selector(MIM, ("top",), (Condition(("top",), "{port}"), Condition(("bottom",), "{port}", negate=True))),
+    "varactor_channel": Selector(PFET, ("d", "s"), _VARACTOR),
+}
+
+
+# RESISTANCE
+
+def resistance(netlist, sources, sinks):
+    sources, sinks = set(sources), set(sinks)
+    if not netlist.resistors:
+        raise NetlistError(f"{netlist.path}: no resistors, a resistive extraction is needed")
+    if not sources or not sinks:
+        raise NetlistError(f"{netlist.path}: an empty set of nodes has no resistance")
+    if sources & sinks:
+        raise NetlistError(f"{netlist.path}: node {sorted(sources & sinks)[0]} is on both ends of the path, "
+                           "so no resistance can be solved")
+
+    index = {}
+    for resistor in netlist.resistors:
+        if resistor.value < 0:
+            raise NetlistError(f"{netlist.path}: resistor {resistor.name} is negative")
+        for node in resistor.nodes:
+            index.setdefault(node, len(index))
+    missing = sorted(node for node in sources | sinks if node not in index)
+    if missing:
+        raise NetlistError(f"{netlist.path}: no resistor joins {len(missing)} node(s) to {next(iter(sources))}, "
+                           f"for example {missing[0]}")
+
+    # Connectivity before tying
+    rows = np.array([index[resistor.nodes[0]] for resistor in netlist.resistors])
+    columns = np.array([index[resistor.nodes[1]] for resistor in netlist.resistors])
+    values = np.array([resistor.value for resistor in netlist.resistors])
+    size = len(index)
+    graph = sparse.coo_matrix((np.ones(rows.size), (rows, columns)), shape=(size, size))
+    _, label = csgraph.connected_components(graph, directed=False)
+    start = next(iter(sources))
+    apart = sorted(node for node in sources | sinks if label[index[node]] != label[index[start]])
+    if apart:
+        raise NetlistError(f"{netlist.path}: no resistor joins {len(apart)} node(s) to {start}, "
+                           f"for example {apart[0]}")
+
+    # Tie each end, short zero ohms
+    group = np.arange(size)
+    group[[index[node] for node in sources]] = index[start]
+    sink = index[next(iter(sinks))]
+    group[[index[node] for node in sinks]] = sink
+    zero = values == 0
+    if zero.any():
+        short = sparse.coo_matrix((np.ones(zero.sum()), (group[rows[zero]], group[columns[zero]])),
+                                  shape=(size, size))
+        _, merged = csgraph.connected_components(short, directed=False)
+        first = {}
+        for position, component in enumerate(merged):
+            first.setdefault(component, position)
+        group = np.array([first[merged[g]] for g in group])
+    source, sink = group[index[start]], group[sink]
+    if source == sink:
+        return 0.0
+
+    # Laplacian of the source's component, sink grounded
+    keep = ~zero & (group[rows] != group[columns])
+    a, b = group[rows[keep]], group[columns[keep]]
+    conductance = 1.0 / values[keep]
+    laplacian = sparse.coo_matrix(
+        (np.concatenate([conductance, conductance, -conductance, -conductance]),
+         (np.concatenate([a, b, a, b]), np.concatenate([a, b, b, a]))),
+        shape=(size, size)).tocsr()
+    used = np.unique(np.concatenate([a, b]))
+    used = used[(label[used] == label[index[start]]) & (used != sink)]
+    position = {node: place for place, node in enumerate(used)}
+    reduced = laplacian[used][:, used].tocsc()
+    current = np.zeros(used.size)
+    current[position[source]] = 1.0
+    voltage = spsolve(reduced, current)
+    return float(voltage[position[source]])
+
+
+def branch_resistance(netlist, port, selector):
+    if isinstance(selector, str):
+        selector = PRESETS[selector]
+    nodes = {node for _, _, node in select(netlist, selector, port)}
+    return resistance(netlist, {port}, nodes)
+
+
+def vtune_cross_resistance(netlist, first="tp", second="tn"):
+    channel = PRESETS["varactor_channel"]
+    return resistance(netlist,
+                      {node for _, _, node in select(netlist, channel, first)},
+                      {node for _, _, node in select(netlist, channel, second)})
+
+
+def branches(netlist, sides=("tp", "tn")):
+    for side in sides:
+        for preset in ("varactor", "pair_gate", "bank"):
+            yield f"{side}_{preset}_ohm", branch_resistance(netlist, side, preset)
+    yield "vtune_cross_ohm", vtune_cross_resistance(netlist, *sides)
+
+
+# REDUCTION
+
+class _Groups:
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        root = node
+        while self.parent[root] != root:
+            root = self.parent[root]
+        while self.parent[node] != root:
+            self.parent[node], node = root, self.parent[node]
+        return root
+
+    def join(self, first, second):
+        first, second = self.find(first), self.find(second)
+        if first != second:
+            self.parent[second] = first
+
+
+def reduce(netlist, keep, tolerance=0.0):
+    keep = tuple(keep)
+    nets = netlist.nets()
+    for pattern in keep:
+        if not fnmatch.filter(nets, pattern):
+            raise NetlistError(f"{netlist.path}: kept net {pattern!r} matches no net")
+    if tolerance < 0:
+        raise NetlistError(f"tolerance must be at least 0 ohm, not {tolerance}")
+
+    def kept(node):
+        return any(fnmatch.fnmatchcase(net_of(node), pattern) for pattern in keep)
+
+    nodes = netlist.nodes()
+    groups = _Groups()
+    for node in nodes:
+        groups.find(node)
+
+    # Short resistors
+    remaining = []
+    for resistor in netlist.resistors:
+        first, second = resistor.nodes
+        if kept(first) and kept(second) and resistor.value >= tolerance:
+            remaining.append(resistor)
+        else:
+            groups.join(first, second)
+
+    # Magic names a net by connectivity, so the pieces of a shorted net are one node even where
+    # the resistive extraction left no resistor between them.
+    anchor = {}
+    for node in nodes:
+        if not kept(node):
+            groups.join(anchor.setdefault(net_of(node), node), node)
+
+    # Name each group
+    members = {}
+    for node in nodes:
+        members.setdefault(groups.find(node), []).append(node)
+    net_size = {}
+    for node in nodes:
+        net_size[net_of(node)] = net_size.get(net_of(node), 0) + 1
+    ports = set(netlist.ports)
+    rename = {}
+    for root, group in members.items():
+        on_port = sorted(ports.intersection(group))
+        group_nets = {net_of(node) for node in group}
+        if len(on_port) > 1:
+            raise NetlistError(f"{netlist.path}: ports {' and '.join(on_port)} are shorted by the reduction")
+        if on_port:
+            name = on_port[0]
+        elif len(group_nets) == 1 and net_size[next(iter(group_nets))] == len(group):
+            name = next(iter(group_nets))
+        else:
+            name = min(group, key=lambda node: (node != net_of(node), node))
+        for node in group:
+            rename[node] = name
+
+    def moved(element):
+        return replace(element, nodes=tuple(rename[node] for node in element.nodes))
+
+    devices = [
+        replace(device, nodes=tuple(rename[node] for node in device.nodes),
+                terminals={terminal: rename[node] for terminal, node in device.terminals.items()})
+        for device in netlist.devices
+    ]
+    resistors = [moved(resistor) for resistor in remaining]
+    resistors = [resistor for resistor in resistors if resistor.nodes[0] != resistor.nodes[1]]
+    capacitors, dropped = [], []
+    for capacitor in map(moved, netlist.capacitors):
+        (dropped if capacitor.nodes[0] == capacitor.nodes[1] else capacitors).append(capacitor)
+
+    comment = (f"* Generated by dibtank.netlist from {netlist.path}, kept nets {' '.join(keep)}, "
+               f"tolerance {tolerance:g} ohm")
+    reduced = Netlist(netlist.path, netlist.name, netlist.ports, devices, resistors, capacitors,
+                      [comment, *netlist.comments])
+    before = sum(capacitor.value for capacitor in netlist.capacitors)
+    after = sum(capacitor.value for capacitor in capacitors)
+    counts = {
+        "resistors_before": len(netlist.resistors),
+        "resistors_after": len(resistors),
+        "nodes_before": len(nodes),
+        "nodes_after": len(reduced.nodes()),
+        "capacitors_before": len(netlist.capacitors),
+        "capacitors_after": len(capacitors),
+        "capacitors_dropped": len(dropped),
+        "capacitance_before_f": before,
+        "capacitance_after_f": after,
+        "capacitance_dropped_f": sum(capacitor.value for capacitor in dropped),
+        "capacitance_kept": after / before if before else 1.0,
+    }
+    return reduced, counts
+
+
+# COMMAND LINE
+
+def _print(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python -m dibtank.netlist",
+                                     description="Branch resistances and reduction of an extracted subcircuit.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    branch = commands.add_parser("branches", help="tank branch resistances of a resistive extraction")
+    branch.add_argument("file")
+    shrink = commands.add_parser("reduce", help="keep resistors only on chosen nets")
+    shrink.add_argument("input")
+    shrink.add_argument("output")
+    shrink.add_argument("--keep", nargs="+", required=True, metavar="NET", help="fnmatch patterns of kept nets")
+    shrink.add_argument("--tolerance", type=float, default=0.0, help="also short kept resistors below this (ohm)")
+    options = parser.parse_args(arguments)
+
+    try:
+        netlist = read(options.file if options.command == "branches" else options.input)
+        if options.command == "branches":
+            _print(branches(netlist))
+        else:
+            reduced, counts = reduce(netlist, options.keep, options.tolerance)
+            write(reduced, options.output)
+            _print(counts.items())
+    except NetlistError as error:
+        sys.exit(f"netlist: {error}")
+
+
+if __name__ == "__main__":
+    main()

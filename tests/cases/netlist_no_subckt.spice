@@ -1,0 +1,3 @@
+* elements with no .subckt line
+R1 tp tp__a 1
+C1 tp__a vss 1f
