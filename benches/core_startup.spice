@@ -1,5 +1,5 @@
 dibtank core with its tank and buffer load, first start-up at code 15 and 1.3 V tuning
-.option num_threads=1
+.option num_threads=1 klu
 .param code=15 vtune_v=1.3
 .param t_kick=1.1n t_rekick=1u
 .include benches/core_bench.spice

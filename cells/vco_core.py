@@ -20,8 +20,6 @@ UNIT_MIM = 5.3              # um, square cap_mim_m3_1 of a bank unit
 SWITCH_W = 16.0
 SWITCH_NF = 4
 BIAS_L = 20.0               # res_high_po_0p35, about 19 kohm
-FIXED_MIM_W = 2.0           # differential band-centring capacitor
-FIXED_MIM_L = 7.0
 INVERTER_P_W = 1.0          # bit inverters drive only bias resistors
 INVERTER_N_W = 0.5
 
@@ -67,11 +65,6 @@ def main():
             lines.append(mos(f"MV{side}{i}", "vtune", node, "vtune", "vtune", "pfet_01v8", VARACTOR_W,
                              VARACTOR_L, VARACTOR_NF,
                              "gate on the tank, 150 um2 a side, so a held code keeps room over supply and temperature" if i == 0 and side == "p" else ""))
-    lines.append("")
-
-    lines.append("* FIXED CAPACITOR")
-    lines.append(f"XCF tp tn sky130_fd_pr__cap_mim_m3_1 w={FIXED_MIM_W:g} l={FIXED_MIM_L:g}  "
-                 "; centres the band at code 8 beside the larger varactor")
     lines.append("")
 
     lines.append("* BIT INVERTERS ON VAON")

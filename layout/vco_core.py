@@ -248,8 +248,8 @@ def bank_unit(pen, xc, bit, dummy):
             half.rect("met1", res_x - 0.16, legs[0][0], res_x + 0.16, legs[1][1])
         else:
             # a narrow tab reaches the switch, to keep the bottom plate's own capacitance small
-            half.rect("met3", xc + 1.1, 0.3, xc + 2.4, 3.0)
-            half.cuts("via2", xc + 1.3, 0.39, xc + 2.2, finger / 2 - 0.39, 0.2, 0.2)
+            half.rect("met3", xc - 2.4, 0.3, xc + 2.4, 3.0)
+            half.cuts("via2", x0 + 0.1, 0.39, xc + 2.2, finger / 2 - 0.39, 0.2, 0.2)
             line = BIAS_Y + 0.6 * bit
             half.rect("met1", res_x - 0.16, legs[1][0], res_x + 0.16, line + 0.3)
             half.cuts("via1", res_x - 0.075, line + 0.075, res_x + 0.075, line + 0.225, 0.15, 0.17)
@@ -431,18 +431,16 @@ def build():
         for half, _ in sides:
             half.rect("met2", inverter_x[bit] + 0.3, BIAS_Y + 0.6 * bit, centres[-2] + 2.9, BIAS_Y + 0.6 * bit + 0.3)
 
-    # FIXED CAPACITOR
-    side = SIZES.FIXED_MIM_W
-    fixed_x = bank_end + 2.5 + side / 2
-    fixed_plate = mim(pen, fixed_x, -SIZES.FIXED_MIM_L / 2, side, SIZES.FIXED_MIM_L)
-    bottom = -SIZES.FIXED_MIM_L / 2
-    pen.rect("met3", fixed_x - 2.0, bottom - 2.5, fixed_x + 2.0, bottom)
-    pen.via(fixed_x - 2.0, bottom - 2.5, fixed_x + 2.0, bottom - 1.2, 3, 4)
+    # TANK EXITS
+    # The band needs no fixed capacitor beside the varactor's and pair's wiring, so the exits
+    # take its place between the bank and the varactors.
+    exit_x = bank_end + 3.5
+    exit_y = 3.75
 
     # VARACTORS
     # The two sides' rows are mirrored about a well tap on the axis. vtune's buses carry the
     # differential current from one side's rows to the other's.
-    var_x = fixed_x + side / 2 + 4.0
+    var_x = exit_x + 5.0
     var_width = VARACTOR_ROW * (SIZES.VARACTOR_L + 0.33) + 0.29
     count = int((var_width - STACK_WIDTH) // STACK_PITCH) + 1
     start = var_x + (var_width - (count - 1) * STACK_PITCH) / 2
@@ -638,23 +636,19 @@ def build():
                     half.point(head_x - 0.2, y0), half.point(head_x - 0.2, y0 + finger / 2))
 
     # TANK PLATES
-    # Each side's bus is a met5 plate over its half, on the bank's met4 bus and the varactor comb.
-    # The tn bus narrows under the fixed capacitor, whose top plate is tp.
+    # Each side's bus is a met5 plate over its half, on the bank's met4 bus and the varactors'
+    # met4 plate.
     bus_top = BUS_Y + SIZES.UNIT_MIM - 0.39
-    left, right = fixed_plate[0], fixed_plate[2]
-    exit_x = fixed_x
     plate_top = max(var_height / 2, far)
     for half, net in sides:
-        half.rect("met4", centres[0] - 2.455, BUS_Y, right if net == "tp" else left - 0.5, bus_top)
+        half.rect("met4", centres[0] - 2.455, BUS_Y, exit_x + 2.0, bus_top)
         half.rect("met5", centres[0] - 2.455, BUS_Y, exit_x, bus_top)
         # via4 only between the MIMs, which Magic would take for the top plate's contact
         for xc in centres[:-1]:
             x = xc + BANK_PITCH / 2
             half.cuts("via4", x - 0.4, BUS_Y + 0.31, x + 0.4, bus_top - 0.31, 0.8, 0.8)
         half.rect("met5", exit_x - 2.0, PLATE_GAP, pair_x + pair_width + 0.5, plate_top)
-    sides[1][0].rect("met4", left - 0.5, -bottom + 0.25, right + 0.5, bus_top)
-    for half, net in sides:
-        half.via(exit_x - 2.0, -bottom + 0.25, exit_x + 2.0, bus_top, 4, 5)
+        half.via(exit_x - 2.0, exit_y, exit_x + 2.0, bus_top, 4, 5)
         points.wire("core supply", f"{net} plate between the pair and the exit", "met5", CORE_MA / 2,
                     half.point(var_x - 1.5, PLATE_GAP - 0.5), half.point(var_x - 1.5, plate_top + 0.5))
 
@@ -666,7 +660,7 @@ def build():
     for half, _ in sides:
         half.rect("met1", guard[2], guard[3], guard[2] + 0.45, outer[3])
     for half, net in sides:
-        half.rect("met5", exit_x - 2.0, -bottom + 0.25, exit_x + 2.0, outer[3] + 0.45)
+        half.rect("met5", exit_x - 2.0, exit_y, exit_x + 2.0, outer[3] + 0.45)
         half.label(5, net, exit_x - 2.0, outer[3] - 1.55, exit_x + 2.0, outer[3] + 0.45)
         points.wire("core supply", f"{net} exit on met5", "met5", CORE_MA / 2,
                     half.point(exit_x - 2.5, outer[3]), half.point(exit_x + 2.5, outer[3]))

@@ -173,3 +173,14 @@ def test_command_line(tmp_path, capsys):
 
     with pytest.raises(SystemExit, match="no such netlist"):
         netlist.main(["branches", str(tmp_path / "none.spice")])
+
+
+def test_ceiling_drops_only_resistors_with_a_parallel_path(ladder):
+    reduced, _ = netlist.reduce(ladder, ["tp", "tn", "vtune"], ceiling=5.0)
+    names = {resistor.name for resistor in reduced.resistors}
+    assert names == (TANK_RESISTORS | VTUNE_RESISTORS) - {"R15"}
+
+
+def test_ceiling_below_tolerance_fails(ladder):
+    with pytest.raises(NetlistError, match="ceiling"):
+        netlist.reduce(ladder, ["tp"], tolerance=1.0, ceiling=0.5)
