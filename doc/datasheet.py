@@ -405,7 +405,7 @@ def main():
         "",
         "| Figure | Value | Run |",
         "|---|---|---|",
-        f"| active power, code 7 at 0.9 V, typical (mW) | {figure['spec.active_power']:.3g} | power testbench, extracted core |",
+        f"| active power at 3.9 GHz, vtune trimmed, typical (mW) | {figure['spec.active_power']:.3g} | power testbench, extracted core |",
         f"| sleep current from vdd, fast, 1.89 V, 85 C (uA) | {figure['spec.sleep_current']:.3g} | sleep testbench, extracted core |",
         f"| phase noise at 1 MHz, typical (dBc/Hz) | {figure['spec.phase_noise']:.4g} | noise testbench: an estimate from .noise and the loaded tank Q in Leeson's formula, since ngspice has no periodic noise analysis |",
         f"| frequency pushing by vdd near 3.9 GHz, typical (MHz/V) | {figure['spec.pushing']:.4g} | pushing testbench, extracted core |",

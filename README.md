@@ -70,7 +70,7 @@ Every figure below is from the CI run of 2026-12-25 at commit 7b77c72 (`signoff 
 | hold slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.095 | | |
 | routing and antenna violations of the stock flow | 0 | 0 | | |
 
-The power testbench gives no figure unless the tank runs within 1% of 3.9 GHz, and its post log in the same run reads 3.921 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the extracted core at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The held-code rows come from the held_point testbench, which starts the whole macro on a 50 mV kick and times the tank over 12 to 22 ns, and they sit at the ends of the supply and temperature range where the held-code run found the least room (Calibration). The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself. The planted faults (a TSPC output on its clock, a strict compare in the logic, and the core's last code pin on code2) were each caught, by presc_low_ratio, logic_bench and cal_targets. The datasheet (doc/datasheet.md) was generated from this run.
+The power testbench trims vtune within 0.5 to 1.3 V until the tank runs within 0.5% of 3.9 GHz on 20 ns search runs, and steps to the neighbouring code when its own can't reach it. It then measures the 40 ns run at that setting, and gives no figure unless the tank runs within 1% of 3.9 GHz there. The figure in the table comes from the bench before the trim, at code 7 and 0.9 V (3.921 GHz). Run alone at the typical corner, the trimmed bench ends on code 7 at 0.958 V and reads 22.2 mW at 3.890 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the extracted core at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The held-code rows come from the held_point testbench, which starts the whole macro on a 50 mV kick and times the tank over 12 to 22 ns, and they sit at the ends of the supply and temperature range where the held-code run found the least room (Calibration). The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself. The planted faults (a TSPC output on its clock, a strict compare in the logic, and the core's last code pin on code2) were each caught, by presc_low_ratio, logic_bench and cal_targets. The datasheet (doc/datasheet.md) was generated from this run.
 
 ## Calibration
 
