@@ -15,7 +15,7 @@ corner_ff := fast
 corner_fast := fast
 SIGNOFF_CORNER := $(corner_$(CORNER))
 
-.PHONY: sim wake test cells check-args crossings crossing-runs model cal logic flow layout layout-png current-paths model-fit held-code stress datasheet
+.PHONY: sim wake test cells extract check-args crossings crossing-runs model cal logic flow layout layout-png current-paths model-fit held-code stress datasheet
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
@@ -32,16 +32,16 @@ check-args:
 	  || { echo "VTUNE must be a voltage from 0 to 1.8 V, not '$(VTUNE)'"; exit 2; }
 
 # Both run the extracted core, with the tank, buffers and prescaler as schematics.
-sim: check-args cells layout
+sim: check-args cells layout extract
 	@echo "dibtank $(SIGNOFF_CORNER) corner, $(TEMP) C, code $(CODE), vtune $(VTUNE) V, extracted core"
 	@signoff sim $(CONFIG) chain --corner $(SIGNOFF_CORNER) --at temp=$(TEMP) --at code=$(CODE) --at vtune_v=$(VTUNE) \
 	  | $(PYTHON) benches/summary.py
 
-wake: check-args cells layout
+wake: check-args cells layout extract
 	@echo "dibtank wake, $(SIGNOFF_CORNER) corner, extracted core"
 	@signoff sim $(CONFIG) wake --corner $(SIGNOFF_CORNER)
 
-test: cells layout
+test: cells layout extract
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
@@ -65,7 +65,7 @@ temp_vdd_low_vaon_high := 27
 temp_vdd_high_vaon_low := 27
 crossing_at = $(if $(filter swing,$(*D)), --at temp=$(temp_$(*F)))
 
-crossings: cells layout
+crossings: cells layout extract
 	rm -rf build/crossings
 	@$(MAKE) --no-print-directory -j 3 crossing-runs
 	$(PYTHON) crossings/table.py --benches "$(CROSSING_BENCHES)" --crossings "$(CROSSINGS)" build/crossings doc/crossings.md
@@ -101,6 +101,14 @@ flow:
 
 layout: build/layout/vco_core.gds
 
+# The macro's testbenches take the core's resistive extraction reduced to the tank's nets and the
+# core's supply path (dibtank.netlist's TANK_NETS).
+extract: build/extracted/vco_core_tank.spice
+
+build/extracted/vco_core_tank.spice: build/layout/vco_core.gds dibtank/netlist.py signoff/core.toml
+	signoff extract signoff/core.toml vco_core
+	$(PYTHON) -m dibtank.netlist reduce build/extracted/vco_core.spice $@ --tank
+
 # The old checkpoint record is removed first, so that a stale one never outlives its GDS.
 build/layout/vco_core.gds: layout/vco_core.py layout/current_paths.py cells/vco_core.py
 	rm -f build/layout/vco_core.paths.json
@@ -114,7 +122,7 @@ current-paths: layout
 
 # MODEL
 # Each fit is eleven extracted-core runs a corner, so the three corners run side by side.
-model-fit: cells layout
+model-fit: cells layout extract
 	rm -rf build/model-fit
 	@$(MAKE) --no-print-directory -j 3 $(foreach corner,typical slow fast,build/model-fit/$(corner).log)
 	$(PYTHON) model/collect.py build/model-fit model/fit
@@ -126,12 +134,12 @@ build/model-fit/%.log:
 
 # Transistor runs at the four ends of the supply and temperature range of each corner, then the
 # search repeated from them for every target word. A few hundred runs, eight at a time.
-held-code: cells layout
+held-code: cells layout extract
 	rm -rf build/held-code
 	$(PYTHON) model/held_code.py runs --jobs 8
 	$(PYTHON) model/held_code.py report
 
-stress: cells layout
+stress: cells layout extract
 	@mkdir -p doc/runs
 	@command="signoff sim $(CONFIG) stress --corner fast --samples 0 -j 1 --out build/stress"; \
 	  echo "# run on $$(date -u +%F) at commit $$(git rev-parse --short HEAD), extracted core" > doc/runs/stress.txt; \

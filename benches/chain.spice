@@ -1,5 +1,5 @@
 dibtank chain, code 8 at 0.9 V tuning, counted at fdiv
-.option num_threads=1
+.option num_threads=1 klu
 .param code=8 vtune_v=0.9
 .param t_kick=1.1n t_rekick=1u
 .include benches/macro.spice

@@ -1,5 +1,5 @@
 dibtank active power from the gated supply, vtune trimmed onto 3.9 GHz
-.option num_threads=1
+.option num_threads=1 klu
 .param code=7 vtune_v=0.9
 .param t_kick=0.05n t_rekick=1u
 .include benches/macro.spice

@@ -1,5 +1,5 @@
 dibtank asleep, current from the gated supply
-.option num_threads=1
+.option num_threads=1 klu
 .param code=8 vtune_v=0.9
 * No start-up charge falls inside this run.
 .param t_kick=1u t_rekick=2u

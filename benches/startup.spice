@@ -1,5 +1,5 @@
 dibtank first start-up, code 15 at 1.3 V tuning
-.option num_threads=1
+.option num_threads=1 klu
 .param code=15 vtune_v=1.3
 .param t_kick=1.1n t_rekick=1u
 .include benches/macro.spice

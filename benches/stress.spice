@@ -1,5 +1,5 @@
 dibtank device voltages at codes 0 and 15, 0.5 and 1.3 V tuning, and code 8 at 1.1 V
-.option num_threads=1
+.option num_threads=1 klu
 .param code=0 vtune_v=0.5
 .param t_kick=0.05n t_rekick=1u
 .include benches/macro.spice

@@ -1,5 +1,5 @@
 dibtank differential swing at codes 0 and 15, 0.9 V tuning
-.option num_threads=1
+.option num_threads=1 klu
 .param code=0 vtune_v=0.9
 .param t_kick=0.05n t_rekick=1u
 .include benches/macro.spice

@@ -1,5 +1,5 @@
 dibtank wake on the held code after a 60 ns sleep, code 15 at 1.3 V tuning
-.option num_threads=1
+.option num_threads=1 klu
 .param code=15 vtune_v=1.3
 .param t_kick=0.05n t_rekick=100.1n
 .include benches/macro.spice

@@ -150,7 +150,18 @@ def _element(tokens, where):
     return Element(name, (first, second), value, text, _parameters(tokens[4:], where))
 
 
-def read(path):
+def subcircuit(text, name, where):
+    """The lines of one subcircuit out of a netlist that holds several."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name.lower()]]
+    ends = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".ends", name.lower()]]
+    if len(starts) != 1 or not ends or ends[-1] < starts[0]:
+        raise NetlistError(f"{where}: no single subcircuit {name}")
+    end = min(k for k in ends if k > starts[0])
+    return "\n".join(lines[starts[0]:end + 1]) + "\n"
+
+
+def read(path, cell=None):
     path = Path(path)
     try:
         text = path.read_text()
@@ -158,6 +169,8 @@ def read(path):
         raise NetlistError(f"{path}: no such netlist") from None
     except (OSError, UnicodeDecodeError) as error:
         raise NetlistError(f"{path}: cannot read netlist ({error})") from None
+    if cell is not None:
+        text = subcircuit(text, cell, path)
 
     name = None
     ports = ()
@@ -410,6 +423,15 @@ class _Groups:
             self.parent[second] = first
 
 
+# The macro's own extraction keeps resistance on the tank's nets (tp, tn, vtune and the bank's
+# switch plates) and on the core's supply path (vdd, hv and cs), whose resistance sets the core's
+# current. Resistors under 10 mohm are shorted, and those over 100 kohm beside a lower path
+# dropped, which moves no branch resistance by more than 0.1 %.
+TANK_NETS = ("tp", "tn", "vtune", "dp*", "dn*", "net_*", "cs", "hv", "vdd")
+TANK_TOLERANCE = 0.01
+TANK_CEILING = 1e5
+
+
 def reduce(netlist, keep, tolerance=0.0, ceiling=None):
     keep = tuple(keep)
     nets = netlist.nets()
@@ -533,19 +555,28 @@ def main(arguments=None):
     commands = parser.add_subparsers(dest="command", required=True)
     branch = commands.add_parser("branches", help="tank branch resistances of a resistive extraction")
     branch.add_argument("file")
+    branch.add_argument("--cell", help="the subcircuit to read, where the file holds several")
     shrink = commands.add_parser("reduce", help="keep resistors only on chosen nets")
     shrink.add_argument("input")
     shrink.add_argument("output")
-    shrink.add_argument("--keep", nargs="+", required=True, metavar="NET", help="fnmatch patterns of kept nets")
+    shrink.add_argument("--keep", nargs="+", metavar="NET", help="fnmatch patterns of kept nets")
+    shrink.add_argument("--tank", action="store_true", help="the tank's nets and pruning of the macro's extraction")
     shrink.add_argument("--tolerance", type=float, default=0.0, help="also short kept resistors below this (ohm)")
     shrink.add_argument("--ceiling", type=float, help="drop kept resistors above this (ohm) where others join their ends")
     options = parser.parse_args(arguments)
+    if options.command == "reduce":
+        if options.tank:
+            if options.keep or options.ceiling is not None or options.tolerance:
+                parser.error("--tank sets the kept nets, tolerance and ceiling itself")
+            options.keep, options.tolerance, options.ceiling = TANK_NETS, TANK_TOLERANCE, TANK_CEILING
+        elif not options.keep:
+            parser.error("give --keep or --tank")
 
     try:
-        netlist = read(options.file if options.command == "branches" else options.input)
         if options.command == "branches":
-            _print(branches(netlist))
+            _print(branches(read(options.file, options.cell)))
         else:
+            netlist = read(options.input)
             reduced, counts = reduce(netlist, options.keep, options.tolerance, options.ceiling)
             write(reduced, options.output)
             _print(counts.items())

@@ -253,3 +253,75 @@ Review of the plan changed after the build
      - Rows edge_target_low (fast process, -40 C, 1.89 V, code 15 at 1.3 V, at most 3.69 GHz) and
        edge_target_high (slow process, 85 C, 1.89 V, code 0 at 0.5 V, at least 4.11 GHz).
 
+
+Review of the held code as landed, and of the plan after the resistive extraction
+---------------------------------------------------------------------------------
+
+The landed core was extracted with resistance as well as capacitance, and the plan for the
+assembly was read against it. These are the findings that the redrawn core answers. The wake at
+the hot end of the slow process (Y1), the margin rows on the wake (Z3) and the levers' cost (Z4)
+belong to the change of the core's loop gain and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y2
+     - Slow process, 1.71 V, 85 C, code 15: the swing falls from 1.016 V to 0.229 V when the
+       coil's resistance rises from 2.45 to 2.95 ohm a side, and the tank's own wiring was in no
+       testbench.
+     - serious
+     - The tank's branches were redrawn for radio frequency and their resistance is now in
+       every testbench of the macro (Y7). The loop gain itself is not raised here.
+     - Rows core_swing_code15 and core_startup_slow_hot of signoff/core.toml. Both are missed at
+       85 C and stand in signoff/pending with their figures. The margin rows with a more
+       resistive coil come with the loop gain.
+   * - Y3
+     - The core's supply current (8 to 12 mA) entered the header through a 0.45 um met1 well
+       ring and about 20 via1, and reached the pair through 0.88 um met2 straps and 9 via2,
+       all over the kit's average-current ratings at 90 C.
+     - serious
+     - vdd arrives on a met4 plate over the header's source straps, the tail's heads are doubled
+       on met3, and a met4 cs plate feeds the pair's source risers. layout/current_paths.py
+       reads each place's width or cut count from the GDS against 12 mA (6 mA a half).
+     - make current-paths and tests/test_current_paths.py. Every one of the 46 places is within
+       its rating (table in the README).
+   * - Y7
+     - The capacitance-only extraction hid the tank's main loss: 2.7 ohm a side to the varactor
+       gates, 56 ohm to the pair's gates and 2.4 ohm across vtune, so code 15 did not oscillate
+       at the slow process and 85 C on the resistive extraction.
+     - serious
+     - Varactor fingers of 1.25 um with the gate contacted in the channel on both sides, one gate
+       line a channel under a met4 plate, the pair's gates barred at both ends, and the tank on
+       met5 plates. The branch resistances fell to 1.01, 27.7 and 1.83 ohm. signoff/core.toml
+       extracts the core with parasitics = "rc".
+     - Bench tank_loss and its four rows in signoff/core.toml at every corner, and the swing and
+       start-up rows there.
+   * - Z1
+     - The assembled macro would hide the core's resistive extraction, and "rc" on the whole macro
+       is far too slow.
+     - serious
+     - The macro's testbenches take the core's resistive extraction reduced to the tank's nets
+       (dibtank.netlist, make extract), given to signoff as the core's extracted netlist. The
+       same reduction can be applied to the assembled macro's extraction.
+     - Rows route_swing_code0 and route_swing_code15 of signoff/core.toml: the reduced
+       extraction's swing against the full one's at the slow corner. The assembled macro's run
+       is still to come.
+   * - Z2
+     - A lumped resistance at the coil has the wrong topology, since a branch's resistance reaches
+       the coil as R (C_b / C_tot)^2.
+     - serious
+     - No lumped stand-in. The reduced extraction keeps every branch's own network.
+     - As Z1.
+   * - Z5
+     - The resistive reference adds to CI's time.
+     - moderate
+     - One code a run, the four runs of the swing bench at once, KLU as ngspice's solver in every
+       transient deck, and the reduced extraction for the macro. A timed span run of the redrawn
+       core chose the route.
+     - The CPU time of .ci/run, recorded in the README.

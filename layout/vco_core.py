@@ -247,7 +247,7 @@ def bank_unit(pen, xc, bit, dummy):
             half.cuts("via1", xc - 2.65, 0.385, xc - 2.35, finger / 2 - 0.385, 0.15, 0.17)
             half.rect("met1", res_x - 0.16, legs[0][0], res_x + 0.16, legs[1][1])
         else:
-            # a narrow tab reaches the switch, to keep the bottom plate's own capacitance small
+            # the tab spans the unit, for a short path from the bottom plate to the switch
             half.rect("met3", xc - 2.4, 0.3, xc + 2.4, 3.0)
             half.cuts("via2", x0 + 0.1, 0.39, xc + 2.2, finger / 2 - 0.39, 0.2, 0.2)
             line = BIAS_Y + 0.6 * bit

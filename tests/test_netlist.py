@@ -184,3 +184,12 @@ def test_ceiling_drops_only_resistors_with_a_parallel_path(ladder):
 def test_ceiling_below_tolerance_fails(ladder):
     with pytest.raises(NetlistError, match="ceiling"):
         netlist.reduce(ladder, ["tp"], tolerance=1.0, ceiling=0.5)
+
+
+def test_one_subcircuit_of_several(tmp_path):
+    text = (CASES / "netlist_ladder.spice").read_text()
+    both = tmp_path / "both.spice"
+    both.write_text(".subckt other a b\nR1 a b 1\n.ends other\n" + text)
+    assert netlist.read(both, "ladder").name == "ladder"
+    with pytest.raises(NetlistError, match="no single subcircuit"):
+        netlist.read(both, "missing")

@@ -72,3 +72,17 @@ The guard of 4 counts had been chosen on the model, fitted at the ends of the su
 
 With fifteen varactor instances a side in rows of four, Magic's LU.3 rule flagged the middle of the first row, which the fourth row had moved more than 15 um from the well ring (`signoff run signoff/core.toml --only drc`). A well tap now runs along the axis between the two halves, under their vtune strips.
 
+
+## The capacitance-only extraction hid the tank's loss
+
+Every extracted-core figure up to the held-code build came from a capacitance-only extraction, which leaves out the wiring and gate resistance in series with each branch of the tank. On the landed core's resistive extraction (parasitics = "rc"), read as a resistor network by dibtank.netlist, tp reached its 120 varactor gates through 2.7 ohm, the pair's gates through 56 ohm and the bank's top plates through 0.37 ohm, and the two sides' varactor sources and drains were 2.4 ohm apart through vtune. The coil itself has 2.45 ohm. The code 15 swing at the slow process, 1.71 V and 85 C went from 1.016 V to nothing. Each varactor finger was 2.5 um of poly contacted at one end, the pair's fingers 3.75 um, and the rows reached a 1.6 um met4 band through a few risers.
+
+The varactors and the pair were redrawn (doc/attempts/tank-loss-1 to -3), the core's own configuration now extracts it with resistance, and the macro's testbenches take that extraction reduced to the tank's nets. Note that Magic lumps a gate finger's poly and a diffusion column's contacts into resistors that read higher than the distributed values, so the figures above are Magic's, which is what the sign-off simulates.
+
+## Interdigitated varactor rows coupled tp to tn
+
+The first redraw put tp and tn gates side by side in shared diffusion rows, so that the differential current crosses no vtune metal, with a gate line of each net in every channel and a met4 comb of alternating tp and tn columns. Its branch resistance was the lowest we drew (0.77 ohm a side and 0.11 ohm across vtune), but the gate lines 0.14 um apart, the comb and the met5 plates over the other net's columns put 302 fF between tp and tn against 16.5 fF before. Code 15 at 0.9 V then ran at 2.98 GHz instead of about 3.3 GHz at the slow process and 85 C, and its swing was 0.043 V even on the capacitance-only extraction. Each side's rows now sit on their own side of the axis.
+
+## The bank's switches carry Magic's contact resistance
+
+On the resistive extraction each bank unit reaches its switch through about 8 ohm on the tp side and 11 ohm on the tn side, nearly all of it in the switch's diffusion contacts (about 24 ohm a source or drain column), in series with the switch's own on resistance. Wider tabs from the MIM's bottom plate to the switch took off only 0.6 ohm. This loss is largest at code 15, where every switch is on, and it stays until the switch is redrawn with the loop gain.
