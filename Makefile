@@ -101,13 +101,13 @@ flow:
 
 layout: build/layout/vco_core.gds
 
-# The macro's testbenches take the core's resistive extraction reduced to the tank's nets and the
-# core's supply path (dibtank.netlist's TANK_NETS).
+# The macro's testbenches take the core's resistive extraction with the tank's nets and the core's
+# supply path lumped (dibtank.netlist's TANK_NETS).
 extract: build/extracted/vco_core_tank.spice
 
 build/extracted/vco_core_tank.spice: build/layout/vco_core.gds dibtank/netlist.py signoff/core.toml
 	signoff extract signoff/core.toml vco_core
-	$(PYTHON) -m dibtank.netlist reduce build/extracted/vco_core.spice $@ --tank
+	$(PYTHON) -m dibtank.netlist lump build/extracted/vco_core.spice $@ --tank
 
 # The old checkpoint record is removed first, so that a stale one never outlives its GDS.
 build/layout/vco_core.gds: layout/vco_core.py layout/current_paths.py cells/vco_core.py

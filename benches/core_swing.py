@@ -1,4 +1,4 @@
-"""Core swing at codes 0 and 15 on the full resistive extraction and on the macro's own reduced one."""
+"""Core swing at codes 0 and 15 on the full resistive extraction and on the macro's own lumped one."""
 
 import os
 import subprocess
@@ -29,15 +29,15 @@ def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def reduced_netlist(folder):
-    """The signoff netlist with vco_core replaced by the reduction that the macro's testbenches use."""
+def lumped_netlist(folder):
+    """The signoff netlist with vco_core replaced by the lumped one that the macro's testbenches use."""
     source = Path(environment("SIGNOFF_NETLIST"))
     text = source.read_text()
     core = netlist.subcircuit(text, "vco_core", source)
     (folder / "vco_core_full.spice").write_text(core)
-    reduced, counts = netlist.reduce(netlist.read(folder / "vco_core_full.spice"), netlist.TANK_NETS,
-                                     netlist.TANK_TOLERANCE, netlist.TANK_CEILING)
-    netlist.write(reduced, folder / "vco_core_tank.spice")
+    lumped, counts = netlist.lump(netlist.read(folder / "vco_core_full.spice"), netlist.TANK_NETS,
+                                   netlist.SUPPLY_NETS)
+    netlist.write(lumped, folder / "vco_core_tank.spice")
     emit("route_resistors", counts["resistors_after"])
     whole = folder / "netlist_tank.spice"
     whole.write_text(text.replace(core.rstrip("\n"), (folder / "vco_core_tank.spice").read_text().rstrip("\n")))
@@ -70,7 +70,7 @@ def run_swing(folder, cell_netlist, code):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        route = reduced_netlist(folder)
+        route = lumped_netlist(folder)
         runs = [(extraction, code, path) for code in CODES
                 for extraction, path in (("full", environment("SIGNOFF_NETLIST")), ("route", route))]
         with ThreadPoolExecutor(len(runs)) as pool:

@@ -14,6 +14,7 @@ RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 VAON = float(os.environ.get("SIGNOFF_VAON", os.environ.get("SIGNOFF_VDD", "1.8")))
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 FDIV_PERIODS = 16
+STARTED_V = 0.1  # a running tank swings near 1 V, and the start-up kick leaves about 1 mV
 
 
 def emit(name, value):
@@ -51,7 +52,7 @@ def chain():
     emit("f_tank_ghz", f_tank / 1e9)
     emit("divide_ratio", f_tank / (f_count / 16))
     emit("swing_v", measure.peak_swing(t, v, t_first, t_last))
-    emit("t_settle_ns", measure.settle_time(t, v, t_enable) * 1e9)
+    emit("t_settle_ns", measure.settle_time(t, v, t_enable, min_final=STARTED_V) * 1e9)
 
 
 def presc():
@@ -82,7 +83,7 @@ def startup():
     wave = load("startup.raw")
     t, v = tank(wave)
     t_enable = measure.crossings(t, wave["v(en)"], VAON / 2, "rise")[0]
-    emit("t_settle_ns", measure.settle_time(t, v, t_enable) * 1e9)
+    emit("t_settle_ns", measure.settle_time(t, v, t_enable, min_final=STARTED_V) * 1e9)
 
 
 def buffer_start(t, wave, t_enable, t_stop):
@@ -110,33 +111,48 @@ def buffer_start(t, wave, t_enable, t_stop):
 
 
 def wake():
+    """Each figure on its own, so that a tank that fails to restart still leaves the isolation's figures."""
     wave = load("wake.raw")
     t, v = tank(wave)
     en = wave["v(en)"]
     t_fall = measure.crossings(t, en, VAON / 2, "fall")[-1]
     t_enable = measure.crossings(t, en, VAON / 2, "rise")[-1]
     after = t >= t_enable
-    emit("t_settle_ns", measure.settle_time(t[after], v[after], t_enable) * 1e9)
-    emit("t_buffer_ns", buffer_start(t, wave, t_enable, t[-1]) * 1e9)
+    failed = []
+
+    def figure(name, compute):
+        try:
+            emit(name, compute())
+        except measure.MeasureError as error:
+            failed.append(f"{name}: {error}")
+
+    figure("t_settle_ns", lambda: measure.settle_time(t[after], v[after], t_enable, min_final=STARTED_V) * 1e9)
+    figure("t_buffer_ns", lambda: buffer_start(t, wave, t_enable, t[-1]) * 1e9)
 
     asleep = (t >= t_fall + 0.5e-9) & (t <= t_enable)
     emit("out_sleep_v", wave["v(fdiv)"][asleep].max())
 
+    # The isolation releases only after the prescaler has run, so its figures need the tank too.
     released = measure.crossings(t, wave["v(xdut.xiso.sleep)"], VAON / 2, "fall")
     released = released[released > t_enable]
-    if len(released) == 0:
-        raise measure.MeasureError("the isolation never releases after the enable edge")
-    t_release = released[0]
-    emit("t_release_ns", (t_release - t_enable) * 1e9)
     fdiv_edges = measure.crossings(t, wave["v(fdiv)"], VAON / 2, "rise")
-    presc_edges = measure.crossings(t, wave["v(xdut.d16)"], VDD / 2, "rise")
-    early = (fdiv_edges > t_enable) & (fdiv_edges < t_release)
-    emit("fdiv_edges_early", int(early.sum()))
-    emit("presc_edges_early", int(((presc_edges > t_enable) & (presc_edges < t_release)).sum()))
     later = fdiv_edges[fdiv_edges > t_enable]
+    if len(released) == 0:
+        failed.append("t_release_ns, fdiv_edges_early, presc_edges_early: the isolation never releases after the enable edge")
+    else:
+        t_release = released[0]
+        emit("t_release_ns", (t_release - t_enable) * 1e9)
+        presc_edges = measure.crossings(t, wave["v(xdut.d16)"], VDD / 2, "rise")
+        emit("fdiv_edges_early", int(((fdiv_edges > t_enable) & (fdiv_edges < t_release)).sum()))
+        emit("presc_edges_early", int(((presc_edges > t_enable) & (presc_edges < t_release)).sum()))
     if len(later) == 0:
-        raise measure.MeasureError("fdiv has no edge after the enable edge")
-    emit("t_fdiv_ns", (later[0] - t_enable) * 1e9)
+        failed.append("t_fdiv_ns: fdiv has no edge after the enable edge")
+    else:
+        emit("t_fdiv_ns", (later[0] - t_enable) * 1e9)
+
+    # The missing figures fail their rows.
+    for message in failed:
+        print(f"post wake: {message}", file=sys.stderr)
 
 
 def swing_figures(wave, prefix):

@@ -117,7 +117,7 @@ def peak_swing(t, v, t_start, t_stop):
     return float(np.mean(amplitudes[inside]))
 
 
-def settle_time(t, v, t0, fraction=0.1, final_window=None):
+def settle_time(t, v, t0, fraction=0.1, final_window=None, min_final=0.0):
     t, v = _waveform(t, v)
     if final_window is None:
         final_window = 0.2 * (t[-1] - t[0])
@@ -135,6 +135,8 @@ def settle_time(t, v, t0, fraction=0.1, final_window=None):
     final = float(np.mean(amplitudes[in_final]))
     if final <= 0:
         raise MeasureError("final envelope is zero, the signal does not oscillate")
+    if final < min_final:
+        raise MeasureError(f"final envelope is {final:.3g}, under {min_final:.3g}, so the oscillation has not started")
     outside = np.flatnonzero(np.abs(amplitudes - final) > fraction * final)
     if outside.size == 0:
         return float(peak_times[0] - t0)

@@ -423,13 +423,11 @@ class _Groups:
             self.parent[second] = first
 
 
-# The macro's own extraction keeps resistance on the tank's nets (tp, tn, vtune and the bank's
-# switch plates) and on the core's supply path (vdd, hv and cs), whose resistance sets the core's
-# current. Resistors under 10 mohm are shorted, and those over 100 kohm beside a lower path
-# dropped, which moves no branch resistance by more than 0.1 %.
-TANK_NETS = ("tp", "tn", "vtune", "dp*", "dn*", "net_*", "cs", "hv", "vdd")
-TANK_TOLERANCE = 0.01
-TANK_CEILING = 1e5
+# The macro's own extraction lumps the tank's nets (tp, tn, vtune and the bank's switch plates),
+# and keeps the whole network of the core's supply path (vdd, hv and cs), whose resistance sets the
+# core's current. Lumped, the supply path let the core draw 4 % more than its full extraction.
+TANK_NETS = ("tp", "tn", "vtune", "dp*", "dn*", "net_*")
+SUPPLY_NETS = ("cs", "hv", "vdd")
 
 
 def reduce(netlist, keep, tolerance=0.0, ceiling=None):
@@ -544,6 +542,203 @@ def reduce(netlist, keep, tolerance=0.0, ceiling=None):
 
 # COMMAND LINE
 
+# LUMPED EXTRACTION
+
+def _signature(device, terminal):
+    """Terminals of one kind: the same model and terminal, with the device's other terminals on the same nets."""
+    others = tuple((name, net_of(node)) for name, node in device.terminals.items() if name != terminal)
+    return device.model, terminal, others
+
+
+def _equal_share(netlist, net, members, groups, names, floor, count):
+    """Resistors among a net's super nodes for terminals that share their current equally.
+
+    Tying a kind's terminals together would short the line that feeds them, so each kind instead
+    takes its current spread over its terminals, and the resistance between two kinds is the mean
+    voltage of one under the other's current."""
+    place = {node: k for k, node in enumerate(members)}
+    rows, columns, values = [], [], []
+    for resistor in netlist.resistors:
+        first, second = resistor.nodes
+        if net_of(first) != net or net_of(second) != net:
+            continue
+        a, b = place[first], place[second]
+        g = 1.0 / max(resistor.value, 1e-9)
+        rows += [a, b, a, b]
+        columns += [a, b, b, a]
+        values += [g, g, -g, -g]
+    laplacian = sparse.coo_matrix((values, (rows, columns)), shape=(len(members),) * 2).tocsr()
+
+    # The first super node is the reference, tied
+    grounded = {place[node] for node in groups[names[0]]}
+    free = np.array([k for k in range(len(members)) if k not in grounded])
+    if free.size == 0 or len(names) < 2:
+        return []
+    position = {k: j for j, k in enumerate(free)}
+    system = (laplacian[free][:, free] + sparse.identity(free.size) * 1e-12).tocsc()
+    spread = np.zeros((free.size, len(names) - 1))
+    for column, name in enumerate(names[1:]):
+        total = sum(groups[name].values())
+        for node, weight in groups[name].items():
+            spread[position[place[node]], column] = weight / total
+    voltage = spsolve(system, spread).reshape(free.size, len(names) - 1)
+    mean = spread.T @ voltage
+    conductance = np.linalg.inv((mean + mean.T) / 2)
+
+    elements = []
+    size = len(names) - 1
+    for a in range(size):
+        pairs = [(names[0], names[a + 1], conductance[a].sum())]
+        pairs += [(names[a + 1], names[b + 1], -conductance[a, b]) for b in range(a + 1, size)]
+        for first, second, g in pairs:
+            if g > floor:
+                count += 1
+                elements.append(Element(f"RL{count}", (first, second), 1.0 / g, f"{1.0 / g:.6g}"))
+    return elements
+
+
+def lump(netlist, keep, mesh=(), floor=1e-7):
+    """Each kept net becomes a few nodes, one for each kind of device terminal on it and one for its
+    port, joined by the DC equivalent of the net's resistor network with each kind's current shared
+    equally among its terminals. Every other net is one node. A mesh point's capacitance is shared
+    among the nodes that it follows, and conductances under floor siemens are left out. Nets that
+    match mesh keep every node and resistor of their own."""
+    keep = tuple(keep)
+    nets = netlist.nets()
+    for pattern in keep:
+        if not fnmatch.filter(nets, pattern):
+            raise NetlistError(f"{netlist.path}: kept net {pattern!r} matches no net")
+
+    def kept(net):
+        return any(fnmatch.fnmatchcase(net, pattern) for pattern in keep)
+
+    # Terminal kinds of each kept net
+    kinds = {}
+    for device in netlist.devices:
+        for terminal, node in device.terminals.items():
+            if kept(net_of(node)):
+                weights = kinds.setdefault(net_of(node), {}).setdefault(_signature(device, terminal), {})
+                weights[node] = weights.get(node, 0) + 1
+
+    rename, share = {}, {}
+    resistors = []
+    for net in sorted({net_of(node) for node in netlist.nodes()}):
+        members = [node for node in netlist.nodes() if net_of(node) == net]
+        if any(fnmatch.fnmatchcase(net, pattern) for pattern in mesh):
+            rename.update((node, node) for node in members)
+            resistors += [resistor for resistor in netlist.resistors
+                          if net_of(resistor.nodes[0]) == net and net_of(resistor.nodes[1]) == net]
+            continue
+        if not kept(net):
+            for node in members:
+                rename[node] = net
+            continue
+
+        # One super node a kind, and the port's own
+        groups = {}
+        if net in netlist.ports:
+            groups[net] = {net: 1}
+        for index, (signature, nodes) in enumerate(sorted(kinds.get(net, {}).items(), key=lambda item: str(item[0]))):
+            groups[f"{net}__{signature[0].split('__')[-1]}_{signature[1]}{index}"] = dict(nodes)
+        # A node that ends two kinds joins them
+        joined = _Groups()
+        first = {}
+        for name, nodes in groups.items():
+            joined.find(name)
+            for node in nodes:
+                if node in first:
+                    joined.join(first[node], name)
+                else:
+                    first[node] = name
+        merged = {}
+        for name in groups:
+            merged.setdefault(joined.find(name), []).append(name)
+        combined = {}
+        for names in merged.values():
+            weights = {}
+            for name in names:
+                for node, weight in groups[name].items():
+                    weights[node] = weights.get(node, 0) + weight
+            combined[net if net in names else names[0]] = weights
+        groups = combined
+        owner = {node: name for name, nodes in groups.items() for node in nodes}
+        names = list(groups)
+        if not names:
+            names = [net]
+            groups[net] = {members[0]: 1}
+            owner[members[0]] = net
+
+        inner = [node for node in members if node not in owner]
+        place = {name: k for k, name in enumerate(names)}
+        inner_place = {node: len(names) + k for k, node in enumerate(inner)}
+
+        def index_of(node):
+            return place[owner[node]] if node in owner else inner_place[node]
+
+        size = len(names) + len(inner)
+        rows, columns, values = [], [], []
+        for resistor in netlist.resistors:
+            first, second = resistor.nodes
+            if net_of(first) != net or net_of(second) != net:
+                continue
+            a, b = index_of(first), index_of(second)
+            if a == b:
+                continue
+            g = 1.0 / max(resistor.value, 1e-9)
+            rows += [a, b, a, b]
+            columns += [a, b, b, a]
+            values += [g, g, -g, -g]
+        laplacian = sparse.coo_matrix((values, (rows, columns)), shape=(size, size)).tocsc()
+        outer = np.arange(len(names))
+        within = np.arange(len(names), size)
+
+        # follow[i, s] is how mesh point i follows super node s, with each kind tied
+        if within.size:
+            g_ii = laplacian[within][:, within].tocsc() + sparse.identity(within.size, format="csc") * 1e-12
+            g_io = laplacian[within][:, outer].toarray()
+            follow = -spsolve(g_ii, g_io).reshape(within.size, len(names))
+            for node, row in zip(inner, follow):
+                row = np.clip(row, 0.0, None)
+                total = row.sum()
+                share[node] = ([(names[k], row[k] / total) for k in np.flatnonzero(row > 1e-3 * total)]
+                               if total > 0 else [(names[0], 1.0)])
+        for name in names:
+            for node in groups[name]:
+                rename[node] = name
+        resistors += _equal_share(netlist, net, members, groups, names, floor, len(resistors))
+
+    devices = [replace(device, nodes=tuple(rename[node] for node in device.nodes),
+                       terminals={terminal: rename[node] for terminal, node in device.terminals.items()})
+               for device in netlist.devices]
+    # A mesh point's capacitance is shared among the nodes that it follows
+    def ends(node):
+        return share.get(node) or [(rename[node], 1.0)]
+
+    merged = {}
+    for capacitor in netlist.capacitors:
+        for first, a in ends(capacitor.nodes[0]):
+            for second, b in ends(capacitor.nodes[1]):
+                pair = tuple(sorted((first, second)))
+                merged[pair] = merged.get(pair, 0.0) + capacitor.value * a * b
+    capacitors, dropped = [], 0.0
+    for index, ((first, second), value) in enumerate(sorted(merged.items()), start=1):
+        if first == second:
+            dropped += value
+        else:
+            capacitors.append(Element(f"CL{index}", (first, second), value, f"{value:.6g}"))
+
+    comment = f"* Generated by dibtank.netlist from {netlist.path}, lumped on nets {' '.join(keep)}"
+    lumped = Netlist(netlist.path, netlist.name, netlist.ports, devices, resistors, capacitors,
+                     [comment, *netlist.comments])
+    before = sum(capacitor.value for capacitor in netlist.capacitors)
+    counts = {
+        "resistors_before": len(netlist.resistors), "resistors_after": len(resistors),
+        "nodes_before": len(netlist.nodes()), "nodes_after": len(lumped.nodes()),
+        "capacitance_before_f": before, "capacitance_dropped_f": dropped,
+    }
+    return lumped, counts
+
+
 def _print(figures):
     for name, value in figures:
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
@@ -560,21 +755,28 @@ def main(arguments=None):
     shrink.add_argument("input")
     shrink.add_argument("output")
     shrink.add_argument("--keep", nargs="+", metavar="NET", help="fnmatch patterns of kept nets")
-    shrink.add_argument("--tank", action="store_true", help="the tank's nets and pruning of the macro's extraction")
     shrink.add_argument("--tolerance", type=float, default=0.0, help="also short kept resistors below this (ohm)")
     shrink.add_argument("--ceiling", type=float, help="drop kept resistors above this (ohm) where others join their ends")
+    lumps = commands.add_parser("lump", help="each kept net as one node a kind of device terminal")
+    lumps.add_argument("input")
+    lumps.add_argument("output")
+    lumps.add_argument("--keep", nargs="+", metavar="NET", help="fnmatch patterns of kept nets")
+    lumps.add_argument("--mesh", nargs="+", metavar="NET", help="fnmatch patterns of nets kept whole")
+    lumps.add_argument("--tank", action="store_true", help="the nets of the macro's own extraction")
     options = parser.parse_args(arguments)
-    if options.command == "reduce":
-        if options.tank:
-            if options.keep or options.ceiling is not None or options.tolerance:
-                parser.error("--tank sets the kept nets, tolerance and ceiling itself")
-            options.keep, options.tolerance, options.ceiling = TANK_NETS, TANK_TOLERANCE, TANK_CEILING
-        elif not options.keep:
-            parser.error("give --keep or --tank")
+    if options.command in ("reduce", "lump") and not options.keep:
+        if options.command == "lump" and options.tank:
+            options.keep, options.mesh = TANK_NETS, SUPPLY_NETS
+        else:
+            parser.error("give --keep" + (" or --tank" if options.command == "lump" else ""))
 
     try:
         if options.command == "branches":
             _print(branches(read(options.file, options.cell)))
+        elif options.command == "lump":
+            reduced, counts = lump(read(options.input), options.keep, options.mesh or ())
+            write(reduced, options.output)
+            _print(counts.items())
         else:
             netlist = read(options.input)
             reduced, counts = reduce(netlist, options.keep, options.tolerance, options.ceiling)

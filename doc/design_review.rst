@@ -306,22 +306,25 @@ belong to the change of the core's loop gain and stand in signoff/pending until 
      - The assembled macro would hide the core's resistive extraction, and "rc" on the whole macro
        is far too slow.
      - serious
-     - The macro's testbenches take the core's resistive extraction reduced to the tank's nets
+     - The macro's testbenches take the core's resistive extraction with each of the tank's nets
+       lumped to one node a kind of device terminal and the supply path's network kept whole
        (dibtank.netlist, make extract), given to signoff as the core's extracted netlist. The
-       same reduction can be applied to the assembled macro's extraction.
-     - Rows route_swing_code0 and route_swing_code15 of signoff/core.toml: the reduced
+       same lumping applies to the assembled macro's extraction.
+     - Rows route_swing_code0 and route_swing_code15 of signoff/core.toml: the lumped
        extraction's swing against the full one's at the slow corner. The assembled macro's run
        is still to come.
    * - Z2
      - A lumped resistance at the coil has the wrong topology, since a branch's resistance reaches
        the coil as R (C_b / C_tot)^2.
      - serious
-     - No lumped stand-in. The reduced extraction keeps every branch's own network.
+     - No resistance at the coil. The lumped extraction keeps each branch's resistance in the
+       branch, between the pin and that kind of terminal.
      - As Z1.
    * - Z5
      - The resistive reference adds to CI's time.
      - moderate
      - One code a run, the four runs of the swing bench at once, KLU as ngspice's solver in every
-       transient deck, and the reduced extraction for the macro. A timed span run of the redrawn
-       core chose the route.
+       transient deck, and the lumped extraction for the macro. Timed span runs of the redrawn
+       core chose the route: a reduction that kept every mesh point of the tank's nets took about
+       two and a half times as long as the capacitance-only extraction.
      - The CPU time of .ci/run, recorded in the README.

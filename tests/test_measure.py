@@ -130,3 +130,11 @@ def test_phase_margin_without_crossing_raises():
     freq = np.logspace(1, 9, 161)
     with pytest.raises(measure.MeasureError, match="never falls through unity"):
         measure.phase_margin(freq, two_pole_loop(freq, 0.5, 1e3, 1e6))
+
+
+def test_settle_time_refuses_a_tank_that_never_starts():
+    time = np.linspace(0, 40e-9, 40001)
+    tank = 1e-3 * np.exp(-time / TAU) * np.sin(2 * np.pi * 4e9 * time) + 2e-3 * np.sin(2 * np.pi * 4e9 * time)
+    assert measure.settle_time(time, tank, T0) >= 0
+    with pytest.raises(measure.MeasureError, match="has not started"):
+        measure.settle_time(time, tank, T0, min_final=0.1)

@@ -193,3 +193,38 @@ def test_one_subcircuit_of_several(tmp_path):
     assert netlist.read(both, "ladder").name == "ladder"
     with pytest.raises(NetlistError, match="no single subcircuit"):
         netlist.read(both, "missing")
+
+
+# LUMPED EXTRACTION
+
+def test_lump_shares_a_kinds_current_equally(ladder):
+    # tp reaches its two varactor gates through 3 and 6 ohm: tied they read 2 ohm, but with half the
+    # current in each the mean gate voltage is 2.25 V an ampere.
+    lumped, counts = netlist.lump(ladder, ["tp", "tn", "vtune"])
+    figures = dict(netlist.branches(lumped))
+    assert figures["tp_varactor_ohm"] == pytest.approx(2.25)
+    assert figures["tn_varactor_ohm"] == pytest.approx(4.0)
+    assert figures["tn_pair_gate_ohm"] == pytest.approx(8.0)
+    assert lumped.ports == ladder.ports
+    assert counts["nodes_after"] < counts["nodes_before"]
+
+
+def test_lump_gives_one_node_a_terminal_kind(ladder):
+    lumped, _ = netlist.lump(ladder, ["tp", "tn", "vtune"])
+    gates = {device.terminals["g"] for device in lumped.devices if device.name in ("X1", "X2")}
+    assert len(gates) == 1 and gates.pop().startswith("tp__")
+    assert {device.terminals["g"] for device in lumped.devices if device.name == "X9"} == {"code"}
+    assert {net for resistor in lumped.resistors for net in map(netlist.net_of, resistor.nodes)} <= {"tp", "tn", "vtune"}
+
+
+def test_lump_keeps_capacitance(ladder):
+    lumped, counts = netlist.lump(ladder, ["tp", "tn", "vtune"])
+    kept = sum(capacitor.value for capacitor in lumped.capacitors)
+    assert kept + counts["capacitance_dropped_f"] == pytest.approx(counts["capacitance_before_f"])
+    assert counts["capacitance_dropped_f"] == pytest.approx(0.5e-15)
+
+
+def test_lump_keeps_a_mesh_net_whole(ladder):
+    lumped, _ = netlist.lump(ladder, ["tp", "tn"], mesh=["vtune"])
+    kept = {resistor.name for resistor in lumped.resistors if netlist.net_of(resistor.nodes[0]) == "vtune"}
+    assert kept == VTUNE_RESISTORS

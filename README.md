@@ -82,33 +82,90 @@ The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the
 
 ## Drawn core
 
-The core is drawn by layout/vco_core.py, which takes every size from cells/vco_core.py. From left to right it holds the bit inverters, the bank of 15 units in bit order with a dummy at each end, the fixed capacitor, the varactors, the pair in common centroid (ABBA over BAAB) inside its guard ring, the tail legs and the header. The two halves are mirrored about the axis between tp and tn, and tp and tn leave on met5 toward the inductor.
+The core is drawn by layout/vco_core.py, which takes every size from cells/vco_core.py. From left to right it holds the bit inverters, the bank of 15 units in bit order with a dummy at each end, the tank's exits, the varactors, the pair in common centroid (ABBA over BAAB) inside its guard ring, the tail legs and the header. The two halves are mirrored about the axis between tp and tn, and tp and tn leave on met5 toward the inductor.
 
-| Figure | Value |
-|---|---|
-| area (um2) | 18319 |
-| extracted wiring capacitance, all nets (fF) | 1139 |
-| swing at code 15 and 0.9 V, core with tank and buffer load (V), typical / slow / fast | 1.568 / 1.287 / 1.695 |
+The tank's branches are drawn for radio frequency, since their resistance is in series with the tank:
 
-These come from `signoff run signoff/core.toml` in the same CI run (SIGNOFF PASS, extracted core), which also runs DRC in the kit's KLayout deck and Magic's full rules, LVS and the planted layout fault.
+- Each side's varactor is 240 fingers of 1.25 by 0.5 um in six rows of 40 on its own side of a well tap on the axis. Every channel between rows holds one gate line that the fingers of both neighbouring rows reach, so each gate is contacted at both ends, and a met4 plate over the side ties the lines through via stacks every 2.4 um. vtune's met3 buses cross between the stacks from one side's rows to the other's.
+- The pair's fingers are barred at both ends. The bars toward the axis drop to a tp and a tn gate line there, which the drain risers also reach.
+- Each side of the tank runs on a met5 plate over its half, on the bank's met4 bus and the varactors' plate. The bank's bottom plates reach their switches through tabs as wide as the unit.
+- The band needs no fixed capacitor beside this wiring, so the 2 by 7 um one was removed.
+
+signoff/core.toml extracts the core with resistance as well as capacitance (parasitics = "rc") and is the reference for the tank's loss. Its tank_loss testbench reads that extraction as a resistor network (dibtank.netlist) and gives the resistance from each tank pin to each branch, all fingers together. Magic lumps a gate finger's poly and a diffusion column's contacts into resistors that read higher than the distributed values, so these are Magic's figures, which is what the sign-off simulates. Magic's resistance does not depend on the corner, so the testbench runs once.
+
+| Branch, a side (ohm) | Landed core | Redrawn core | Row |
+|---|---|---|---|
+| tank pin to the varactor gates | 2.73 | 1.01 | at most 1.2 |
+| tank pin to the pair's gates | 55.7 | 27.7 | at most 33 |
+| tank pin to the bank's MIM top plates | 0.37 | 0.21 | at most 0.25 |
+| tp side's varactor sources and drains to the tn side's, through vtune | 2.39 | 1.83 | at most 2.2 |
+
+The landed core's figures come from its resistive extraction at commit 40a3853, read by the same code. Each bank unit also reaches its switch through about 8 ohm on the tp side and 11 ohm on the tn side, nearly all of it in the switch's diffusion contacts, which is now the largest loss after the coil at code 15 (doc/failures.md).
+
+A resistive run of the core takes several times a capacitive one, and a reduction that kept every mesh point of the tank's nets still took about two and a half times as long in the macro's testbenches. So the macro's testbenches take the core's resistive extraction lumped by `make extract` (dibtank.netlist):
+
+- Each of the tank's nets (tp, tn, vtune and the bank's switch plates) becomes one node for each kind of device terminal on it and one for its pin. The varactors' gates on tp, for example, are one node. The nodes are joined by the DC equivalent of the net's resistor network with each kind's current shared equally among its terminals, which does not short the line that feeds them.
+- The core's supply path (vdd, hv and cs) keeps its whole network, since its resistance sets the core's current. Lumped, it let the core draw 4 % more than the full extraction.
+- Every other net is one node, and every capacitor is kept, shared among the nodes that its mesh point follows.
+
+This leaves 2,692 of 19,216 resistors and 569 of 2,725 nodes. signoff/core.toml compares the two extractions: its core_swing testbench runs codes 0 and 15 at 0.9 V on both at the slow corner, and the lumped one's swing must lie within 10 % of the full one's at -40 C, where both oscillate. Code 15 sits near the edge of oscillation there, and the lumped extraction reads high (figures below), so the binding swing rows are judged on the full extraction in signoff/core.toml.
+
+FIGURES_CORE
 
 ![vco_core layout](doc/vco_core_layout.png)
 
 ### Supply-current paths
 
-The core carries 8 to 12 mA from vdd through the header, the tail and cs, and signoff checks no current density, so the layout script names the places on that path itself. It records each one with the Checkpoints helper of layout/current_paths.py, and build/layout/vco_core.paths.json is written beside the GDS. A checkpoint on a metal layer is a section across the wire, whose width is the length of the section inside that layer's merged shapes. A checkpoint on a cut layer is a box, and every cut whose centre lies in it counts. Each one also gives the current that it must carry at the fast corner. The checker (`make current-paths`) measures every checkpoint from the GDS, never from the record, and holds it to the kit's average-current rating at 90 C:
+signoff checks no current density, so the layout script records the places on the core's supply path (layout/current_paths.py) and `make current-paths` reads each one's width or cut count from the GDS. The current is 12 mA, the most that the core draws at the fast corner, or 6 mA where a half carries it. The ratings are the kit's average currents at 90 C from sky130_fd_sc_hd__nom.tlef: 2.8 mA/um on met1 and met2, 6.8 on met3 and met4, 10.17 on met5, and 0.29 mA a via1, 0.48 a via2 or via3 and 2.49 a via4. vdd arrives on a met4 plate over the header's source straps, the tail's heads are doubled on met3, and a met4 plate feeds cs to the pair's source risers.
 
-| Layer | Rating |
-|---|---|
-| met1, met2 | 2.8 mA/um |
-| met3, met4 | 6.8 mA/um |
-| met5 | 10.17 mA/um |
-| mcon | 0.36 mA a cut |
-| via1 | 0.29 mA a cut |
-| via2, via3 | 0.48 mA a cut |
-| via4 | 2.49 mA a cut |
-
-These are the DCCURRENTDENSITY AVERAGE figures of sky130_fd_sc_hd__nom.tlef under $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef (the min and max files give the same). li has no rating there, so a checkpoint on li fails. The checker exits with 1 when a place is over its rating or its section or box finds nothing, and with 2 when it cannot run (no record, no GDS, an unknown layer or cell). A section must cross only the wire that it names, because any other shape of that layer on it is counted too. The present layout script records no checkpoints yet, so `make current-paths` stops on the missing record.
+| Path | Place | Layer | Width (um) or cuts | Rating (mA) | Current (mA) | Margin (%) | Status |
+|---|---|---|---|---|---|---|---|
+| core supply | pair, source straps to the source risers, tp row | via2 | 20 | 9.60 | 6.00 | +60 | ok |
+| core supply | pair, source straps to the source risers, tn row | via2 | 20 | 9.60 | 6.00 | +60 | ok |
+| core supply | pair, source risers to the cs plate | via3 | 190 | 91.20 | 12.00 | +660 | ok |
+| core supply | pair, tp drain riser 0 to its met4 pad | via3 | 18 | 8.64 | 3.00 | +188 | ok |
+| core supply | pair, tp drain riser 0 pad to the met5 plate | via4 | 2 | 4.98 | 3.00 | +66 | ok |
+| core supply | pair, tp drain riser 0 above the rows | met3 | 0.800 | 5.44 | 3.00 | +81 | ok |
+| core supply | pair, tp drain strap of the tp row to riser 0 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
+| core supply | pair, tp drain strap of the tn row to riser 0 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
+| core supply | pair, tp drain riser 3 to its met4 pad | via3 | 18 | 8.64 | 3.00 | +188 | ok |
+| core supply | pair, tp drain riser 3 pad to the met5 plate | via4 | 2 | 4.98 | 3.00 | +66 | ok |
+| core supply | pair, tp drain riser 3 above the rows | met3 | 0.800 | 5.44 | 3.00 | +81 | ok |
+| core supply | pair, tp drain strap of the tp row to riser 3 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
+| core supply | pair, tp drain strap of the tn row to riser 3 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
+| core supply | pair, tn drain riser 1 to its met4 pad | via3 | 18 | 8.64 | 3.00 | +188 | ok |
+| core supply | pair, tn drain riser 1 pad to the met5 plate | via4 | 2 | 4.98 | 3.00 | +66 | ok |
+| core supply | pair, tn drain riser 1 above the rows | met3 | 0.800 | 5.44 | 3.00 | +81 | ok |
+| core supply | pair, tn drain strap of the tp row to riser 1 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
+| core supply | pair, tn drain strap of the tn row to riser 1 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
+| core supply | pair, tn drain riser 2 to its met4 pad | via3 | 18 | 8.64 | 3.00 | +188 | ok |
+| core supply | pair, tn drain riser 2 pad to the met5 plate | via4 | 2 | 4.98 | 3.00 | +66 | ok |
+| core supply | pair, tn drain riser 2 above the rows | met3 | 0.800 | 5.44 | 3.00 | +81 | ok |
+| core supply | pair, tn drain strap of the tp row to riser 2 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
+| core supply | pair, tn drain strap of the tn row to riser 2 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
+| core supply | cs plate between the pair and the tail | met4 | 14.100 | 95.88 | 12.00 | +699 | ok |
+| core supply | tail cs head strap on met3, at the pair's end | met3 | 2.300 | 15.64 | 12.00 | +30 | ok |
+| core supply | tail cs head strap to the cs plate | via3 | 1030 | 494.40 | 12.00 | +4020 | ok |
+| core supply | tail cs head strap, met2 to met3 | via2 | 618 | 296.64 | 12.00 | +2372 | ok |
+| core supply | tail hv head strap on met3, at the header's end | met3 | 2.900 | 19.72 | 12.00 | +64 | ok |
+| core supply | tail hv head strap, met2 to met3 | via2 | 597 | 286.56 | 12.00 | +2288 | ok |
+| core supply | tail leg 0, hv head | via1 | 68 | 19.72 | 1.00 | +1872 | ok |
+| core supply | tail leg 0, cs head | via1 | 68 | 19.72 | 1.00 | +1872 | ok |
+| core supply | tail leg 11, hv head | via1 | 68 | 19.72 | 1.00 | +1872 | ok |
+| core supply | tail leg 11, cs head | via1 | 68 | 19.72 | 1.00 | +1872 | ok |
+| core supply | vdd plate over the header, at its middle | met4 | 19.490 | 132.53 | 12.00 | +1004 | ok |
+| core supply | header, vdd plate to the tp half's met3 | via3 | 384 | 184.32 | 6.00 | +2972 | ok |
+| core supply | header, tp half's met3 to its source straps | via2 | 384 | 184.32 | 6.00 | +2972 | ok |
+| core supply | header, tp half's drain straps to the hv block | via2 | 24 | 11.52 | 6.00 | +92 | ok |
+| core supply | header, tp half's drain strap at the hv block | met2 | 3.400 | 9.52 | 6.00 | +59 | ok |
+| core supply | header, vdd plate to the tn half's met3 | via3 | 384 | 184.32 | 6.00 | +2972 | ok |
+| core supply | header, tn half's met3 to its source straps | via2 | 384 | 184.32 | 6.00 | +2972 | ok |
+| core supply | header, tn half's drain straps to the hv block | via2 | 24 | 11.52 | 6.00 | +92 | ok |
+| core supply | header, tn half's drain strap at the hv block | met2 | 3.400 | 9.52 | 6.00 | +59 | ok |
+| core supply | tp plate between the pair and the exit | met5 | 12.170 | 123.77 | 6.00 | +1963 | ok |
+| core supply | tn plate between the pair and the exit | met5 | 12.170 | 123.77 | 6.00 | +1963 | ok |
+| core supply | tp exit on met5 | met5 | 4.000 | 40.68 | 6.00 | +578 | ok |
+| core supply | tn exit on met5 | met5 | 4.000 | 40.68 | 6.00 | +578 | ok |
 
 ## Pins
 

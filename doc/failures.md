@@ -77,7 +77,7 @@ With fifteen varactor instances a side in rows of four, Magic's LU.3 rule flagge
 
 Every extracted-core figure up to the held-code build came from a capacitance-only extraction, which leaves out the wiring and gate resistance in series with each branch of the tank. On the landed core's resistive extraction (parasitics = "rc"), read as a resistor network by dibtank.netlist, tp reached its 120 varactor gates through 2.7 ohm, the pair's gates through 56 ohm and the bank's top plates through 0.37 ohm, and the two sides' varactor sources and drains were 2.4 ohm apart through vtune. The coil itself has 2.45 ohm. The code 15 swing at the slow process, 1.71 V and 85 C went from 1.016 V to nothing. Each varactor finger was 2.5 um of poly contacted at one end, the pair's fingers 3.75 um, and the rows reached a 1.6 um met4 band through a few risers.
 
-The varactors and the pair were redrawn (doc/attempts/tank-loss-1 to -3), the core's own configuration now extracts it with resistance, and the macro's testbenches take that extraction reduced to the tank's nets. Note that Magic lumps a gate finger's poly and a diffusion column's contacts into resistors that read higher than the distributed values, so the figures above are Magic's, which is what the sign-off simulates.
+The varactors and the pair were redrawn (doc/attempts/tank-loss-1 to -3), the core's own configuration now extracts it with resistance, and the macro's testbenches take that extraction with the tank's nets lumped. Note that Magic lumps a gate finger's poly and a diffusion column's contacts into resistors that read higher than the distributed values, so the figures above are Magic's, which is what the sign-off simulates.
 
 ## Interdigitated varactor rows coupled tp to tn
 
