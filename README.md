@@ -2,7 +2,7 @@
 
 dibtank is a self-calibrating 3.7 to 4.1 GHz LC VCO hard macro on SKY130 for the clock-multiplying PLL of a network-link chip. A cross-coupled pfet_01v8 pair drives a tank of two lumped 1 nH inductors, a 4-bit binary-weighted MIM bank and pfet inversion-mode varactors. Its tail current is set by a res_high_po resistor instead of a FET source, so no tail 1/f noise is up-converted. Two pfet headers on one enable let the macro sleep between bursts, and the band code is held on the always-on supply, so it wakes on its held code in well under 30 ns. A divide-by-16 prescaler feeds the PLL and the calibration logic.
 
-The core (pair, tail, header, varactors and bank) is drawn by a klayout.db script, passes DRC and LVS, and every transistor row is judged on its extraction. The tank, the headers' driver, the buffers and the prescaler stay schematics. The calibration logic is synthesisable SystemVerilog that goes through the kit's stock OpenROAD flow, and a Verilog-A model, fitted to the extracted macro at each corner, is co-simulated with it. The datasheet is doc/datasheet.md.
+The core (pair, tail, header, varactors and bank) is drawn by a klayout.db script with its tank's branches laid out for radio frequency, and passes DRC and LVS. Every transistor row is judged on its extraction with the tank's resistance: signoff/core.toml simulates the core's full resistive extraction, and the macro's testbenches take that extraction with the tank's nets lumped. The tank, the headers' driver, the buffers and the prescaler stay schematics. The calibration logic is synthesisable SystemVerilog that goes through the kit's stock OpenROAD flow, and a Verilog-A model, fitted to the extracted macro at each corner, is co-simulated with it. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -76,7 +76,7 @@ The power testbench trims vtune within 0.5 to 1.3 V until the tank runs within 0
 
 The logic (rtl/dibtank_cal.sv) runs on vaon from a 25 MHz clk_ref. After rst_n is released it asserts hold, so that the PLL parks vtune at 0.9 V, and waits 2 us. It then searches the code from its MSB. Each trial applies the code, waits 4 cycles, counts fdiv rises for 40 cycles (1.6 us, 390 counts at 3.9 GHz) in a ripple counter whose clock is gated by the kit's sky130_fd_sc_hd__dlclkp_1, waits 2 cycles for the ripple, and keeps the trial bit when the count reaches target plus a guard of 5 counts. The search ends on the highest code that runs at or above the target at 0.9 V, so the loop tunes from there toward 1.3 V. A count under half the target raises err. en low during a search discards it through a flop that en sets at once, and the search restarts when en is high again. The code is held through sleep until rst_n. The whole search takes 9.46 us from reset release.
 
-The guard of 5 counts was chosen by `make held-code` on the extracted macro's transistors. At each process corner it runs the whole macro at the four ends of the supply and temperature range (held_point testbench, 303 runs in all), repeats the logic's search from those frequencies for every target word from 370 to 410 with both counts that a window can read, and checks each code that the search can end on at the opposite end. Every word is held at every corner, both ways round. The transistors give the room that limits each case (toward 0.5 V for a code calibrated cold and checked hot, toward 1.3 V the other way round), and the other room, at least 64 MHz, comes from the model. The least room is 22.0 MHz up (slow process, calibrated at -40 C and 1.71 V, checked at 85 C and 1.89 V) and 22.5 MHz down (slow process, the other way round), against 34.3 and 31.6 MHz at the typical process and 58.5 and 36.2 MHz at the fast one (doc/held_code.md, run of 2026-12-25 at commit 6ee7e41, extracted core). The slow process's points come from the run of the second attempt on the same design, with the eight that ran before the varactor's axis tap was drawn repeated after it, and the typical and fast points from a run of their own. The room of both directions together is set by the design, not by the guard: the varactor's ranges from 0.9 V toward 0.5 and 1.3 V, less twice the drift of a code between the ends and one bank step. The first build had about 20 MHz of it at the slow process and left no room down with a guard of 4, so the varactor now has 15 instances a side instead of 12 (doc/attempts). The model, fitted at each end to the same runs, stands beside the transistors in that record as a comparison only, and its least rooms differ from theirs by up to 15 MHz. The plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md).
+The guard of 5 counts was chosen by `make held-code` on the extracted macro's transistors. At each process corner it runs the whole macro at the four ends of the supply and temperature range (held_point testbench, 303 runs in all), repeats the logic's search from those frequencies for every target word from 370 to 410 with both counts that a window can read, and checks each code that the search can end on at the opposite end. Every word is held at every corner, both ways round. The transistors give the room that limits each case (toward 0.5 V for a code calibrated cold and checked hot, toward 1.3 V the other way round), and the other room, at least 64 MHz, comes from the model. The least room is 22.0 MHz up (slow process, calibrated at -40 C and 1.71 V, checked at 85 C and 1.89 V) and 22.5 MHz down (slow process, the other way round), against 34.3 and 31.6 MHz at the typical process and 58.5 and 36.2 MHz at the fast one (doc/held_code.md, run of 2026-12-25 at commit 6ee7e41, extracted core). The slow process's points come from the run of the second attempt on the same design, with the eight that ran before the varactor's axis tap was drawn repeated after it, and the typical and fast points from a run of their own. The room of both directions together is set by the design, not by the guard: the varactor's ranges from 0.9 V toward 0.5 and 1.3 V, less twice the drift of a code between the ends and one bank step. The first build had about 20 MHz of it at the slow process and left no room down with a guard of 4, so the varactor now has 15 instances a side instead of 12 (doc/attempts). The model, fitted at each end to the same runs, stands beside the transistors in that record as a comparison only, and its least rooms differ from theirs by up to 15 MHz. The plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md). The record was made on the core as landed before its tank's branches were redrawn, and `make held-code` has not been rerun on the redrawn core, whose varactor has shorter fingers and no fixed capacitor beside it. The four held rows in CI stand on the redrawn core (Results).
 
 The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the macro: a fixed capacitance, the four bit capacitances, and a varactor in two straight segments joined at 0.9 V whose change grows with the bank's share of the capacitance. It integrates f = 1/(2 pi sqrt(L C)) into phase on an internal node and drives fdiv as a smooth function of phase/16. The model bench (benches/model.py) fits it at each corner from eleven runs of the whole macro with the extracted core, compares it with those runs, and co-simulates it with the logic through d_cosim (Icarus) for eleven targets from 3.7 to 4.1 GHz. `make model-fit` writes the fitted parameters of each corner to model/fit, from which `make cal` runs.
 
@@ -110,7 +110,21 @@ A resistive run of the core takes several times a capacitive one, and a reductio
 
 This leaves 2,692 of 19,216 resistors and 569 of 2,725 nodes. signoff/core.toml compares the two extractions: its core_swing testbench runs codes 0 and 15 at 0.9 V on both at the slow corner, and the lumped one's swing must lie within 10 % of the full one's at -40 C, where both oscillate. Code 15 sits near the edge of oscillation there, and the lumped extraction reads high (figures below), so the binding swing rows are judged on the full extraction in signoff/core.toml.
 
-FIGURES_CORE
+These figures come from `signoff run signoff/core.toml` in the CI run of 2026-12-26 at commit 60e4a72 (verdict SIGNOFF OPEN, both misses listed in signoff/pending), on the core's full resistive extraction with its tank and the buffers' load, at the slow process and 1.71 V. The lumped figures are the same bench's runs of the lumped extraction.
+
+| Figure | Limit | -40 C | 85 C |
+|---|---|---|---|
+| swing at code 0, 0.9 V (V) | at least 0.8 | 1.565 | 1.375 |
+| swing at code 15, 0.9 V (V) | at least 0.8 | 0.782, missed | 0.0004, does not start |
+| start-up at code 15, 1.3 V (ns) | at most 30 | | does not start by 45 ns |
+| lumped extraction's swing against the full one's, code 0 / code 15 (%) | within 10 | +1.9 / +7.2 | |
+
+| Figure | Value |
+|---|---|
+| area (um2) | 18670 |
+| extracted wiring capacitance, all nets (fF) | 1356 |
+
+The tank's resistance leaves code 15 without enough loop gain at the slow process: the oscillator keeps 0.78 V at -40 C and does not start at 85 C. The redraw halved the branches' resistance, and what remains at code 15 is the loop gain itself, with the coil and the switches' contacts as the largest losses (doc/attempts/tank-loss-1 to -3). These rows stand in signoff/pending for the change that raises the loop gain.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
@@ -192,11 +206,11 @@ At the fast corner (ff, 1.89 V, 85 C) the stress testbench reads the peak device
 | pair | gate to drain | 2.41 | 1.87 |
 | pair | source to drain | 2.76 | 2.32 |
 
-These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the extracted core, recorded by `make stress` in doc/runs/stress.txt. The testbench has no row, so `signoff run` leaves it out.
+These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the capacitance-only extraction of the core as landed, before the redraw of its tank's branches, and recorded by `make stress` in doc/runs/stress.txt. The record has not been rerun on the redrawn core. The testbench has no row, so `signoff run` leaves it out.
 
 ## Sign-off
 
-The project needs `signoff` (1.6), the sign-off command installed on this machine. signoff/dibtank.toml simulates every bench of the macro at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/core.toml judges the drawn core alone with DRC, LVS, extraction and one row of its own. Only a run whose last line reads SIGNOFF PASS is signed off. Both configurations read SIGNOFF PASS in the last CI run. signoff/pending, which `make test` prints, holds the project's own open items that no check judges: the device voltages above the kit's rating, the converter case that only `make crossings` holds, the findings of the review of the built macro that wait for later work, the blocks not yet drawn, the assembly and the quadrature mode.
+The project needs `signoff` (1.6), the sign-off command installed on this machine. signoff/dibtank.toml simulates every bench of the macro at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/core.toml judges the drawn core alone with DRC, LVS, its full resistive extraction and rows of its own. Only a run whose last line reads SIGNOFF PASS is signed off. In the last CI run both configurations read SIGNOFF OPEN: every item that failed stands in signoff/pending, so neither is signed off. signoff/pending, which `make test` prints, holds those rows with their best figures and the project's own open items that no check judges.
 
 ## Setup and use
 
@@ -218,7 +232,8 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 | `make logic`, `make flow` | the logic's testbench and reset test, and the stock OpenROAD flow with its timing at both Liberty corners |
 | `make stress` | peak device voltages at the fast corner; writes doc/runs/stress.txt |
 | `make layout`, `make layout-png` | draws the core into build/layout/vco_core.gds, and its picture into doc/ |
-| `make current-paths` | draws the core and checks the supply-current checkpoints that the layout script records; writes build/layout/current_paths.md |
+| `make extract` | the core's resistive extraction (signoff/core.toml) lumped on the tank's nets into build/extracted/vco_core_tank.spice, which the macro's testbenches simulate |
+| `make current-paths` | checks the core's supply path against the kit's current ratings from the GDS; writes build/layout/current_paths.md |
 | `make test` | the pytest tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make datasheet` | doc/datasheet.md and its plots from the last `make test` (which it runs first when there is none) |
 | `make crossings` | each block's shortest testbench at the crossings of the supply and temperature ranges; writes doc/crossings.md |
@@ -233,4 +248,4 @@ The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) t
 
 ## Open items
 
-Every unmet row and every open item stands in signoff/pending with its reason. Every binding row is met. The open items are the device voltages above the kit's rating (Device stress), the converter case that only `make crossings` holds, the review's findings on the out-of-band flag, the start-up charge, the bank's settling and the make targets' defaults, the blocks other than the core, which are not drawn yet, the assembly with its abstract, and the quadrature mode. The three attempts at the pushing row and the two at the held code's room are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the plan's review with the runs that cover them in doc/design_review.rst.
+Every unmet row and every open item stands in signoff/pending with its reason. With the tank's resistance in every testbench, the oscillator at code 15 has too little loop gain at the slow process: at 0.9 V it swings 0.78 V at -40 C against 0.8 V and does not start at 85 C, and at 1.3 V it does not start at -40 C either. So the code 15 swing row, the start-up and wake rows at the slow corner with the buffers' and fdiv's rows that follow the wake, and the core's own start-up row at 85 C are missed. They wait for the change that raises the loop gain, which also brings the rows at the hot end of the slow process and the margin rows (Y1, Z3 and Z4 of the design review). The other open items are the device voltages above the kit's rating (Device stress), the converter case that only `make crossings` holds, the review's findings on the out-of-band flag, the start-up charge, the bank's settling and the make targets' defaults, the held-code and stress records that were not rerun on the redrawn core, the blocks other than the core, which are not drawn yet, the assembly with its abstract, and the quadrature mode. The three attempts at the tank's loss, the three at the pushing row and the two at the held code's room are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the reviews with the runs that cover them in doc/design_review.rst.

@@ -77,7 +77,7 @@ With fifteen varactor instances a side in rows of four, Magic's LU.3 rule flagge
 
 Every extracted-core figure up to the held-code build came from a capacitance-only extraction, which leaves out the wiring and gate resistance in series with each branch of the tank. On the landed core's resistive extraction (parasitics = "rc"), read as a resistor network by dibtank.netlist, tp reached its 120 varactor gates through 2.7 ohm, the pair's gates through 56 ohm and the bank's top plates through 0.37 ohm, and the two sides' varactor sources and drains were 2.4 ohm apart through vtune. The coil itself has 2.45 ohm. The code 15 swing at the slow process, 1.71 V and 85 C went from 1.016 V to nothing. Each varactor finger was 2.5 um of poly contacted at one end, the pair's fingers 3.75 um, and the rows reached a 1.6 um met4 band through a few risers.
 
-The varactors and the pair were redrawn (doc/attempts/tank-loss-1 to -3), the core's own configuration now extracts it with resistance, and the macro's testbenches take that extraction with the tank's nets lumped. Note that Magic lumps a gate finger's poly and a diffusion column's contacts into resistors that read higher than the distributed values, so the figures above are Magic's, which is what the sign-off simulates.
+With the resistance in the macro's testbenches the oscillator does not start at code 15 and 1.3 V even at the typical corner: the landed core, extracted with resistance and lumped as the macro's testbenches now take it, reads a final envelope near zero in the start-up testbench (`signoff sim signoff/dibtank.toml startup --corner typical`, 2026-12-26), and so does the redrawn core. The varactors and the pair were redrawn (doc/attempts/tank-loss-1 to -3), the core's own configuration now extracts it with resistance, and the macro's testbenches take that extraction with the tank's nets lumped. Note that Magic lumps a gate finger's poly and a diffusion column's contacts into resistors that read higher than the distributed values, so the figures above are Magic's, which is what the sign-off simulates.
 
 ## Interdigitated varactor rows coupled tp to tn
 
@@ -86,3 +86,7 @@ The first redraw put tp and tn gates side by side in shared diffusion rows, so t
 ## The bank's switches carry Magic's contact resistance
 
 On the resistive extraction each bank unit reaches its switch through about 8 ohm on the tp side and 11 ohm on the tn side, nearly all of it in the switch's diffusion contacts (about 24 ohm a source or drain column), in series with the switch's own on resistance. Wider tabs from the MIM's bottom plate to the switch took off only 0.6 ohm. This loss is largest at code 15, where every switch is on, and it stays until the switch is redrawn with the loop gain.
+
+## A start-up that never started read 17 ns
+
+With the tank's resistance in the macro's testbenches, code 15 at 1.3 V at the slow corner (-40 C) stays at the 1 mV of its start-up kick, and its envelope was about 2 mV for the whole record. The start-up testbench still read 17.1 ns, because the time to settle within 10 % of the final swing is short when the final swing is the kick's remnant. The start-up and wake posts now refuse a final swing under 0.1 V, a tenth of a running tank's, so such a run reads as missed. The wake post also gives each of its figures on its own, so that the isolation's level in sleep is still judged when the tank fails to restart.
