@@ -1,7 +1,6 @@
 """Core swing at codes 0 and 15 on the full resistive extraction and on the macro's own lumped one."""
 
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -10,23 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dibtank import measure, netlist, raw  # noqa: E402
+from dibtank.bench import BenchError, emit, environment, run_deck, write_deck  # noqa: E402
 
 CODES = (0, 15)
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def emit(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def lumped_netlist(folder):
@@ -45,23 +30,9 @@ def lumped_netlist(folder):
 
 
 def run_swing(folder, cell_netlist, code):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
-    )
-    (folder / "run.sp").write_text(
-        f"dibtank core swing, code {code} at 0.9 V tuning\n"
-        f".include {environment('SIGNOFF_HEADER')}\n"
-        f".include {cell_netlist}\n"
-        f".param code={code} vtune_v=0.9\n"
-        ".include benches/core_swing.spice\n"
-        ".end\n"
-    )
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed in {folder} (exit {result.returncode})")
+    write_deck(folder, f"dibtank core swing, code {code} at 0.9 V tuning", cell_netlist,
+               {"code": code, "vtune_v": 0.9}, "benches/core_swing.spice")
+    run_deck(folder)
     wave = raw.read(folder / "swing.raw")
     t, v = wave["time"], wave["v(tp)"] - wave["v(tn)"]
     return measure.peak_swing(t, v, 20e-9, 30e-9)

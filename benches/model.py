@@ -3,7 +3,6 @@
 import argparse
 import json
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,23 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dibtank import cosim, fit, measure, model, raw  # noqa: E402
+from dibtank.bench import BenchError, emit, environment, run_deck, write_deck  # noqa: E402
 
 JOBS = int(os.environ.get("MODEL_JOBS", "3"))
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def emit(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 # TRANSISTOR RUNS
@@ -39,28 +24,12 @@ def point_name(code, vtune):
 
 
 def write_point(folder, code, vtune):
-    run = folder / point_name(code, vtune)
-    run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
-    )
-    (run / "run.sp").write_text(
-        f"dibtank model point, code {code} at {vtune} V tuning\n"
-        f".include {environment('SIGNOFF_HEADER')}\n"
-        f".include {environment('SIGNOFF_NETLIST')}\n"
-        f".param code={code} vtune_v={vtune}\n"
-        ".include benches/model_point.spice\n"
-        ".end\n"
-    )
-    return run
+    return write_deck(folder / point_name(code, vtune), f"dibtank model point, code {code} at {vtune} V tuning",
+                      environment("SIGNOFF_NETLIST"), {"code": code, "vtune_v": vtune}, "benches/model_point.spice")
 
 
 def run_point(run):
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
-    (run / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed in {run} (exit {result.returncode})")
+    run_deck(run)
     wave = raw.read(run / "point.raw")
     try:
         return measure.point_frequency(wave["time"], wave["v(tp)"] - wave["v(tn)"])
