@@ -20,8 +20,7 @@ def lumped_netlist(folder):
     text = source.read_text()
     core = netlist.subcircuit(text, "vco_core", source)
     (folder / "vco_core_full.spice").write_text(core)
-    lumped, counts = netlist.lump(netlist.read(folder / "vco_core_full.spice"), netlist.TANK_NETS,
-                                   netlist.SUPPLY_NETS)
+    lumped, counts = netlist.lump_tank(netlist.read(folder / "vco_core_full.spice"))
     netlist.write(lumped, folder / "vco_core_tank.spice")
     emit("route_resistors", counts["resistors_after"])
     whole = folder / "netlist_tank.spice"

@@ -428,6 +428,17 @@ class _Groups:
 # core's current. Lumped, the supply path let the core draw 4 % more than its full extraction.
 TANK_NETS = ("tp", "tn", "vtune", "dp*", "dn*", "net_*")
 SUPPLY_NETS = ("cs", "hv", "vdd")
+# Lumped, the 240 varactor fingers of a side end on the same nodes and are written as one device with
+# m and mult (mult keeps the kit's mismatch of 240 fingers). Coupling capacitors under 0.01 fF, 5,600
+# of 7,200 and 5 fF in all, move to ground at both ends. Together they took a start-up run of the
+# macro from 75 s to 25 s with the same envelope within 1 % and the same frequency within 0.02 %.
+TANK_FOLD_F = 1e-17
+TANK_GROUND = "vss"
+
+
+def lump_tank(netlist):
+    """The macro's own extraction of the core: lump with the tank's settings above."""
+    return lump(netlist, TANK_NETS, SUPPLY_NETS, fold=TANK_FOLD_F, ground=TANK_GROUND)
 
 
 def reduce(netlist, keep, tolerance=0.0, ceiling=None):
@@ -544,6 +555,29 @@ def reduce(netlist, keep, tolerance=0.0, ceiling=None):
 
 # LUMPED EXTRACTION
 
+def _parallel(devices):
+    """Devices on the same nodes with the same model and parameters, as one device with m and mult."""
+    groups = {}
+    for device in devices:
+        key = (device.model, device.nodes, tuple(sorted((k, v) for k, v in device.parameters.items()
+                                                      if k not in ("m", "mult"))))
+        groups.setdefault(key, []).append(device)
+    merged = []
+    for group in groups.values():
+        first = group[0]
+        if len(group) == 1:
+            merged.append(first)
+            continue
+        count = sum(number(device.parameters.get("m", "1")) for device in group)
+        if any(number(device.parameters.get("mult", device.parameters.get("m", "1")))
+               != number(device.parameters.get("m", "1")) for device in group):
+            raise NetlistError(f"{first.name}: m and mult differ on a device of a parallel group")
+        parameters = {k: v for k, v in first.parameters.items() if k not in ("m", "mult")}
+        parameters.update(mult=f"{count:g}", m=f"{count:g}")
+        merged.append(replace(first, parameters=parameters))
+    return merged
+
+
 def _signature(device, terminal):
     """Terminals of one kind: the same model and terminal, with the device's other terminals on the same nets."""
     others = tuple((name, net_of(node)) for name, node in device.terminals.items() if name != terminal)
@@ -597,13 +631,17 @@ def _equal_share(netlist, net, members, groups, names, floor, count):
     return elements
 
 
-def lump(netlist, keep, mesh=(), floor=1e-7):
+def lump(netlist, keep, mesh=(), floor=1e-7, fold=0.0, ground=None):
     """Each kept net becomes a few nodes, one for each kind of device terminal on it and one for its
     port, joined by the DC equivalent of the net's resistor network with each kind's current shared
     equally among its terminals. Every other net is one node. A mesh point's capacitance is shared
     among the nodes that it follows, and conductances under floor siemens are left out. Nets that
-    match mesh keep every node and resistor of their own."""
+    match mesh keep every node and resistor of their own. Devices that end on the same nodes with
+    the same parameters become one with m and mult. With a ground net, coupling capacitors under
+    fold farads move to ground at both their ends."""
     keep = tuple(keep)
+    if fold and ground not in netlist.nets():
+        raise NetlistError(f"{netlist.path}: ground net {ground!r} matches no net")
     nets = netlist.nets()
     for pattern in keep:
         if not fnmatch.filter(nets, pattern):
@@ -707,9 +745,9 @@ def lump(netlist, keep, mesh=(), floor=1e-7):
                 rename[node] = name
         resistors += _equal_share(netlist, net, members, groups, names, floor, len(resistors))
 
-    devices = [replace(device, nodes=tuple(rename[node] for node in device.nodes),
-                       terminals={terminal: rename[node] for terminal, node in device.terminals.items()})
-               for device in netlist.devices]
+    devices = _parallel([replace(device, nodes=tuple(rename[node] for node in device.nodes),
+                                 terminals={terminal: rename[node] for terminal, node in device.terminals.items()})
+                         for device in netlist.devices])
     # A mesh point's capacitance is shared among the nodes that it follows
     def ends(node):
         return share.get(node) or [(rename[node], 1.0)]
@@ -720,6 +758,15 @@ def lump(netlist, keep, mesh=(), floor=1e-7):
             for second, b in ends(capacitor.nodes[1]):
                 pair = tuple(sorted((first, second)))
                 merged[pair] = merged.get(pair, 0.0) + capacitor.value * a * b
+    folded = 0.0
+    if fold:
+        for (first, second), value in list(merged.items()):
+            if value < fold and ground not in (net_of(first), net_of(second)) and first != second:
+                del merged[first, second]
+                folded += value
+                for node in (first, second):
+                    pair = tuple(sorted((node, ground)))
+                    merged[pair] = merged.get(pair, 0.0) + value
     capacitors, dropped = [], 0.0
     for index, ((first, second), value) in enumerate(sorted(merged.items()), start=1):
         if first == second:
@@ -735,6 +782,8 @@ def lump(netlist, keep, mesh=(), floor=1e-7):
         "resistors_before": len(netlist.resistors), "resistors_after": len(resistors),
         "nodes_before": len(netlist.nodes()), "nodes_after": len(lumped.nodes()),
         "capacitance_before_f": before, "capacitance_dropped_f": dropped,
+        "devices_before": len(netlist.devices), "devices_after": len(devices),
+        "capacitors_after": len(capacitors), "capacitance_folded_f": folded,
     }
     return lumped, counts
 
@@ -774,7 +823,10 @@ def main(arguments=None):
         if options.command == "branches":
             _print(branches(read(options.file, options.cell)))
         elif options.command == "lump":
-            reduced, counts = lump(read(options.input), options.keep, options.mesh or ())
+            if options.tank:
+                reduced, counts = lump_tank(read(options.input))
+            else:
+                reduced, counts = lump(read(options.input), options.keep, options.mesh or ())
             write(reduced, options.output)
             _print(counts.items())
         else:

@@ -228,3 +228,31 @@ def test_lump_keeps_a_mesh_net_whole(ladder):
     lumped, _ = netlist.lump(ladder, ["tp", "tn"], mesh=["vtune"])
     kept = {resistor.name for resistor in lumped.resistors if netlist.net_of(resistor.nodes[0]) == "vtune"}
     assert kept == VTUNE_RESISTORS
+
+
+def test_lump_writes_parallel_devices_as_one_with_m_and_mult(ladder):
+    # X1 and X2 end on the same lumped nodes with the same sizes; X3 is on tn.
+    lumped, counts = netlist.lump(ladder, ["tp", "tn", "vtune"])
+    varactors = [device for device in lumped.devices if device.name in ("X1", "X2", "X3")]
+    assert [device.name for device in varactors] == ["X1", "X3"]
+    assert varactors[0].parameters == {"w": "2.5", "l": "0.5", "mult": "2", "m": "2"}
+    assert "m" not in varactors[1].parameters
+    assert counts["devices_before"] == 11 and counts["devices_after"] == 10
+
+
+def test_lump_folds_small_coupling_to_ground(ladder):
+    # C3, 2 fF from vtune to tn, is under the fold: it reaches ground at both ends instead.
+    lumped, counts = netlist.lump(ladder, ["tp", "tn", "vtune"], fold=3e-15, ground="vss")
+    pairs = {tuple(sorted(map(netlist.net_of, capacitor.nodes))): capacitor.value for capacitor in lumped.capacitors}
+    assert ("tn", "vtune") not in pairs
+    assert pairs[("tn", "vss")] == pytest.approx(2e-15)
+    assert pairs[("vss", "vtune")] == pytest.approx(2e-15)
+    assert counts["capacitance_folded_f"] == pytest.approx(2e-15)
+
+    unfolded, _ = netlist.lump(ladder, ["tp", "tn", "vtune"], fold=1e-15, ground="vss")
+    assert any({netlist.net_of(node) for node in capacitor.nodes} == {"tn", "vtune"} for capacitor in unfolded.capacitors)
+
+
+def test_lump_fold_needs_a_ground_net(ladder):
+    with pytest.raises(NetlistError, match="ground net 'gnd' matches no net"):
+        netlist.lump(ladder, ["tp"], fold=1e-15, ground="gnd")
