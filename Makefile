@@ -142,7 +142,7 @@ held-code: cells layout extract
 stress: cells layout extract
 	@mkdir -p doc/runs
 	@command="signoff sim $(CONFIG) stress --corner fast --samples 0 -j 1 --out build/stress"; \
-	  echo "# run on $$(date -u +%F) at commit $$(git rev-parse --short HEAD), extracted core" > doc/runs/stress.txt; \
+	  echo "# run on $$(date -u +%F) at commit $$(git rev-parse --short HEAD), core's lumped resistive extraction" > doc/runs/stress.txt; \
 	  echo "$$command" >> doc/runs/stress.txt; $$command >> doc/runs/stress.txt 2>&1; status=$$?; \
 	  cat doc/runs/stress.txt; exit $$status
 

@@ -210,8 +210,8 @@ def stress():
         tp, tn, source = wave["v(tp)"], wave["v(tn)"], wave["v(xdut.xcore.cs)"]
         # Only bit 0's unit keeps its schematic net names in the extraction. Every off unit is
         # drawn alike, and bit 0 is off at every case but code 15, where no switch is off.
-        switch = max(np.abs(wave[f"v(xdut.xcore.{drain})"] - wave["v(code0)"]).max()
-                     for drain in ("dp0_0", "dn0_0"))
+        switch = max(np.abs(wave[f"v(xdut.xcore.{plate}__nfet_01v8_{terminal})"] - wave["v(code0)"]).max()
+                     for plate in ("dp0_0", "dn0_0") for terminal in ("d1", "s2"))
         oxide = max(np.abs(tp - wave["v(vtune)"]).max(), np.abs(tn - wave["v(vtune)"]).max())
         peaks = dict(zip(names, (switch, oxide, np.abs(source - tn).max(), np.abs(tp - tn).max(),
                                  np.abs(source - tp).max())))

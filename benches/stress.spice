@@ -7,7 +7,9 @@ Ven en_in 0 {vaon}
 
 .tran 5p 30n
 .control
-set probes = "v(tp) v(tn) v(vtune) v(code0) v(xdut.xcore.cs) v(xdut.xcore.dp0_0) v(xdut.xcore.dn0_0)"
+* The lumped extraction gives each kind of terminal on a tank net its own node: the bit 0 switch's
+* drain and source on each bottom plate. cs is the shorted dummy's node, on the cs plate through 250 ohm.
+set probes = "v(tp) v(tn) v(vtune) v(code0) v(xdut.xcore.cs) v(xdut.xcore.dp0_0__nfet_01v8_d1) v(xdut.xcore.dp0_0__nfet_01v8_s2) v(xdut.xcore.dn0_0__nfet_01v8_d1) v(xdut.xcore.dn0_0__nfet_01v8_s2)"
 run
 write stress_0_0.5.raw $probes
 alterparam vtune_v=1.3

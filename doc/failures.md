@@ -90,3 +90,11 @@ On the resistive extraction each bank unit reaches its switch through about 8 oh
 ## A start-up that never started read 17 ns
 
 With the tank's resistance in the macro's testbenches, code 15 at 1.3 V at the slow corner (-40 C) stays at the 1 mV of its start-up kick, and its envelope was about 2 mV for the whole record. The start-up testbench still read 17.1 ns, because the time to settle within 10 % of the final swing is short when the final swing is the kick's remnant. The start-up and wake posts now refuse a final swing under 0.1 V, a tenth of a running tank's, so such a run reads as missed. The wake post also gives each of its figures on its own, so that the isolation's level in sleep is still judged when the tank fails to restart.
+
+## make held-code stopped at its first point once the held rows existed
+
+The held rows, added with the held-code record at commit 7b77c72, judge the held_point testbench's figure. `signoff sim` judges them at every point that the held-code run simulates, where the code and the supply and temperature end are not the rows' own, so it exits 1 whenever one of them misses. model/held_code.py took that exit for a failed run and stopped at its first point. It was found when the run was repeated on the redrawn core. The run now lets a point pass on exit 1 only when it printed its frequency and every other line is a held row's verdict; a run that prints anything else, or no frequency, still stops it.
+
+## make stress probed nodes that the lumped extraction renames
+
+The stress testbench probed bit 0's bank plates by their names in the capacitance-only extraction (dp0_0 and dn0_0). The lumped resistive extraction gives each kind of device terminal on such a net its own node, so ngspice found none of the vectors to write and `make stress` failed. The testbench now probes the bit 0 switch's own terminal nodes on both plates.
