@@ -300,8 +300,8 @@ belong to the change of the core's loop gain and stand in signoff/pending until 
        line a channel under a met4 plate, the pair's gates barred at both ends, and the tank on
        met5 plates. The branch resistances fell to 1.01, 27.7 and 1.83 ohm. signoff/core.toml
        extracts the core with parasitics = "rc".
-     - Bench tank_loss and its four rows in signoff/core.toml at every corner, and the swing and
-       start-up rows there.
+     - Bench tank_loss and its four rows in signoff/core.toml, run once since Magic's resistance
+       is the same at every corner, and the swing and start-up rows there.
    * - Z1
      - The assembled macro would hide the core's resistive extraction, and "rc" on the whole macro
        is far too slow.
@@ -326,5 +326,8 @@ belong to the change of the core's loop gain and stand in signoff/pending until 
      - One code a run, the four runs of the swing bench at once, KLU as ngspice's solver in every
        transient deck, and the lumped extraction for the macro. Timed span runs of the redrawn
        core chose the route: a reduction that kept every mesh point of the tank's nets took about
-       two and a half times as long as the capacitance-only extraction.
-     - The CPU time of .ci/run, recorded in the README.
+       two and a half times as long as the capacitance-only extraction. The lumped extraction
+       still took CI to 339 CPU-minutes until its parallel fingers were written as one device
+       with m and mult and its coupling capacitors under 0.01 fF moved to ground.
+     - The CPU time of .ci/run on a clean clone: 121.6 CPU-minutes at commit f90813d, recorded
+       in the README.

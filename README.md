@@ -29,54 +29,56 @@ The isolation gate is the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on vaon. It
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-25 at commit 7b77c72 (`signoff run signoff/dibtank.toml`, verdict SIGNOFF PASS). The core is simulated from its extraction (capacitance only), and the other blocks from their schematics with estimated wire loads. signoff's own table labels these rows "met on the schematic" because some blocks of the deck have no layout; the run's netlist holds the extracted core. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv.
+Every figure below is from the CI run of 2026-12-26 at commit f90813d (`signoff run signoff/dibtank.toml` in `.ci/run` on a clean clone, verdict SIGNOFF OPEN: every item that failed stands in signoff/pending). The core is simulated from its resistive extraction with the tank's nets lumped (Drawn core), and the other blocks from their schematics with estimated wire loads. The Netlist column says which: "lumped rc" is the whole macro with the core's lumped resistive extraction, "schematic" a block alone with no core, and "RTL" or "routed" the logic. signoff's own table labels the macro's rows "met on the schematic" because some blocks of the deck have no layout; the run's netlist holds the extracted core. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv. A row the run left without a figure reads "no figure", with what the testbench saw.
 
-| Row | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|
-| lowest setting, code 15 at 1.3 V (GHz) | at most 3.65 | 3.328 | 3.249 | 3.403 |
-| highest setting, code 0 at 0.5 V (GHz) | at least 4.15 | 4.390 | 4.410 | 4.416 |
-| highest setting under mismatch, 8 samples (GHz) | at least 4.15 | 4.389 to 4.390 | | |
-| lowest setting at -40 C, edge of the 3.70 GHz target (GHz) | at most 3.69 | | | 3.492 |
-| highest setting at 85 C and 1.89 V, edge of the 4.10 GHz target (GHz) | at least 4.11 | | 4.369 | |
-| code 8 at 0.9 V (GHz) | 3.7 to 4.1 | 3.867 | | |
-| tank over fdiv frequency, code 8 at 0.9 V | 15.9 to 16.1 | 16.00 | 16.00 | 16.00 |
-| start-up to 10% of final swing (ns) | at most 30 | 11.3 | 15.1 | 11.2 |
-| start-up under mismatch, 8 samples (ns) | at most 30 | 10.8 to 11.8 | | |
-| wake after 60 ns sleep to 10% of final swing (ns) | at most 30 | 12.0 | 16.1 | 11.7 |
-| buffer outputs within 10% of each rail after wake (ns) | at most 30 | 7.7 | 13.3 | 7.4 |
-| first fdiv rise after wake (ns) | at most 30 | 17.0 | 24.3 | 15.6 |
-| fdiv while asleep (mV) | at most 100 | 0.007 | 0.007 | 0.043 |
-| differential swing, code 0 at 0.9 V (V) | at least 0.8 | | 2.008 (-40 C), 1.858 (85 C) | |
-| differential swing, code 15 at 0.9 V (V) | at least 0.8 | | 1.286 (-40 C), 1.016 (85 C) | |
-| active power near 3.9 GHz, code 7 at 0.9 V (mW) | at most 30 | 22.2 | | |
-| sleep current from vdd (uA) | at most 2 | | | 0.0067 |
-| buffer bias loop phase margin, buffer alone, schematic (deg) | at least 45 | 81.2 | 76.6 | 89.1 |
-| isolation release after a 5 ns sleep (ns) | at least 10 | 15.2 | 19.9 | 16.0 |
-| fdiv edges before that release | 0 | 0 | 0 | 0 |
-| prescaler alone (schematic), input over fdiv frequency at 3.0 and 4.9 GHz | 15.9 to 16.1 | 16.00 | 16.00 | 16.00 |
-| prescaler alone at 4.9 GHz under mismatch (schematic), 8 samples | 15.9 to 16.1 | 16.00 | | |
-| phase noise at 1 MHz, estimate from .noise and loaded Q (dBc/Hz) | at most -112, stretch | -121.3 | | |
-| frequency pushing (MHz/V) | at most 150, stretch | 137.7 | | |
-| held code, target word 409 on code 1: code 1 at 1.3 V, -40 C and 1.71 V (GHz) | at most 4.08 | | 4.067 | |
-| held code, target word 408 on code 4: code 4 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.09 | | 4.102 | |
-| held code, target word 383 on code 6: code 6 at 1.3 V, -40 C and 1.89 V (GHz) | at most 3.82 | 3.798 | | |
-| held code, target word 405 on code 5: code 5 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.06 | 4.084 | | |
-| model against the extracted macro, worst of codes 0, 7 and 15 at 0.9 V (%) | at most 1 | 0.414 | 0.799 | 0.231 |
-| targets from 3.7 to 4.1 GHz held by the calibrated code within 0.5 to 1.3 V (of 11) | at least 10 | 11 | 11 | 11 |
-| reset release to done, worst of the 11 targets (us) | at most 10 | 9.46 | 9.46 | 9.46 |
-| logic testbench failures | 0 | 0 | | |
-| outputs unknown after reset, Icarus reset test | 0 | 0 | | |
-| setup slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 1.127 | | |
-| hold slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | 0.095 | | |
-| routing and antenna violations of the stock flow | 0 | 0 | | |
+| Row | Limit | Netlist | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| lowest setting, code 15 at 1.3 V (GHz) | at most 3.65 | lumped rc | no figure: 10 fdiv edges after 15 ns | no figure: 0 edges | no figure: 4 edges |
+| highest setting, code 0 at 0.5 V (GHz) | at least 4.15 | lumped rc | 4.459 | 4.504 | 4.471 |
+| highest setting under mismatch, 8 samples (GHz) | at least 4.15 | lumped rc | 4.459 to 4.460 | | |
+| lowest setting at -40 C, edge of the 3.70 GHz target (GHz) | at most 3.69 | lumped rc | | | 3.379 |
+| highest setting at 85 C and 1.89 V, edge of the 4.10 GHz target (GHz) | at least 4.11 | lumped rc | | 4.438 | |
+| code 8 at 0.9 V (GHz) | 3.7 to 4.1 | lumped rc | 3.800 | | |
+| tank over fdiv frequency, code 8 at 0.9 V | 15.9 to 16.1 | lumped rc | 16.00 | 16.00 | 16.00 |
+| start-up to 10% of final swing (ns) | at most 30 | lumped rc | no figure: does not start, 9 mV at 45 ns | no figure: 2 mV | no figure: 3 mV |
+| start-up under mismatch, 8 samples (ns) | at most 30 | lumped rc | no figure: does not start, 7 to 15 mV at 45 ns | | |
+| wake after 60 ns sleep to 10% of final swing (ns) | at most 30 | lumped rc | no figure: does not restart | no figure | no figure |
+| buffer outputs within 10% of each rail after wake (ns) | at most 30 | lumped rc | no figure | no figure | no figure |
+| first fdiv rise after wake (ns) | at most 30 | lumped rc | no figure | no figure | no figure |
+| fdiv while asleep (mV) | at most 100 | lumped rc | 0.007 | 0.155 | 0.005 |
+| differential swing, code 0 at 0.9 V (V) | at least 0.8 | lumped rc | | 1.596 (-40 C), 1.409 (85 C) | |
+| differential swing, code 15 at 0.9 V (V) | at least 0.8 | lumped rc | | 0.841 (-40 C), 0.001 (85 C), missed | |
+| active power near 3.9 GHz, vtune trimmed (mW) | at most 30 | lumped rc | 20.6 | | |
+| sleep current from vdd (uA) | at most 2 | lumped rc | | | 0.0067 |
+| buffer bias loop phase margin, buffer alone (deg) | at least 45 | schematic | 81.2 | 76.6 | 89.1 |
+| isolation release after a 5 ns sleep (ns) | at least 10 | lumped rc | no figure: the tank does not restart | no figure | no figure |
+| fdiv edges before that release | 0 | lumped rc | no figure | no figure | no figure |
+| prescaler alone, input over fdiv frequency at 3.0 and 4.9 GHz | 15.9 to 16.1 | schematic | 16.00 | 16.00 | 16.00 |
+| prescaler alone at 4.9 GHz under mismatch, 8 samples | 15.9 to 16.1 | schematic | 16.00 | | |
+| phase noise at 1 MHz, estimate from .noise and loaded Q (dBc/Hz) | at most -112, stretch | lumped rc | -119.2 | | |
+| frequency pushing (MHz/V) | at most 150, stretch | lumped rc | 40.3 | | |
+| held code, target word 409 on code 1: code 1 at 1.3 V, -40 C and 1.71 V (GHz) | at most 4.08 | lumped rc | | 3.909 | |
+| held code, target word 408 on code 4: code 4 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.09 | lumped rc | | 4.154 | |
+| held code, target word 383 on code 6: code 6 at 1.3 V, -40 C and 1.89 V (GHz) | at most 3.82 | lumped rc | 3.679 | | |
+| held code, target word 405 on code 5: code 5 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.06 | lumped rc | 4.131 | | |
+| model against the macro, worst of codes 0, 7 and 15 at 0.9 V (%) | at most 1 | model, fitted on lumped rc | 0.209 | 0.308 | 0.182 |
+| targets from 3.7 to 4.1 GHz held by the calibrated code within 0.5 to 1.3 V (of 11) | at least 10 | model with RTL | 11 | 11 | 11 |
+| reset release to done, worst of the 11 targets (us) | at most 10 | model with RTL | 9.46 | 9.46 | 9.46 |
+| logic testbench failures | 0 | RTL | 0 | | |
+| outputs unknown after reset, Icarus reset test | 0 | RTL | 0 | | |
+| setup slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | routed | 1.127 | | |
+| hold slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | routed | 0.095 | | |
+| routing and antenna violations of the stock flow | 0 | routed | 0 | | |
 
-The power testbench trims vtune within 0.5 to 1.3 V until the tank runs within 0.5% of 3.9 GHz on 20 ns search runs, and steps to the neighbouring code when its own can't reach it. It then measures the 40 ns run at that setting, and gives no figure unless the tank runs within 1% of 3.9 GHz there. The figure in the table comes from the bench before the trim, at code 7 and 0.9 V (3.921 GHz). Run alone at the typical corner, the trimmed bench ends on code 7 at 0.958 V and reads 22.2 mW at 3.890 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the extracted core at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The held-code rows come from the held_point testbench, which starts the whole macro on a 50 mV kick and times the tank over 12 to 22 ns, and they sit at the ends of the supply and temperature range where the held-code run found the least room (Calibration). The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself. The planted faults (a TSPC output on its clock, a strict compare in the logic, and the core's last code pin on code2) were each caught, by presc_low_ratio, logic_bench and cal_targets. The datasheet (doc/datasheet.md) was generated from this run.
+The tank's resistance leaves the oscillator at code 15 short of loop gain. At 1.3 V, where the varactor adds most capacitance, it does not start at any of the three corners: the start-up testbench's envelope grows from the 1 mV kick to only 9 mV by 45 ns at the typical corner, so the lowest setting, the start-up, the wake and every row that follows the wake (buffers, fdiv, the isolation's release) have no figure. At 0.9 V and the slow process it keeps 0.84 V at -40 C and does not start at 85 C. These rows stand in signoff/pending with their best figures, for the change that raises the loop gain. Code 15 at 1.3 V does start at the fast process, 1.89 V and -40 C (the band-edge row, 3.379 GHz), and the model bench still times it from the ring of its 50 mV kick, which does not need the tank to grow.
+
+The power testbench trims vtune within 0.5 to 1.3 V until the tank runs within 0.5% of 3.9 GHz on 20 ns search runs, and steps to the neighbouring code when its own can't reach it. It then measures the 40 ns run at that setting, and gives no figure unless the tank runs within 1% of 3.9 GHz there. In this run it ended on code 7 at 0.841 V and read 20.6 mW at 3.898 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. Both come from the macro with the core's lumped resistive extraction, so the tank's Q includes its wiring and gate resistance: a loaded Q of 7.63 and a noise factor of 5.01 at 3.804 GHz in this run. The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the core's lumped extraction at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The held-code rows come from the held_point testbench, which starts the whole macro on a 50 mV kick and times the tank over 12 to 22 ns, and they sit at the ends of the supply and temperature range where the held-code run on the landed core found the least room (Calibration). The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself. The planted faults (a TSPC output on its clock, a strict compare in the logic, and the core's last code pin on code2) were each caught, by presc_low_ratio, logic_bench and cal_targets. The datasheet (doc/datasheet.md) was generated from this run.
 
 ## Calibration
 
 The logic (rtl/dibtank_cal.sv) runs on vaon from a 25 MHz clk_ref. After rst_n is released it asserts hold, so that the PLL parks vtune at 0.9 V, and waits 2 us. It then searches the code from its MSB. Each trial applies the code, waits 4 cycles, counts fdiv rises for 40 cycles (1.6 us, 390 counts at 3.9 GHz) in a ripple counter whose clock is gated by the kit's sky130_fd_sc_hd__dlclkp_1, waits 2 cycles for the ripple, and keeps the trial bit when the count reaches target plus a guard of 5 counts. The search ends on the highest code that runs at or above the target at 0.9 V, so the loop tunes from there toward 1.3 V. A count under half the target raises err. en low during a search discards it through a flop that en sets at once, and the search restarts when en is high again. The code is held through sleep until rst_n. The whole search takes 9.46 us from reset release.
 
-The guard of 5 counts was chosen by `make held-code` on the extracted macro's transistors. At each process corner it runs the whole macro at the four ends of the supply and temperature range (held_point testbench, 303 runs in all), repeats the logic's search from those frequencies for every target word from 370 to 410 with both counts that a window can read, and checks each code that the search can end on at the opposite end. Every word is held at every corner, both ways round. The transistors give the room that limits each case (toward 0.5 V for a code calibrated cold and checked hot, toward 1.3 V the other way round), and the other room, at least 64 MHz, comes from the model. The least room is 22.0 MHz up (slow process, calibrated at -40 C and 1.71 V, checked at 85 C and 1.89 V) and 22.5 MHz down (slow process, the other way round), against 34.3 and 31.6 MHz at the typical process and 58.5 and 36.2 MHz at the fast one (doc/held_code.md, run of 2026-12-25 at commit 6ee7e41, extracted core). The slow process's points come from the run of the second attempt on the same design, with the eight that ran before the varactor's axis tap was drawn repeated after it, and the typical and fast points from a run of their own. The room of both directions together is set by the design, not by the guard: the varactor's ranges from 0.9 V toward 0.5 and 1.3 V, less twice the drift of a code between the ends and one bank step. The first build had about 20 MHz of it at the slow process and left no room down with a guard of 4, so the varactor now has 15 instances a side instead of 12 (doc/attempts). The model, fitted at each end to the same runs, stands beside the transistors in that record as a comparison only, and its least rooms differ from theirs by up to 15 MHz. The plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md). The record was made on the core as landed before its tank's branches were redrawn, and `make held-code` has not been rerun on the redrawn core, whose varactor has shorter fingers and no fixed capacitor beside it. The four held rows in CI stand on the redrawn core (Results).
+The guard of 5 counts was chosen by `make held-code` on the extracted macro's transistors. At each process corner it runs the whole macro at the four ends of the supply and temperature range (held_point testbench), repeats the logic's search from those frequencies for every target word from 370 to 410 with both counts that a window can read, and checks each code that the search can end on at the opposite end. The transistors give the room that limits each case (toward 0.5 V for a code calibrated cold and checked hot, toward 1.3 V the other way round), and the other room comes from the model. On the core as landed (run of 2026-12-25 at commit 6ee7e41, capacitance-only extraction) the least room was 22.0 MHz up and 22.5 MHz down, both at the slow process, and the plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md); the first build had left no room down with a guard of 4, so the varactor has 15 instances a side instead of 12 (doc/attempts). The run was repeated on the redrawn core with its lumped resistive extraction (doc/held_code.md, run of 2026-12-26 at commit f90813d with the held-code run's fix for the exit status of its points, doc/failures.md; 288 runs, 17.7 min of wall time and 132 CPU-minutes on 8 cores). Every word is held at every corner, both ways round. The least room is 104.3 MHz up (slow process, calibrated at -40 C and 1.71 V, checked at 85 C and 1.89 V) and 45.6 MHz down (slow process, calibrated at 85 C and 1.71 V, checked at -40 C and 1.89 V), against 115.6 and 49.1 MHz at the typical process and 140.9 and 49.6 MHz at the fast one, and the other room is at least 241 MHz. The model, fitted at each end to the same runs, stands beside the transistors in that record as a comparison only, and its least rooms differ from theirs by up to 21 MHz. The four held rows in CI still sit at the points where the core as landed had its least room, and are met there with at least 64 MHz to spare (Results); the redrawn core's least room down is at another pair of ends (word 372 on code 5), which no row holds yet, an open item in signoff/pending.
 
 The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the macro: a fixed capacitance, the four bit capacitances, and a varactor in two straight segments joined at 0.9 V whose change grows with the bank's share of the capacitance. It integrates f = 1/(2 pi sqrt(L C)) into phase on an internal node and drives fdiv as a smooth function of phase/16. The model bench (benches/model.py) fits it at each corner from eleven runs of the whole macro with the extracted core, compares it with those runs, and co-simulates it with the logic through d_cosim (Icarus) for eleven targets from 3.7 to 4.1 GHz. `make model-fit` writes the fitted parameters of each corner to model/fit, from which `make cal` runs.
 
@@ -106,19 +108,19 @@ A resistive run of the core takes several times a capacitive one, and a reductio
 
 - Each of the tank's nets (tp, tn, vtune and the bank's switch plates) becomes one node for each kind of device terminal on it and one for its pin. The varactors' gates on tp, for example, are one node. The nodes are joined by the DC equivalent of the net's resistor network with each kind's current shared equally among its terminals, which does not short the line that feeds them.
 - The core's supply path (vdd, hv and cs) keeps its whole network, since its resistance sets the core's current. Lumped, it let the core draw 4 % more than the full extraction.
-- Every other net is one node, and every capacitor is kept, shared among the nodes that its mesh point follows. Coupling capacitors under 0.01 fF (about 5,500 of 7,200, 5 fF in all) move to ground at both their ends.
+- Every other net is one node, and every capacitor is kept, shared among the nodes that its mesh point follows. Coupling capacitors under 0.01 fF (about 5,600 of 7,230, 5 fF in all) move to ground at both their ends.
 - Fingers that end on the same nodes with the same sizes, such as a side's 240 varactor fingers, are written as one device with m and mult, where mult keeps the kit's mismatch of all the fingers together.
 
 This leaves 2,692 of 19,216 resistors, 569 of 2,725 nodes, 265 of 752 devices and 1,701 of 7,230 capacitors. The last two steps change nothing but the run time: the start-up testbench at the typical corner, run alone by ngspice on the netlist before and after them (2026-12-26), read the same envelope within 1 % and the same frequency within 0.02 %, in 27 s of CPU against 76 s. signoff/core.toml compares the two extractions: its core_swing testbench runs codes 0 and 15 at 0.9 V on both at the slow corner, and the lumped one's swing must lie within 10 % of the full one's at -40 C, where both oscillate. Code 15 sits near the edge of oscillation there, and the lumped extraction reads high (figures below), so the binding swing rows are judged on the full extraction in signoff/core.toml.
 
-These figures come from `signoff run signoff/core.toml` in the CI run of 2026-12-26 at commit 60e4a72 (verdict SIGNOFF OPEN, both misses listed in signoff/pending), on the core's full resistive extraction with its tank and the buffers' load, at the slow process and 1.71 V. The lumped figures are the same bench's runs of the lumped extraction.
+These figures come from `signoff run signoff/core.toml` in the CI run of 2026-12-26 at commit f90813d (verdict SIGNOFF OPEN, both misses listed in signoff/pending), on the core's full resistive extraction with its tank and the buffers' load, at the slow process and 1.71 V. The lumped figures are the same bench's runs of the lumped extraction.
 
 | Figure | Limit | -40 C | 85 C |
 |---|---|---|---|
 | swing at code 0, 0.9 V (V) | at least 0.8 | 1.565 | 1.375 |
 | swing at code 15, 0.9 V (V) | at least 0.8 | 0.782, missed | 0.0004, does not start |
 | start-up at code 15, 1.3 V (ns) | at most 30 | | does not start by 45 ns |
-| lumped extraction's swing against the full one's, code 0 / code 15 (%) | within 10 | +1.9 / +7.2 | |
+| lumped extraction's swing against the full one's, code 0 / code 15 (%) | within 10 | +2.0 / +7.6 | |
 
 | Figure | Value |
 |---|---|
@@ -182,6 +184,8 @@ signoff checks no current density, so the layout script records the places on th
 | core supply | tp exit on met5 | met5 | 4.000 | 40.68 | 6.00 | +578 | ok |
 | core supply | tn exit on met5 | met5 | 4.000 | 40.68 | 6.00 | +578 | ok |
 
+The table is the output of `make current-paths` on the layout of commit f90813d (2026-12-26): 46 of 46 places within their rating. The most core current that a testbench read there was 10.9 mA (swing testbench at code 15, fast process with high R and C, 85 C, in the corner crossings).
+
 ## Pins
 
 | Pin | Type | Domain | Function |
@@ -197,17 +201,17 @@ signoff checks no current density, so the layout script records the places on th
 
 ## Device stress
 
-At the fast corner (ff, 1.89 V, 85 C) the stress testbench reads the peak device voltages below, over codes 0 and 15 at 0.5 and 1.3 V tuning and at a lock point (code 8 at 1.1 V), where the loop settles in ordinary use. Every peak over the band corners is above the kit's 1.95 V rating of the 1.8 V devices, and so are three of the five at the lock point. The specification fixes the switch bias at vaon and the tank's DC level at 0 V, so this stands as an open item.
+At the fast corner (ff, 1.89 V, 85 C) the stress testbench reads the peak device voltages below, over codes 0 and 15 at 0.5 and 1.3 V tuning and at a lock point (code 8 at 1.1 V), where the loop settles in ordinary use. The bank switch's and the pair's peaks over the band corners are above the kit's 1.95 V rating of the 1.8 V devices, and so is the switch's at the lock point. The specification fixes the switch bias at vaon and the tank's DC level at 0 V, so this stands as an open item.
 
-| Device | Voltage | Peak over the band corners (V) | At the lock point (V) |
-|---|---|---|---|
-| bank switch, off | gate to drain | 2.92 | 2.75 |
-| varactor | gate oxide | 2.20 | 1.89 |
-| pair | source to gate | 2.75 | 2.32 |
-| pair | gate to drain | 2.41 | 1.87 |
-| pair | source to drain | 2.76 | 2.32 |
+| Device | Voltage | Peak over the band corners (V) | At the lock point (V) | Core as landed, capacitance only: band corners / lock point (V) |
+|---|---|---|---|---|
+| bank switch, off | gate to drain | 2.69 | 2.39 | 2.92 / 2.75 |
+| varactor | gate oxide | 1.91 | 1.60 | 2.20 / 1.89 |
+| pair | source to gate | 2.36 | 1.96 | 2.75 / 2.32 |
+| pair | gate to drain | 1.83 | 1.17 | 2.41 / 1.87 |
+| pair | source to drain | 2.36 | 1.96 | 2.76 / 2.32 |
 
-These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the capacitance-only extraction of the core as landed, before the redraw of its tank's branches, and recorded by `make stress` in doc/runs/stress.txt. The record has not been rerun on the redrawn core. The testbench has no row, so `signoff run` leaves it out.
+These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the core's lumped resistive extraction, recorded by `make stress` in doc/runs/stress.txt (run of 2026-12-26 at commit f90813d, with the testbench's probes renamed to the lumped extraction's nodes). Every peak is at code 0 and 0.5 V, where the tank swings 1.82 V; the tank's resistance lowered the swing and with it every peak. Code 15 at 1.3 V does not start there (7 mV), so its case adds no peak. The last column is the record made on the core as landed. The testbench has no row, so `signoff run` leaves it out.
 
 ## Sign-off
 
@@ -241,12 +245,19 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 
 `make cal` refuses a target that is not a number or lies outside 3.0 to 5.0 GHz, and runs nothing. The logic is timed against the kit's stock slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty files, the nearest to vaon's 1.71 to 1.89 V. matplotlib is used only by `make datasheet`.
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 65 min of wall time (`ci: wall time` line) at commit 7b77c72, of which the macro's rows took 51 min and its planted faults 11 min, against 21 min at commit 6ef2f64 before the varactor grew. That is over the 30 min that CI aims at and inside its 120 min limit. The new rows add six runs, and one span_low run of the slow corner took 5.4 min alone with the fifteen-instance varactor against 4.3 min with twelve on the same machine, but the model bench's transistor runs took 2.7 times as long as in the earlier run, which these two causes do not explain.
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 20 min of wall time (`ci: wall time` line) at commit f90813d, and 121.6 CPU-minutes (user 120.2 plus sys 1.4 min of `time .ci/run`), under the 150 CPU-minutes that CI may take so that a machine with 2 cores can run it. Of the wall time, signoff/core.toml's rows took 5.1 min, most of it the core's full resistive extraction at codes 0 and 15 at each temperature end, the macro's rows 11.1 min and its planted faults 3.2 min. The run before it, at commit 87793a5, wrote each finger of the lumped extraction as its own device and kept every capacitor, and took 52 min and 339 CPU-minutes; writing the parallel fingers as one device and moving the smallest coupling capacitors to ground (Drawn core) brought it under the budget.
 
 ## Corner crossings
 
-`make crossings` ran each block's shortest testbench, before the varactor grew from 12 to 15 instances a side, at eight crossings of process, supply, temperature and the passives on the extracted core, and every figure met its row (doc/crossings.md). The thinnest margins were at the slow process, 1.71 V and 85 C, where start-up took 25.1 ns against 30 ns and the first fdiv rise after a 5 ns sleep came at 27.4 ns. They have not been rerun on the present core.
+`make crossings` was rerun on the redrawn core, with the core's lumped resistive extraction, on 2026-12-26 at commit f90813d: its 80 runs by `make crossing-runs -j 8` (15 min of wall time, 115 CPU-minutes), then crossings/table.py, which wrote doc/crossings.md. Eleven runs failed and 49 figures miss or have none. All but two come from the oscillator's loop gain at code 15, and the two others are the band centre at two hot crossings:
+
+- The start-up at code 15 and 1.3 V comes within 30 ns only at the slow process with low R and C (27.3 ns). At the fast process, 1.71 V and -40 C the tank grows but has not settled by 36 ns, and at the six other crossings it does not start.
+- After a 5 ns sleep the tank restarts at three crossings only, and there the isolation releases 30.1 to 45.4 ns after en.
+- The code 15 swing at 0.9 V misses at the three hot crossings: 0.001 V at the slow process, 0.17 V at the fast process at 1.71 V and 0.003 V at the fast process with high R and C.
+- Code 8 at 0.9 V runs at 3.640 GHz at the slow process, 1.71 V and 85 C, and at 3.628 GHz at the fast process with high R and C, under the 3.7 GHz that the band-centre row holds at the typical corner only. The core as landed read 3.732 and 3.712 GHz there.
+
+The blocks outside the core met their rows at every crossing: the headers' sleep current, the buffer's bias loop, the prescaler alone at 3.0 and 4.9 GHz, and the chain's division by 16.
 
 ## Open items
 
-Every unmet row and every open item stands in signoff/pending with its reason. With the tank's resistance in every testbench, the oscillator at code 15 has too little loop gain at the slow process: at 0.9 V it swings 0.78 V at -40 C against 0.8 V and does not start at 85 C, and at 1.3 V it does not start at -40 C either. So the code 15 swing row, the start-up and wake rows at the slow corner with the buffers' and fdiv's rows that follow the wake, and the core's own start-up row at 85 C are missed. They wait for the change that raises the loop gain, which also brings the rows at the hot end of the slow process and the margin rows (Y1, Z3 and Z4 of the design review). The other open items are the device voltages above the kit's rating (Device stress), the converter case that only `make crossings` holds, the review's findings on the out-of-band flag, the start-up charge, the bank's settling and the make targets' defaults, the held-code and stress records that were not rerun on the redrawn core, the blocks other than the core, which are not drawn yet, the assembly with its abstract, and the quadrature mode. The three attempts at the tank's loss, the three at the pushing row and the two at the held code's room are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the reviews with the runs that cover them in doc/design_review.rst.
+Every unmet row and every open item stands in signoff/pending with its reason. With the tank's resistance in every testbench, the oscillator at code 15 has too little loop gain at the slow process: on the core's full resistive extraction at 0.9 V it swings 0.78 V at -40 C against 0.8 V and does not start at 85 C, and at 1.3 V the macro does not start at any of signoff's three corners. So the code 15 swing rows, the core's own start-up row at 85 C, the lowest setting, and the start-up and wake rows at every corner with the buffers', fdiv's and the short sleep's rows that follow them are missed or have no figure. The same loop gain sets the misses at the crossings outside signoff's corners (Corner crossings). They wait for the change that raises the loop gain, which also brings the rows at the hot end of the slow process and the margin rows (Y1, Z3 and Z4 of the design review). The other open items are the device voltages above the kit's rating (Device stress), the converter case that only `make crossings` holds, the review's findings on the out-of-band flag, the start-up charge, the bank's settling and the make targets' defaults, the held rows, which still sit where the core as landed had its least room (Calibration), the blocks other than the core, which are not drawn yet, the assembly with its abstract, and the quadrature mode. The three attempts at the tank's loss, the three at the pushing row and the two at the held code's room are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the reviews with the runs that cover them in doc/design_review.rst.
