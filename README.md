@@ -80,7 +80,7 @@ The logic (rtl/dibtank_cal.sv) runs on vaon from a 25 MHz clk_ref. After rst_n i
 
 The guard of 5 counts was chosen by `make held-code` on the extracted macro's transistors. At each process corner it runs the whole macro at the four ends of the supply and temperature range (held_point testbench), repeats the logic's search from those frequencies for every target word from 370 to 410 with both counts that a window can read, and checks each code that the search can end on at the opposite end. The transistors give the room that limits each case (toward 0.5 V for a code calibrated cold and checked hot, toward 1.3 V the other way round), and the other room comes from the model. On the core as landed (run of 2026-12-25 at commit 6ee7e41, capacitance-only extraction) the least room was 22.0 MHz up and 22.5 MHz down, both at the slow process, and the plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md); the first build had left no room down with a guard of 4, so the varactor has 15 instances a side instead of 12 (doc/attempts). The run was repeated on the redrawn core with its lumped resistive extraction (doc/held_code.md, run of 2026-12-26 at commit f90813d with the held-code run's fix for the exit status of its points, doc/failures.md; 288 runs, 17.7 min of wall time and 132 CPU-minutes on 8 cores). Every word is held at every corner, both ways round. The least room is 104.3 MHz up (slow process, calibrated at -40 C and 1.71 V, checked at 85 C and 1.89 V) and 45.6 MHz down (slow process, calibrated at 85 C and 1.71 V, checked at -40 C and 1.89 V), against 115.6 and 49.1 MHz at the typical process and 140.9 and 49.6 MHz at the fast one, and the other room is at least 241 MHz. The model, fitted at each end to the same runs, stands beside the transistors in that record as a comparison only, and its least rooms differ from theirs by up to 21 MHz. The four held rows in CI still sit at the points where the core as landed had its least room, and are met there with at least 64 MHz to spare (Results); the redrawn core's least room down is at another pair of ends (word 372 on code 5), which no row holds yet, an open item in signoff/pending.
 
-The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the macro: a fixed capacitance, the four bit capacitances, and a varactor in two straight segments joined at 0.9 V whose change grows with the bank's share of the capacitance. It integrates f = 1/(2 pi sqrt(L C)) into phase on an internal node and drives fdiv as a smooth function of phase/16. The model bench (benches/model.py) fits it at each corner from eleven runs of the whole macro with the extracted core, compares it with those runs, and co-simulates it with the logic through d_cosim (Icarus) for eleven targets from 3.7 to 4.1 GHz. `make model-fit` writes the fitted parameters of each corner to model/fit, from which `make cal` runs.
+The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the macro: a fixed capacitance, the four bit capacitances, and a varactor in two straight segments joined at 0.9 V whose change grows with the bank's share of the capacitance. It integrates f = 1/(2 pi sqrt(L C)) into phase on an internal node and drives fdiv as a smooth function of phase/16. The model bench (benches/model.py) fits it at each corner from eleven runs of the whole macro with the extracted core, compares it with those runs, and co-simulates it with the logic through d_cosim (Icarus) for eleven targets from 3.7 to 4.1 GHz. `make model-fit` writes the fitted parameters of each corner to model/fit, from which `make cal` runs. The fits in model/fit were made on 2026-12-26 at commit f7bd43e, with the core's lumped resistive extraction (2.2 min of wall time on 8 cores), and with them `make cal FTARGET=3.9e9` chooses code 5, done 9.46 us after reset release, which holds 3.9 GHz at 0.969 V.
 
 ## Drawn core
 
@@ -245,7 +245,7 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 
 `make cal` refuses a target that is not a number or lies outside 3.0 to 5.0 GHz, and runs nothing. The logic is timed against the kit's stock slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty files, the nearest to vaon's 1.71 to 1.89 V. matplotlib is used only by `make datasheet`.
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 20 min of wall time (`ci: wall time` line) at commit f90813d, and 121.6 CPU-minutes (user 120.2 plus sys 1.4 min of `time .ci/run`), under the 150 CPU-minutes that CI may take so that a machine with 2 cores can run it. Of the wall time, signoff/core.toml's rows took 5.1 min, most of it the core's full resistive extraction at codes 0 and 15 at each temperature end, the macro's rows 11.1 min and its planted faults 3.2 min. The run before it, at commit 87793a5, wrote each finger of the lumped extraction as its own device and kept every capacitor, and took 52 min and 339 CPU-minutes; writing the parallel fingers as one device and moving the smallest coupling capacitors to ground (Drawn core) brought it under the budget.
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 20 min of wall time (`ci: wall time` line) at commit f90813d, and 121.6 CPU-minutes (user 120.2 plus sys 1.4 min of `time .ci/run`), under the 150 CPU-minutes that CI may take so that a machine with 2 cores can run it. Of the wall time, signoff/core.toml's rows took 5.1 min, most of it the core's full resistive extraction at codes 0 and 15 at each temperature end, the macro's rows 11.1 min and its planted faults 3.2 min. The run before it, at commit 87793a5, wrote each finger of the lumped extraction as its own device and kept every capacitor, and took 52 min and 339 CPU-minutes; writing the parallel fingers as one device and moving the smallest coupling capacitors to ground (Drawn core) brought it under the budget. The same CI on a clean clone of commit f7bd43e, which adds the records and the fixes to the make targets after it, took 21 min and 126.8 CPU-minutes with the same verdicts, and the same figures to four places.
 
 ## Corner crossings
 
