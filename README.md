@@ -245,7 +245,7 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 
 `make cal` refuses a target that is not a number or lies outside 3.0 to 5.0 GHz, and runs nothing. The logic is timed against the kit's stock slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty files, the nearest to vaon's 1.71 to 1.89 V. matplotlib is used only by `make datasheet`.
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 20 min of wall time (`ci: wall time` line) at commit f90813d, and 121.6 CPU-minutes (user 120.2 plus sys 1.4 min of `time .ci/run`), under the 150 CPU-minutes that CI may take so that a machine with 2 cores can run it. Of the wall time, signoff/core.toml's rows took 5.1 min, most of it the core's full resistive extraction at codes 0 and 15 at each temperature end, the macro's rows 11.1 min and its planted faults 3.2 min. The run before it, at commit 87793a5, wrote each finger of the lumped extraction as its own device and kept every capacitor, and took 52 min and 339 CPU-minutes; writing the parallel fingers as one device and moving the smallest coupling capacitors to ground (Drawn core) brought it under the budget. The same CI on a clean clone of commit f7bd43e, which adds the records and the fixes to the make targets after it, took 21 min and 126.8 CPU-minutes with the same verdicts, and the same figures to four places.
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 20 min of wall time (`ci: wall time` line) at commit f90813d, and 121.6 CPU-minutes (user 120.2 plus sys 1.4 min of `time .ci/run`), under the 150 CPU-minutes that CI may take so that a machine with 2 cores can run it. Of the wall time, signoff/core.toml's rows took 5.1 min, most of it the core's full resistive extraction at codes 0 and 15 at each temperature end, the macro's rows 11.1 min and its planted faults 3.2 min. The run before it, at commit 87793a5, wrote each finger of the lumped extraction as its own device and kept every capacitor, and took 52 min and 339 CPU-minutes; writing the parallel fingers as one device and moving the smallest coupling capacitors to ground (Drawn core) brought it under the budget. The same CI on a clean clone of commit f7bd43e, which adds the records and the fixes to the make targets after it, took 21 min and 126.8 CPU-minutes with the same verdicts and the same rows met and missed. Its figures differ from those in Results by at most 0.4 % (the model's agreement at the fast corner, 0.1815 against 0.1822 %) and frequency pushing reads 40.34 against 40.27 MHz/V.
 
 ## Corner crossings
 
