@@ -2,6 +2,7 @@
 
 import os
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,16 +16,21 @@ CODES = (0, 15)
 
 
 def lumped_netlist(folder):
-    """The signoff netlist with vco_core replaced by the lumped one that the macro's testbenches use."""
+    """The signoff netlist with vco_core replaced by the lumped extraction that signoff/dibtank.toml
+    gives the macro's testbenches, so that the rows compare the very file that they simulate."""
+    config = tomllib.loads((ROOT / "signoff/dibtank.toml").read_text())
+    cells = [cell for cell in config.get("cell", []) if cell.get("name") == "vco_core" and cell.get("extracted")]
+    if len(cells) != 1:
+        raise BenchError("signoff/dibtank.toml gives vco_core no single extracted netlist")
+    route = ROOT / cells[0]["extracted"]
+    if not route.exists():
+        raise BenchError(f"{route} is missing; make extract writes it")
+    emit("route_resistors", len(netlist.read(route, "vco_core").resistors))
     source = Path(environment("SIGNOFF_NETLIST"))
     text = source.read_text()
     core = netlist.subcircuit(text, "vco_core", source)
-    (folder / "vco_core_full.spice").write_text(core)
-    lumped, counts = netlist.lump_tank(netlist.read(folder / "vco_core_full.spice"))
-    netlist.write(lumped, folder / "vco_core_tank.spice")
-    emit("route_resistors", counts["resistors_after"])
     whole = folder / "netlist_tank.spice"
-    whole.write_text(text.replace(core.rstrip("\n"), (folder / "vco_core_tank.spice").read_text().rstrip("\n")))
+    whole.write_text(text.replace(core.rstrip("\n"), route.read_text().rstrip("\n")))
     return whole
 
 

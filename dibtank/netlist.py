@@ -429,9 +429,10 @@ class _Groups:
 TANK_NETS = ("tp", "tn", "vtune", "dp*", "dn*", "net_*")
 SUPPLY_NETS = ("cs", "hv", "vdd")
 # Lumped, the 240 varactor fingers of a side end on the same nodes and are written as one device with
-# m and mult (mult keeps the kit's mismatch of 240 fingers). Coupling capacitors under 0.01 fF, 5,600
-# of 7,200 and 5 fF in all, move to ground at both ends. Together they took a start-up run of the
-# macro from 75 s to 25 s with the same envelope within 1 % and the same frequency within 0.02 %.
+# m and mult (mult keeps the kit's mismatch of 240 fingers). Coupling capacitors under 0.01 fF, about
+# 5,600 of 7,230 and 5 fF in all, move to ground at both ends. Together they took the start-up
+# testbench at the typical corner from 76 s to 27 s of CPU (runs of 2026-12-26, the README's Drawn
+# core section) with the same envelope within 1 % and the same frequency within 0.02 %.
 TANK_FOLD_F = 1e-17
 TANK_GROUND = "vss"
 
@@ -556,25 +557,20 @@ def reduce(netlist, keep, tolerance=0.0, ceiling=None):
 # LUMPED EXTRACTION
 
 def _parallel(devices):
-    """Devices on the same nodes with the same model and parameters, as one device with m and mult."""
+    """Devices on the same nodes with the same model and parameters, as one device whose m and mult
+    are multiplied by their count."""
     groups = {}
     for device in devices:
-        key = (device.model, device.nodes, tuple(sorted((k, v) for k, v in device.parameters.items()
-                                                      if k not in ("m", "mult"))))
+        key = (device.model, device.nodes, tuple(sorted(device.parameters.items())))
         groups.setdefault(key, []).append(device)
     merged = []
-    for group in groups.values():
-        first = group[0]
-        if len(group) == 1:
-            merged.append(first)
-            continue
-        count = sum(number(device.parameters.get("m", "1")) for device in group)
-        if any(number(device.parameters.get("mult", device.parameters.get("m", "1")))
-               != number(device.parameters.get("m", "1")) for device in group):
-            raise NetlistError(f"{first.name}: m and mult differ on a device of a parallel group")
-        parameters = {k: v for k, v in first.parameters.items() if k not in ("m", "mult")}
-        parameters.update(mult=f"{count:g}", m=f"{count:g}")
-        merged.append(replace(first, parameters=parameters))
+    for first, *others in groups.values():
+        if others:
+            parameters = dict(first.parameters)
+            for name in ("m", "mult"):
+                parameters[name] = f"{number(parameters.get(name, '1')) * (1 + len(others)):g}"
+            first = replace(first, parameters=parameters)
+        merged.append(first)
     return merged
 
 

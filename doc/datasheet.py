@@ -2,7 +2,6 @@
 
 import csv
 import json
-import subprocess
 import sys
 import tomllib
 from datetime import datetime, timezone
@@ -17,7 +16,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dibtank import model, raw  # noqa: E402
+from dibtank import model, raw, record  # noqa: E402
 
 MACRO_RUN = ROOT / "build/signoff/dibtank"
 CORE_RUN = ROOT / "build/signoff/core"
@@ -98,8 +97,8 @@ def plot_tuning(fits, values, output):
         axis.plot([p["vtune_v"] for p in transistors], [p["f_hz"] / 1e9 for p in transistors], "o",
                   color=COLOURS[corner], ms=4, label="transistors, fit and comparison runs")
         # A span run that gave no figure (its row is in signoff/pending) has no point.
-        span = [(v, float(row["value"])) for v, name in ((1.3, "coverage_low"), (0.5, "coverage_high"))
-                for row in values.get(name, []) if row["where"] == corner and row["value"]]
+        span = [(v, run_figure(values, name, corner)) for v, name in ((1.3, "coverage_low"), (0.5, "coverage_high"))
+                if run_figure(values, name, corner) is not None]
         axis.plot([v for v, _ in span], [f for _, f in span], "s", mfc="none", color="k", ms=6,
                   label="transistors, span runs")
         axis.axhspan(3.7, 4.1, color="tab:orange", alpha=0.12)
@@ -161,19 +160,24 @@ def plot_calibration(calibration, output, f_target=3.9e9):
 
 # TABLES
 
-def row_value(values, name, corner):
+def run_figure(values, name, corner):
+    """The run's figure of a row at a corner, or None where it gave none (the row is then in signoff/pending)."""
     for row in values.get(name, []):
-        if row["where"] == corner:
+        if row["where"] == corner and row["value"]:
             return float(row["value"])
-    raise DatasheetError(f"the last signoff run has no figure of {name} at {corner}")
+    return None
+
+
+def row_value(values, name, corner):
+    value = run_figure(values, name, corner)
+    if value is None:
+        raise DatasheetError(f"the last signoff run has no figure of {name} at {corner}")
+    return value
 
 
 def figure_text(values, name, corner, form):
-    """A figure as text, or 'no figure' where the run gave none (the row is then in signoff/pending)."""
-    for row in values.get(name, []):
-        if row["where"] == corner and row["value"]:
-            return format(float(row["value"]), form)
-    return "no figure"
+    value = run_figure(values, name, corner)
+    return "no figure" if value is None else format(value, form)
 
 
 def margin(row, value):
@@ -297,7 +301,7 @@ def main():
     core = read_json(CORE_RUN / "report.json", SIGNOFF_HOW)
     fits = {corner: model_run(corner) for corner in CORNERS}
     stress = recorded_line(DOC / "runs/stress.txt", "stress")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit = record.commit()
     when = datetime.fromtimestamp((MACRO_RUN / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
 
     plot_tuning(fits, values, DOC / "tuning_curves.png")
@@ -485,5 +489,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (DatasheetError, model.ModelError, raw.RawFileError, KeyError) as error:
+    except (DatasheetError, model.ModelError, raw.RawFileError, record.RecordError, KeyError) as error:
         sys.exit(f"make datasheet: {error}")

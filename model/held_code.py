@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dibtank import fit, model  # noqa: E402
+from dibtank import fit, model, record  # noqa: E402
 
 CONFIG = "signoff/dibtank.toml"
 BENCH = "held_point"
@@ -80,16 +80,11 @@ class Points:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "command.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
         match = re.search(rf"^{BENCH} .*: f_ghz=([-+0-9.eE]+)\s*$", result.stdout, re.M)
-        if result.returncode != 0 or not match:
-            # signoff sim also judges the held rows at this point, where the code and ends are not
-            # the rows' own, so it exits 1 when one of them misses. Only such misses are let pass.
-            others = [line for line in result.stdout.splitlines() if line.strip()
-                      and not re.match(rf"^{BENCH} .*: f_ghz=", line)
-                      and not re.match(r"^row held_room_\w+, (met|missed) on the \w+: ", line)
-                      and not line.startswith("Not a sign-off.")]
-            if not match or result.returncode != 1 or others or result.stderr.strip():
-                raise HeldCodeError(f"no frequency at {corner}, {describe(end)}, code {code}, {vtune} V; "
-                                    f"see {folder / 'command.log'}")
+        # signoff sim also judges the held rows at this point, which is not theirs, and exits 1 when
+        # one misses there. The point's own run gave a figure only if signoff printed its frequency.
+        if result.returncode not in (0, 1) or not match:
+            raise HeldCodeError(f"no frequency at {corner}, {describe(end)}, code {code}, {vtune} V; "
+                                f"see {folder / 'command.log'}")
         f_hz = float(match.group(1)) * 1e9
         with self.lock:
             self.values[self.key(corner, end, code, vtune)] = f_hz
@@ -217,8 +212,7 @@ def report(runs, output, corners, words, guard):
     if missing:
         raise HeldCodeError(f"{len(missing)} transistor points are missing; run the runs step first")
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
+    commit = record.commit()
     rtl_guard = guard_from_rtl()
     guard_text = (f"{guard} counts read from the RTL" if guard == rtl_guard
                   else f"{guard} counts (a trial value, where the RTL has {rtl_guard})")
@@ -322,7 +316,7 @@ def main():
             worst = report(arguments.runs, arguments.output, corners, words, guard)
             if worst < COUNT_HZ:
                 sys.exit(f"held code: the least room is {worst / 1e6:.1f} MHz, under one count")
-    except HeldCodeError as error:
+    except (HeldCodeError, record.RecordError) as error:
         sys.exit(f"held code: {error}")
 
 

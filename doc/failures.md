@@ -93,7 +93,7 @@ With the tank's resistance in the macro's testbenches, code 15 at 1.3 V at the s
 
 ## make held-code stopped at its first point once the held rows existed
 
-The held rows, added with the held-code record at commit 7b77c72, judge the held_point testbench's figure. `signoff sim` judges them at every point that the held-code run simulates, where the code and the supply and temperature end are not the rows' own, so it exits 1 whenever one of them misses. model/held_code.py took that exit for a failed run and stopped at its first point. It was found when the run was repeated on the redrawn core. The run now lets a point pass on exit 1 only when it printed its frequency and every other line is a held row's verdict; a run that prints anything else, or no frequency, still stops it.
+The held rows, added with the held-code record at commit 7b77c72, judge the held_point testbench's figure. `signoff sim` judges them at every point that the held-code run simulates, where the code and the supply and temperature end are not the rows' own, so it exits 1 whenever one of them misses. model/held_code.py took that exit for a failed run and stopped at its first point. It was found when the run was repeated on the redrawn core. The run now takes exit 1 as the rows' verdict and judges the point by its own figure: a point stops the run when signoff prints no frequency for it or exits with any other status.
 
 ## make stress probed nodes that the lumped extraction renames
 
