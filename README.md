@@ -1,6 +1,6 @@
 # dibtank
 
-dibtank is a self-calibrating 3.7 to 4.1 GHz LC VCO hard macro on SKY130 for the clock-multiplying PLL of a network-link chip. A cross-coupled pfet_01v8 pair drives a tank of two lumped 1 nH inductors, a 4-bit binary-weighted MIM bank and pfet inversion-mode varactors. Its tail current is set by a res_high_po resistor instead of a FET source, so no tail 1/f noise is up-converted. Two pfet headers on one enable let the macro sleep between bursts, and the band code is held on the always-on supply, so it wakes on its held code in well under 30 ns. A divide-by-16 prescaler feeds the PLL and the calibration logic.
+dibtank is a self-calibrating 3.7 to 4.1 GHz LC VCO hard macro on SKY130 for the clock-multiplying PLL of a network-link chip. A cross-coupled pfet_01v8 pair drives a tank of two lumped 1 nH inductors, a 4-bit binary-weighted MIM bank and pfet inversion-mode varactors. Its tail current is set by a res_high_po resistor instead of a FET source, so no tail 1/f noise is up-converted. Two pfet headers on one enable let the macro sleep between bursts, and the band code is held on the always-on supply, so that it can wake on its held code within 30 ns. With the tank's resistance in its testbenches it does not yet do so at code 15, the lowest band (Open items). A divide-by-16 prescaler feeds the PLL and the calibration logic.
 
 The core (pair, tail, header, varactors and bank) is drawn by a klayout.db script with its tank's branches laid out for radio frequency, and passes DRC and LVS. Every transistor row is judged on its extraction with the tank's resistance: signoff/core.toml simulates the core's full resistive extraction, and the macro's testbenches take that extraction with the tank's nets lumped. The tank, the headers' driver, the buffers and the prescaler stay schematics. The calibration logic is synthesisable SystemVerilog that goes through the kit's stock OpenROAD flow, and a Verilog-A model, fitted to the extracted macro at each corner, is co-simulated with it. The datasheet is doc/datasheet.md.
 
@@ -25,7 +25,7 @@ The core (pair, tail, header, varactors and bank) is drawn by a klayout.db scrip
                │             cml2cmos ──► tspc_div2 x 3 ──► isolation ──┴──► fdiv (f/16)
 ```
 
-The isolation gate is the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on vaon. Its SLEEP rises as soon as en falls. After a wake it falls only once an RC timer of res_high_po and MIM on vaon has run out (8 to 13 ns) and two kit flops have then counted two falls of the prescaler's output, so the half-formed edges of the prescaler's start never reach fdiv and the first fdiv pulse is whole. en low empties the timer and clears the flops at once, so a short sleep restarts the whole delay.
+The isolation gate is the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on vaon. Its SLEEP rises as soon as en falls. After a wake it falls only once an RC timer of res_high_po and MIM on vaon has run out (8.0 ns at the fast corner and 12.5 ns at the slow corner in the schematic runs of the wake testbench that doc/failures.md records) and two kit flops have then counted two falls of the prescaler's output, so the half-formed edges of the prescaler's start never reach fdiv and the first fdiv pulse is whole. en low empties the timer and clears the flops at once, so a short sleep restarts the whole delay.
 
 ## Results
 
@@ -42,7 +42,7 @@ Every figure below is from the CI run of 2026-12-26 at commit f90813d (`signoff 
 | tank over fdiv frequency, code 8 at 0.9 V | 15.9 to 16.1 | lumped rc | 16.00 | 16.00 | 16.00 |
 | start-up to 10% of final swing (ns) | at most 30 | lumped rc | no figure: does not start, 9 mV at 45 ns | no figure: 2 mV | no figure: 3 mV |
 | start-up under mismatch, 8 samples (ns) | at most 30 | lumped rc | no figure: does not start, 7 to 15 mV at 45 ns | | |
-| wake after 60 ns sleep to 10% of final swing (ns) | at most 30 | lumped rc | no figure: does not restart | no figure | no figure |
+| wake after 60 ns sleep to 10% of final swing (ns) | at most 30 | lumped rc | no figure: does not restart, 56 mV 70 ns after the wake | no figure: 0.4 mV | no figure: 10 mV |
 | buffer outputs within 10% of each rail after wake (ns) | at most 30 | lumped rc | no figure | no figure | no figure |
 | first fdiv rise after wake (ns) | at most 30 | lumped rc | no figure | no figure | no figure |
 | fdiv while asleep (mV) | at most 100 | lumped rc | 0.007 | 0.155 | 0.005 |
@@ -51,7 +51,7 @@ Every figure below is from the CI run of 2026-12-26 at commit f90813d (`signoff 
 | active power near 3.9 GHz, vtune trimmed (mW) | at most 30 | lumped rc | 20.6 | | |
 | sleep current from vdd (uA) | at most 2 | lumped rc | | | 0.0067 |
 | buffer bias loop phase margin, buffer alone (deg) | at least 45 | schematic | 81.2 | 76.6 | 89.1 |
-| isolation release after a 5 ns sleep (ns) | at least 10 | lumped rc | no figure: the tank does not restart | no figure | no figure |
+| isolation release after a 5 ns sleep (ns) | at least 10 | lumped rc | no figure: the tank does not restart, 40 mV at the record's end | no figure: 0.4 mV | no figure: 8 mV |
 | fdiv edges before that release | 0 | lumped rc | no figure | no figure | no figure |
 | prescaler alone, input over fdiv frequency at 3.0 and 4.9 GHz | 15.9 to 16.1 | schematic | 16.00 | 16.00 | 16.00 |
 | prescaler alone at 4.9 GHz under mismatch, 8 samples | 15.9 to 16.1 | schematic | 16.00 | | |
@@ -104,14 +104,14 @@ signoff/core.toml extracts the core with resistance as well as capacitance (para
 
 The landed core's figures come from its resistive extraction at commit 40a3853, read by the same code. Each bank unit also reaches its switch through about 8 ohm on the tp side and 11 ohm on the tn side, nearly all of it in the switch's diffusion contacts, which is now the largest loss after the coil at code 15 (doc/failures.md).
 
-A resistive run of the core takes several times a capacitive one, and a reduction that kept every mesh point of the tank's nets still took about two and a half times as long in the macro's testbenches. So the macro's testbenches take the core's resistive extraction lumped by `make extract` (dibtank.netlist):
+A resistive run of the core takes several times a capacitive one, and a reduction that kept every mesh point of the tank's nets still took about two and a half times as long in the macro's testbenches (timed span runs during the redraw, not kept as a record). So the macro's testbenches take the core's resistive extraction lumped by `make extract` (dibtank.netlist):
 
 - Each of the tank's nets (tp, tn, vtune and the bank's switch plates) becomes one node for each kind of device terminal on it and one for its pin. The varactors' gates on tp, for example, are one node. The nodes are joined by the DC equivalent of the net's resistor network with each kind's current shared equally among its terminals, which does not short the line that feeds them.
-- The core's supply path (vdd, hv and cs) keeps its whole network, since its resistance sets the core's current. Lumped, it let the core draw 4 % more than the full extraction.
+- The core's supply path (vdd, hv and cs) keeps its whole network, since its resistance sets the core's current. Lumped, it let the core draw 4 % more than the full extraction (a run during the redraw, not kept as a record).
 - Every other net is one node, and every capacitor is kept, shared among the nodes that its mesh point follows. Coupling capacitors under 0.01 fF (about 5,600 of 7,230, 5 fF in all) move to ground at both their ends.
 - Fingers that end on the same nodes with the same sizes, such as a side's 240 varactor fingers, are written as one device with m and mult, where mult keeps the kit's mismatch of all the fingers together.
 
-This leaves 2,692 of 19,216 resistors, 569 of 2,725 nodes, 265 of 752 devices and 1,701 of 7,230 capacitors. The last two steps change nothing but the run time: the start-up testbench at the typical corner, run alone by ngspice on the netlist before and after them (2026-12-26), read the same envelope within 1 % and the same frequency within 0.02 %, in 27 s of CPU against 76 s. signoff/core.toml compares the two extractions: its core_swing testbench runs codes 0 and 15 at 0.9 V on both at the slow corner, and the lumped one's swing must lie within 10 % of the full one's at -40 C, where both oscillate. Code 15 sits near the edge of oscillation there, and the lumped extraction reads high (figures below), so the binding swing rows are judged on the full extraction in signoff/core.toml.
+This leaves 2,692 of 19,216 resistors, 569 of 2,725 nodes, 265 of 752 devices and 1,701 of 7,230 capacitors. The last two steps change nothing but the run time: the start-up testbench at the typical corner, run alone by ngspice on the netlist before and after them (2026-12-26), read the same envelope within 1 % and the same frequency within 0.02 %, in 27 s of CPU against 76 s. signoff/core.toml compares the two extractions: its core_swing testbench runs codes 0 and 15 at 0.9 V on both at the slow corner, taking the lumped one from the file that signoff/dibtank.toml gives the macro's testbenches, and the lumped one's swing must lie within 10 % of the full one's at -40 C, where both oscillate. Code 15 sits near the edge of oscillation there, and the lumped extraction reads high (figures below), so the binding swing rows are judged on the full extraction in signoff/core.toml.
 
 These figures come from `signoff run signoff/core.toml` in the CI run of 2026-12-26 at commit f90813d (verdict SIGNOFF OPEN, both misses listed in signoff/pending), on the core's full resistive extraction with its tank and the buffers' load, at the slow process and 1.71 V. The lumped figures are the same bench's runs of the lumped extraction.
 
