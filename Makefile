@@ -51,10 +51,12 @@ test: cells layout extract
 # that fails still reaches the table as a failure.
 CROSSING_CONFIG := crossings/dibtank.toml
 CROSSINGS := slow slow_hot fast_cold_low fast_hot_low slow_low_rc fast_high_rc vdd_low_vaon_high vdd_high_vaon_low
-CROSSING_BENCHES := span_low span_high startup swing sleep buffer_loop wake_short chain presc_low presc_high
+CROSSING_BENCHES := span_low span_high startup swing sleep buffer_loop wake wake_short chain presc_low presc_high
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
 
-# The swing rows sweep both temperature ends, so swing is pinned to the crossing's own.
+# The swing rows sweep both temperature ends and the start-up and wake rows add the slow process at
+# 85 C, so these benches are pinned to the crossing's own temperature, and the wake to the coil's own
+# resistance, not the margin rows' quarter more.
 temp_slow := -40
 temp_slow_hot := 85
 temp_fast_cold_low := -40
@@ -63,7 +65,7 @@ temp_slow_low_rc := -40
 temp_fast_high_rc := 85
 temp_vdd_low_vaon_high := 27
 temp_vdd_high_vaon_low := 27
-crossing_at = $(if $(filter swing,$(*D)), --at temp=$(temp_$(*F)))
+crossing_at = $(if $(filter swing startup wake,$(*D)), --at temp=$(temp_$(*F)))$(if $(filter wake,$(*D)), --at coil_scale=1)
 
 crossings: cells layout extract
 	rm -rf build/crossings

@@ -8,7 +8,7 @@
 
 .subckt core_load tp tn vtune en code0 code1 code2 code3 vdd vaon vss
 Xcore tp tn vtune hdr_gate code0 code1 code2 code3 vdd vaon vss vco_core
-Xtank tp tn vss tank
+Xtank tp tn vss tank coil_scale={coil_scale}
 Cwp tp vss 20f  ; top-metal runs to the inductor and the buffers
 Cwn tn vss 20f
 Xdrv en hdr_gate vdd vss en_driver

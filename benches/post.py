@@ -14,6 +14,7 @@ RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 VAON = float(os.environ.get("SIGNOFF_VAON", os.environ.get("SIGNOFF_VDD", "1.8")))
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 FDIV_PERIODS = 16
+COIL_SCALE = float(os.environ.get("SIGNOFF_COIL_SCALE", "1"))  # the tank cell's, when a row sets it
 STARTED_V = 0.1  # a running tank swings near 1 V, and the start-up kick leaves about 1 mV
 
 
@@ -84,6 +85,7 @@ def startup():
     t, v = tank(wave)
     t_enable = measure.crossings(t, wave["v(en)"], VAON / 2, "rise")[0]
     emit("t_settle_ns", measure.settle_time(t, v, t_enable, min_final=STARTED_V) * 1e9)
+    emit("growth_ns", measure.growth_time(t, v, t_enable, min_final=STARTED_V) * 1e9)
 
 
 def buffer_start(t, wave, t_enable, t_stop):
@@ -127,6 +129,7 @@ def wake():
             failed.append(f"{name}: {error}")
 
     figure("t_settle_ns", lambda: measure.settle_time(t[after], v[after], t_enable, min_final=STARTED_V) * 1e9)
+    figure("growth_ns", lambda: measure.growth_time(t[after], v[after], t_enable, min_final=STARTED_V) * 1e9)
     figure("t_buffer_ns", lambda: buffer_start(t, wave, t_enable, t[-1]) * 1e9)
 
     asleep = (t >= t_fall + 0.5e-9) & (t <= t_enable)
@@ -158,7 +161,7 @@ def wake():
 def swing_figures(wave, prefix):
     t, v = tank(wave)
     emit(f"{prefix}v", measure.peak_swing(t, v, 20e-9, 30e-9))
-    tail = (wave["v(xdut.xtank.mp)"] + wave["v(xdut.xtank.mn)"]) / 2.45
+    tail = (wave["v(xdut.xtank.mp)"] + wave["v(xdut.xtank.mn)"]) / (2.45 * COIL_SCALE)
     emit(f"{prefix}core_ma", measure.average(t, tail, 20e-9, 30e-9) * 1e3)
 
 

@@ -25,6 +25,10 @@ Vtune vtune_in 0 {vtune_v}
 Rloop vtune_in vtune 1k
 Cloop vtune 0 2p
 
+* COIL'S RESISTANCE
+* The tank cell's coil_scale multiplies the coil's series resistance; the margin rows give 1.25.
+.param coil_scale=1
+
 * START-UP CHARGE
 * 0.85 fC pushed into tp and pulled from tn at each enable edge gives about 1 mV differential
 * on 1.7 pF a side. Each deck sets t_kick and t_rekick, the times of the two pulses.

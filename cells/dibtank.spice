@@ -2,7 +2,7 @@
 
 * CORE AND TANK
 Xcore tp tn vtune hdr_gate code0 code1 code2 code3 vdd vaon vss vco_core
-Xtank tp tn vss tank
+Xtank tp tn vss tank coil_scale={coil_scale}
 
 * WIRING OUTSIDE THE CORE
 * The drawn core's extraction carries its own wiring. These are the top-metal runs from its edge

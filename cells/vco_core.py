@@ -4,19 +4,19 @@
 from pathlib import Path
 
 # SIZES
-PAIR_FINGERS = 4            # a side, split for the common-centroid layout
+PAIR_FINGERS = 8            # a side, in two ABBA groups for the common-centroid layout
 PAIR_W = 15.0               # um an instance
 PAIR_NF = 4
 HEADER_FINGERS = 8
 HEADER_W = 80.0
 HEADER_NF = 10
 TAIL_LEGS = 12              # parallel res_high_po_5p73 legs
-TAIL_L = 6.0
+TAIL_L = 11.5
 VARACTOR_FINGERS = 15       # a side
-VARACTOR_W = 20.0
+VARACTOR_W = 17.5
 VARACTOR_L = 0.5
-VARACTOR_NF = 16           # 1.25 um fingers, contacted at both ends
-UNIT_MIM = 5.3              # um, square cap_mim_m3_1 of a bank unit
+VARACTOR_NF = 14           # 1.25 um fingers, contacted at both ends
+UNIT_MIM = 4.5              # um, square cap_mim_m3_1 of a bank unit
 SWITCH_W = 16.0
 SWITCH_NF = 4
 BIAS_L = 20.0               # res_high_po_0p35, about 19 kohm
@@ -48,7 +48,7 @@ def main():
 
     lines.append("* TAIL RESISTOR")
     for i in range(TAIL_LEGS):
-        note = "  ; twelve legs of about 400 ohm restore the current that the smaller pair loses" if i == 0 else ""
+        note = "  ; twelve legs of about 600 ohm hold the typical current that the narrower pair drew" if i == 0 else ""
         lines.append(f"XRT{i} hv cs vss sky130_fd_pr__res_high_po_5p73 l={TAIL_L:g}{note}")
     lines.append("")
 
@@ -56,7 +56,7 @@ def main():
     for side, (drain, gate) in (("p", ("tp", "tn")), ("n", ("tn", "tp"))):
         for i in range(PAIR_FINGERS):
             lines.append(mos(f"MP{side}{i}", drain, gate, "cs", "cs", "pfet_01v8", PAIR_W, 0.15, PAIR_NF,
-                             "60 um a side, small nonlinear capacitance for less pushing" if i == 0 and side == "p" else ""))
+                             "120 um a side: at the same current a lower overdrive, for loop gain at code 15 and 1.3 V at the slow process and 85 C" if i == 0 and side == "p" else ""))
     lines.append("")
 
     lines.append("* VARACTORS")
@@ -64,7 +64,7 @@ def main():
         for i in range(VARACTOR_FINGERS):
             lines.append(mos(f"MV{side}{i}", "vtune", node, "vtune", "vtune", "pfet_01v8", VARACTOR_W,
                              VARACTOR_L, VARACTOR_NF,
-                             "gate on the tank, 150 um2 a side, so a held code keeps room over supply and temperature" if i == 0 and side == "p" else ""))
+                             "gate on the tank, 131 um2 a side: room for a held code over supply and temperature, and the band centred beside the wider pair" if i == 0 and side == "p" else ""))
     lines.append("")
 
     lines.append("* BIT INVERTERS ON VAON")
@@ -80,7 +80,7 @@ def main():
             tag = f"{bit}_{unit}"
             first = bit == 0
             lines.append(f"XCP{tag} tp dp{tag} sky130_fd_pr__cap_mim_m3_1 w={UNIT_MIM:g} l={UNIT_MIM:g}"
-                         + ("  ; about 50 fF a unit" if first else ""))
+                         + ("  ; about 37 fF a unit, so that code 8 keeps its place beside the wider pair" if first else ""))
             lines.append(f"XCN{tag} tn dn{tag} sky130_fd_pr__cap_mim_m3_1 w={UNIT_MIM:g} l={UNIT_MIM:g}")
             lines.append(mos(f"MS{tag}", f"dp{tag}", f"code{bit}", f"dn{tag}", "vss", "nfet_01v8", SWITCH_W,
                              0.15, SWITCH_NF, "on resistance for a unit Q near 30" if first else ""))

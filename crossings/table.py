@@ -14,10 +14,11 @@ CONFIG = "crossings/dibtank.toml"
 
 BLOCKS = {"span_low": "core", "span_high": "core", "startup": "core", "swing": "core",
           "sleep": "headers and drivers", "buffer_loop": "buffer bias loop",
-          "wake_short": "isolation", "chain": "whole chain", "presc_low": "prescaler",
+          "wake_short": "isolation", "wake": "core", "chain": "whole chain", "presc_low": "prescaler",
           "presc_high": "prescaler"}
 
-FIGURE_LINE = re.compile(r"^(\w+) (\w+)(?: temp=\S+)?: (.*)$")
+FIGURE_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
+PINNED = re.compile(r"--at (\w+)=(\S+)")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 
 
@@ -66,15 +67,23 @@ def read_log(path, bench, crossing):
         return run
     lines = path.read_text().splitlines()
     run["command"] = lines[0] if lines else ""
+    # The run that the command pinned, not the other points that the rows add to the bench
+    pinned = {name: float(value) for name, value in PINNED.findall(run["command"])}
     for line in lines[1:]:
         figure = FIGURE_LINE.match(line)
         row = ROW_LINE.match(line)
+        point = {}
+        if figure:
+            point = {name: float(value) for name, _, value in
+                     (item.partition("=") for item in figure[3].split())}
         if line.startswith("exit "):
             run["exit"] = int(line.split()[1])
         elif row:
             run["rows"][row[1]] = (row[2], row[3])
-        elif figure and figure[1] == bench and figure[2] == crossing and "=" in figure[3]:
-            for item in figure[3].split(", "):
+        elif figure and figure[1] == bench and figure[2] == crossing and point != pinned:
+            continue
+        elif figure and figure[1] == bench and figure[2] == crossing and "=" in figure[4]:
+            for item in figure[4].split(", "):
                 name, _, value = item.partition("=")
                 try:
                     run["figures"][name] = float(value)
@@ -193,8 +202,10 @@ def main():
         "",
         "Each figure is held to every row that names it, also where the row itself is "
         "set at fewer corners, since `--corner` puts the crossing in place of each row's corners. The verdict "
-        "is that of `signoff sim`. Rows under mismatch are left out with `--samples 0`. The swing testbench "
-        "runs at the crossing's own temperature, in place of its rows' sweep of both ends. A run that crashes "
+        "is that of `signoff sim`. Rows under mismatch are left out with `--samples 0`. The swing, startup "
+        "and wake testbenches run at the crossing's own temperature, in place of their rows' own points "
+        "(the swing's sweep of both ends, the slow process at 85 C), and the wake with the coil's own "
+        "resistance, not the margin rows' quarter more. A run that crashes "
         "or prints no figure reads failed. Every testbench is meaningful at every crossing. Note that "
         "buffer_loop feeds the buffer from vdd alone, so at the two supply crossings it differs only in vdd.",
         "",

@@ -117,7 +117,8 @@ def peak_swing(t, v, t_start, t_stop):
     return float(np.mean(amplitudes[inside]))
 
 
-def settle_time(t, v, t0, fraction=0.1, final_window=None, min_final=0.0):
+def _final_envelope(t, v, t0, final_window, min_final):
+    """Envelope peaks from t0 on, the start of the final window and the mean envelope inside it."""
     t, v = _waveform(t, v)
     if final_window is None:
         final_window = 0.2 * (t[-1] - t[0])
@@ -137,6 +138,11 @@ def settle_time(t, v, t0, fraction=0.1, final_window=None, min_final=0.0):
         raise MeasureError("final envelope is zero, the signal does not oscillate")
     if final < min_final:
         raise MeasureError(f"final envelope is {final:.3g}, under {min_final:.3g}, so the oscillation has not started")
+    return peak_times, amplitudes, final_start, final
+
+
+def settle_time(t, v, t0, fraction=0.1, final_window=None, min_final=0.0):
+    peak_times, amplitudes, final_start, final = _final_envelope(t, v, t0, final_window, min_final)
     outside = np.flatnonzero(np.abs(amplitudes - final) > fraction * final)
     if outside.size == 0:
         return float(peak_times[0] - t0)
@@ -153,6 +159,27 @@ def settle_time(t, v, t0, fraction=0.1, final_window=None, min_final=0.0):
     step = (bound - amplitudes[last]) / (amplitudes[last + 1] - amplitudes[last])
     entry = peak_times[last] + step * (peak_times[last + 1] - peak_times[last])
     return float(entry - t0)
+
+
+def growth_time(t, v, t0, low=0.01, high=0.1, final_window=None, min_final=0.0):
+    """Time constant of the envelope's exponential growth: a straight line fitted to the log of the
+    envelope peaks from the last one under low times the final envelope to the first one over high
+    times it, where the oscillator is still nearly linear."""
+    peak_times, amplitudes, _, final = _final_envelope(t, v, t0, final_window, min_final)
+    over = np.flatnonzero(amplitudes >= high * final)
+    if over.size == 0:
+        raise MeasureError(f"the envelope never reaches {high:.0%} of its final {final:.4g}")
+    last = over[0]
+    under = np.flatnonzero(amplitudes[:last] <= low * final)
+    if under.size == 0:
+        raise MeasureError(f"the envelope is never under {low:.0%} of its final {final:.4g} before it grows")
+    first = under[-1]
+    if last - first < 6:
+        raise MeasureError(f"only {last - first + 1} half cycles while the envelope grows, too few to fit")
+    slope = np.polyfit(peak_times[first:last + 1], np.log(amplitudes[first:last + 1]), 1)[0]
+    if slope <= 0:
+        raise MeasureError("the envelope does not grow between the two levels")
+    return float(1 / slope)
 
 
 # REDUCTION

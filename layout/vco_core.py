@@ -35,7 +35,8 @@ CODE_Y = -3.0               # first code line, then 0.6 um a bit downward
 BIAS_Y = 25.2               # first bias line above the bank, mirrored below
 VSS_Y = -6.2
 BUS_Y = 3.195               # tank bus on met4 over the bank's top plates, mirrored for tn
-VARACTOR_ROW = 40           # gate fingers in one row
+BUS_WIDTH = 4.91            # the bus's met4 and met5, wider than a 4.5 um unit for less series resistance
+VARACTOR_ROW = 42           # gate fingers in one row, five rows a side
 VARACTOR_BASE = 0.7         # first channel's lower edge, clear of the well tap on the axis
 CHANNEL = 0.7               # gate line channel between varactor rows
 STACK_WIDTH = 1.0           # via stacks from the gate lines to the met4 plate
@@ -485,18 +486,20 @@ def build():
             pen.rect("met1", x - 0.2, min(bar, y1), x + 0.2, max(bar, y2))
             pen.cuts("via1", x - 0.075, y1 + 0.085, x + 0.075, y2 - 0.085, 0.15, 0.17)
 
-    # Drain risers, tp outermost so that they are mirrored about the pair's centre too. Each
-    # rises past the rows to a met4 pad under its met5 plate.
-    spacing = width / 4
-    reach = 0.4
+    # Drain risers, one over each instance of the top row, so that they follow its ABBA pattern and
+    # are mirrored about the pair's centre too. Each rises past the rows to a met4 pad under its
+    # met5 plate.
+    riser_nets = ["tp" if kind == "A" else "tn" for kind in top_row]
+    spacing = width / n
+    reach = 0.35
     far = height + 4.0
-    for k, net in enumerate(("tp", "tn", "tn", "tp")):
+    for k, net in enumerate(riser_nets):
         x = pair_x + spacing * (k + 0.5)
         pen_net, pen_other = (sides[0][0], sides[1][0]) if net == "tp" else (sides[1][0], sides[0][0])
         pen_net.rect("met3", x - reach, -height, x + reach, far)
-        pen_net.rect("met4", x - 0.9, height + 0.4, x + 0.9, far)
+        pen_net.rect("met4", x - 0.85, height + 0.4, x + 0.85, far)
         pen_net.cuts("via3", x - reach + 0.09, height + 0.5, x + reach - 0.09, far - 0.1, 0.2, 0.2)
-        pen_net.cuts("via4", x - 0.59, height + 0.71, x + 0.59, far - 0.31, 0.8, 0.8)
+        pen_net.cuts("via4", x - 0.54, height + 0.71, x + 0.54, far - 0.31, 0.8, 0.8)
         for p in (pen_net, pen_other):
             for y1, y2 in (straps[net], lines[net]):
                 p.cuts("via2", x - reach + 0.09, y1 + 0.09, x + reach - 0.09, y2 - 0.09, 0.2, 0.2)
@@ -506,30 +509,33 @@ def build():
     # Source risers between the drain risers carry the core's current up to the cs plate on met4.
     s1, s2 = straps["cs"]
     cs_plate = height - 0.2
-    for k in range(5):
+    for k in range(n + 1):
         x = pair_x + spacing * k
-        pen.rect("met3", x - 0.4, -s2, x + 0.4, s2)
+        pen.rect("met3", x - 0.35, -s2, x + 0.35, s2)
         for half, _ in sides:
-            half.cuts("via2", x - 0.31, s1 + 0.09, x + 0.31, s2 - 0.09, 0.2, 0.2)
-        pen.cuts("via3", x - 0.31, -s2 + 0.1, x + 0.31, s2 - 0.1, 0.2, 0.2)
+            half.cuts("via2", x - 0.26, s1 + 0.09, x + 0.26, s2 - 0.09, 0.2, 0.2)
+        pen.cuts("via3", x - 0.26, -s2 + 0.1, x + 0.26, s2 - 0.1, 0.2, 0.2)
 
     for (half, net), row_net in zip(sides, ("tp", "tn")):
         points.cuts("core supply", f"pair, source straps to the source risers, {row_net} row", "via2", CORE_MA / 2,
                     half.box(pair_x - 0.5, s1, pair_x + width + 0.5, s2))
     points.cuts("core supply", "pair, source risers to the cs plate", "via3", CORE_MA,
                 (pair_x - 0.5, -s2, pair_x + width + 0.5, s2))
-    for k, net in ((0, "tp"), (3, "tp"), (1, "tn"), (2, "tn")):
+    # Each side's half of the current shares the n / 2 risers of its net, and each riser takes it
+    # from both rows.
+    riser_ma = CORE_MA / n
+    for k, net in enumerate(riser_nets):
         x = pair_x + spacing * (k + 0.5)
         half = sides[0][0] if net == "tp" else sides[1][0]
-        points.cuts("core supply", f"pair, {net} drain riser {k} to its met4 pad", "via3", CORE_MA / 4,
+        points.cuts("core supply", f"pair, {net} drain riser {k} to its met4 pad", "via3", riser_ma,
                     half.box(x - 0.5, height + 0.4, x + 0.5, far))
-        points.cuts("core supply", f"pair, {net} drain riser {k} pad to the met5 plate", "via4", CORE_MA / 4,
-                    half.box(x - 0.9, height + 0.4, x + 0.9, far))
-        points.wire("core supply", f"pair, {net} drain riser {k} above the rows", "met3", CORE_MA / 4,
+        points.cuts("core supply", f"pair, {net} drain riser {k} pad to the met5 plate", "via4", riser_ma,
+                    half.box(x - 0.85, height + 0.4, x + 0.85, far))
+        points.wire("core supply", f"pair, {net} drain riser {k} above the rows", "met3", riser_ma,
                     half.point(x - 1.0, height + 0.2), half.point(x + 1.0, height + 0.2))
         for row, row_half in (("tp", sides[0][0]), ("tn", sides[1][0])):
             y1, y2 = straps[net]
-            points.cuts("core supply", f"pair, {net} drain strap of the {row} row to riser {k}", "via2", CORE_MA / 8,
+            points.cuts("core supply", f"pair, {net} drain strap of the {row} row to riser {k}", "via2", riser_ma / 2,
                         row_half.box(x - 0.5, y1, x + 0.5, y2))
 
     inner = (pair_x - 1.6, -height - 0.5, pair_x + width + 1.6, height + 0.5)
@@ -565,6 +571,7 @@ def build():
     flipped.cuts("via3", inner[2] + 0.1, head[0] - 0.3, tail_end - 2.0, head[1] + 0.3, 0.2, 0.2)
     flipped.rect("met2", inner[2], min(head[0], s1), inner[2] + 0.45, max(head[1], s2))
     pen.rect("met4", pair_x - 0.5, -cs_plate, tail_end - 1.9, cs_plate)
+    flipped.rect("met4", inner[2], head[0] - 0.4, tail_end - 1.9, head[1] + 0.4)  # a long tail's head lies past the plate
     x = pair_right + 1.5
     points.wire("core supply", "cs plate between the pair and the tail", "met4", CORE_MA, (x, -cs_plate - 0.5), (x, cs_plate + 0.5))
     points.wire("core supply", "tail cs head strap on met3, at the pair's end", "met3", CORE_MA,
@@ -599,8 +606,10 @@ def build():
         t = y0 + finger
         half.rect("met2", head_x, t + 0.205, head_x + width + 2.5, t + 0.605)
         half.cuts("via1", head_x + 0.5, t + 0.33, head_x + row_width - 0.5, t + 0.48, 0.15, 0.17)
-    reach = max(y0 + finger / 2 - 0.3, head[1])
+    reach = y0 + finger / 2 - 0.3
     pen.rect("met3", tail_end - 1.5, -reach, head_x - 0.3, reach)
+    # A column joins the tail's hv head strap where it lies above the header's drain straps.
+    pen.rect("met3", tail_end - 2.5, 0.0, tail_end, head[1] + 0.4)
     for half, _ in sides:
         half.cuts("via2", head_x - 1.7, y0 + 0.4, head_x - 0.4, y0 + finger / 2 - 0.4, 0.2, 0.2)
     gx = head_x + width + 1.8
@@ -638,7 +647,7 @@ def build():
     # TANK PLATES
     # Each side's bus is a met5 plate over its half, on the bank's met4 bus and the varactors'
     # met4 plate.
-    bus_top = BUS_Y + SIZES.UNIT_MIM - 0.39
+    bus_top = BUS_Y + max(BUS_WIDTH, SIZES.UNIT_MIM - 0.39)
     plate_top = max(var_height / 2, far)
     for half, net in sides:
         half.rect("met4", centres[0] - 2.455, BUS_Y, exit_x + 2.0, bus_top)

@@ -138,3 +138,30 @@ def test_settle_time_refuses_a_tank_that_never_starts():
     assert measure.settle_time(time, tank, T0) >= 0
     with pytest.raises(measure.MeasureError, match="has not started"):
         measure.settle_time(time, tank, T0, min_final=0.1)
+
+
+def logistic_tank(time, tau, start=1e-3, final=1.0):
+    """A tank whose envelope grows as exp(t / tau) from start and saturates at final."""
+    since = np.clip(time - T0, 0, None)
+    grow = start * np.exp(since / tau)
+    return grow / (1 + grow / final) * np.sin(2 * np.pi * F_TANK * since)
+
+
+def test_growth_time_of_exponential_start():
+    time = simulator_grid(40e-9)
+    growth = measure.growth_time(time, logistic_tank(time, 1.5e-9), T0)
+    # Between 1% and 10% of the final envelope the saturation lowers the slope by at most a tenth.
+    assert growth == pytest.approx(1.5e-9, rel=0.06)
+
+
+def test_growth_time_refuses_a_tank_that_starts_above_the_low_level():
+    time = simulator_grid(40e-9)
+    with pytest.raises(measure.MeasureError, match="never under"):
+        measure.growth_time(time, logistic_tank(time, 1.5e-9, start=0.05), T0)
+
+
+def test_growth_time_refuses_a_tank_that_never_starts():
+    time = np.linspace(0, 40e-9, 40001)
+    tank = 2e-3 * np.sin(2 * np.pi * 4e9 * time)
+    with pytest.raises(measure.MeasureError, match="has not started"):
+        measure.growth_time(time, tank, T0, min_final=0.1)
