@@ -11,12 +11,12 @@ HEADER_FINGERS = 8
 HEADER_W = 80.0
 HEADER_NF = 10
 TAIL_LEGS = 12              # parallel res_high_po_5p73 legs
-TAIL_L = 11.5
+TAIL_L = 13.0
 VARACTOR_FINGERS = 15       # a side
 VARACTOR_W = 17.5
 VARACTOR_L = 0.5
 VARACTOR_NF = 14           # 1.25 um fingers, contacted at both ends
-UNIT_MIM = 4.5              # um, square cap_mim_m3_1 of a bank unit
+UNIT_MIM = 4.2              # um, square cap_mim_m3_1 of a bank unit
 SWITCH_W = 16.0
 SWITCH_NF = 4
 BIAS_L = 20.0               # res_high_po_0p35, about 19 kohm
@@ -48,7 +48,7 @@ def main():
 
     lines.append("* TAIL RESISTOR")
     for i in range(TAIL_LEGS):
-        note = "  ; twelve legs of about 600 ohm hold the typical current that the narrower pair drew" if i == 0 else ""
+        note = "  ; twelve legs of about 800 ohm: a little under the typical current that the narrower pair drew, for a swing that leaves the varactor its range" if i == 0 else ""
         lines.append(f"XRT{i} hv cs vss sky130_fd_pr__res_high_po_5p73 l={TAIL_L:g}{note}")
     lines.append("")
 
@@ -80,7 +80,7 @@ def main():
             tag = f"{bit}_{unit}"
             first = bit == 0
             lines.append(f"XCP{tag} tp dp{tag} sky130_fd_pr__cap_mim_m3_1 w={UNIT_MIM:g} l={UNIT_MIM:g}"
-                         + ("  ; about 37 fF a unit, so that code 8 keeps its place beside the wider pair" if first else ""))
+                         + ("  ; about 32 fF a unit: code 8 keeps its place beside the wider pair, and a smaller step leaves a held code more room" if first else ""))
             lines.append(f"XCN{tag} tn dn{tag} sky130_fd_pr__cap_mim_m3_1 w={UNIT_MIM:g} l={UNIT_MIM:g}")
             lines.append(mos(f"MS{tag}", f"dp{tag}", f"code{bit}", f"dn{tag}", "vss", "nfet_01v8", SWITCH_W,
                              0.15, SWITCH_NF, "on resistance for a unit Q near 30" if first else ""))

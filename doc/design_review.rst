@@ -258,9 +258,8 @@ Review of the held code as landed, and of the plan after the resistive extractio
 ---------------------------------------------------------------------------------
 
 The landed core was extracted with resistance as well as capacitance, and the plan for the
-assembly was read against it. These are the findings that the redrawn core answers. The wake at
-the hot end of the slow process (Y1), the margin rows on the wake (Z3) and the levers' cost (Z4)
-belong to the change of the core's loop gain and stand in signoff/pending until then.
+assembly was read against it. These are the findings that the redrawn core and its change of loop
+gain answer.
 
 .. list-table::
    :header-rows: 1
@@ -271,16 +270,33 @@ belong to the change of the core's loop gain and stand in signoff/pending until 
      - Severity
      - Fix
      - Covered by
+   * - Y1
+     - The wake after a 60 ns sleep at the slow process, 1.71 V and 85 C, inside the
+       specification's range but not one of signoff's corners, reached 10 % of its final swing at
+       34.4 ns and its first fdiv rise at 35.2 ns; the envelope's growth time constant at code 15
+       and 1.3 V was about 4.3 ns. With the tank's resistance extracted the oscillator did not
+       start there at all.
+     - serious
+     - The pair is twice as wide (eight instances of 15 um a side) on a tail of twelve 11.5 um
+       legs, so that it draws the same typical current at a lower overdrive. A 4.5 um bank unit and
+       a varactor of 131 um2 a side keep the band centred beside the pair's capacitance
+       (doc/attempts/loop-gain-1 to -4). The startup and wake testbenches print the envelope's
+       growth time constant at every corner, and the crossings run the wake testbench.
+     - Rows growth_slow_hot (at most 2 ns), startup_slow_hot, wake_slow_hot and
+       wake_fdiv_slow_hot of signoff/dibtank.toml at the slow corner with temp = 85, and
+       core_startup_slow_hot of signoff/core.toml on the full resistive extraction; figures in
+       the README.
    * - Y2
      - Slow process, 1.71 V, 85 C, code 15: the swing falls from 1.016 V to 0.229 V when the
        coil's resistance rises from 2.45 to 2.95 ohm a side, and the tank's own wiring was in no
        testbench.
      - serious
-     - The tank's branches were redrawn for radio frequency and their resistance is now in
-       every testbench of the macro (Y7). The loop gain itself is not raised here.
-     - Rows core_swing_code15 and core_startup_slow_hot of signoff/core.toml. Both are missed at
-       85 C and stand in signoff/pending with their figures. The margin rows with a more
-       resistive coil come with the loop gain.
+     - The tank's branches were redrawn for radio frequency and their resistance is in every
+       testbench of the macro (Y7). The loop gain of Y1. The tank cell holds the route's
+       allowance, 0.1 ohm a side between each tank pin and the coil, which the datasheet states,
+       and a coil_scale parameter for the coil's own resistance.
+     - Rows core_swing_code15 and core_startup_slow_hot of signoff/core.toml, and the margin
+       rows of Z3.
    * - Y3
      - The core's supply current (8 to 12 mA) entered the header through a 0.45 um met1 well
        ring and about 20 via1, and reached the pair through 0.88 um met2 straps and 9 via2,
@@ -320,6 +336,28 @@ belong to the change of the core's loop gain and stand in signoff/pending until 
      - No resistance at the coil. The lumped extraction keeps each branch's resistance in the
        branch, between the pin and that kind of terminal.
      - As Z1.
+   * - Z3
+     - A coil 25 % more resistive is only the coil's own rise from 27 to 85 C, with nothing left
+       for the route, and the start-up (28.9 ns) is faster than the wake (34.4 ns) at the slow
+       process, 1.71 V and 85 C, so a margin row on the start-up tests the easier event.
+     - serious
+     - The margin rows are on the wake after a 60 ns sleep and its first fdiv rise, and on the
+       code 15 swing at 0.9 V, with the coil's resistance 25 % higher (coil_scale = 1.25) and
+       the route's allowance on top. The growth time constant is a row, not a print.
+     - Rows wake_margin, wake_fdiv_margin and swing_margin of signoff/dibtank.toml at the slow
+       corner with temp = 85 and coil_scale = 1.25, and growth_slow_hot; figures in the README.
+   * - Z4
+     - The obvious levers spend power, stress and the held code's room: six pair instances a side
+       on the same tail drew 4.1 to 4.3 mA more, about 29.6 to 29.9 mW at typical against 30 mW.
+     - serious
+     - A wider pair with a longer tail that keeps the typical current: the core's operating
+       point draws 8.97 mA at typical against 9.07 mA before. More tail current alone was tried
+       and rejected (doc/attempts/loop-gain-1); a boost during start-up was not tried, since
+       the margin's swing row needs the gain in the steady state. The power testbench trims
+       vtune onto 3.9 GHz.
+     - Row active_power; the stress record (doc/runs/stress.txt); the held-code run
+       (doc/held_code.md) and the held rows, moved to its least-room points; all named in the
+       README.
    * - Z5
      - The resistive reference adds to CI's time.
      - moderate

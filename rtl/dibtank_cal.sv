@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module dibtank_cal #(
-    parameter int GUARD = 5,            // counts above target; splits a held code's room evenly over supply and temperature
+    parameter int GUARD = 4,            // counts above target; splits a held code's room evenly over supply and temperature
     parameter int SETTLE_WAIT = 50,     // clk_ref cycles for vtune to reach 0.9 V
     parameter int TRIAL_SETTLE = 4,     // clk_ref cycles for bank bias and tank
     parameter int WINDOW = 40,          // clk_ref cycles of counting

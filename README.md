@@ -1,6 +1,6 @@
 # dibtank
 
-dibtank is a self-calibrating 3.7 to 4.1 GHz LC VCO hard macro on SKY130 for the clock-multiplying PLL of a network-link chip. A cross-coupled pfet_01v8 pair drives a tank of two lumped 1 nH inductors, a 4-bit binary-weighted MIM bank and pfet inversion-mode varactors. Its tail current is set by a res_high_po resistor instead of a FET source, so no tail 1/f noise is up-converted. Two pfet headers on one enable let the macro sleep between bursts, and the band code is held on the always-on supply, so that it can wake on its held code within 30 ns. With the tank's resistance in its testbenches it does not yet do so at code 15, the lowest band (Open items). A divide-by-16 prescaler feeds the PLL and the calibration logic.
+dibtank is a self-calibrating 3.7 to 4.1 GHz LC VCO hard macro on SKY130 for the clock-multiplying PLL of a network-link chip. A cross-coupled pfet_01v8 pair drives a tank of two lumped 1 nH inductors, a 4-bit binary-weighted MIM bank and pfet inversion-mode varactors. Its tail current is set by a res_high_po resistor instead of a FET source, so no tail 1/f noise is up-converted. Two pfet headers on one enable let the macro sleep between bursts, and the band code is held on the always-on supply, so that it can wake on its held code within 30 ns. It does so also at the slow process, 1.71 V and 85 C, where the oscillator's loop gain is least, and with the coil's resistance a quarter higher there (Results). A divide-by-16 prescaler feeds the PLL and the calibration logic.
 
 The core (pair, tail, header, varactors and bank) is drawn by a klayout.db script with its tank's branches laid out for radio frequency, and passes DRC and LVS. Every transistor row is judged on its extraction with the tank's resistance: signoff/core.toml simulates the core's full resistive extraction, and the macro's testbenches take that extraction with the tank's nets lumped. The tank, the headers' driver, the buffers and the prescaler stay schematics. The calibration logic is synthesisable SystemVerilog that goes through the kit's stock OpenROAD flow, and a Verilog-A model, fitted to the extracted macro at each corner, is co-simulated with it. The datasheet is doc/datasheet.md.
 
@@ -84,11 +84,11 @@ The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the
 
 ## Drawn core
 
-The core is drawn by layout/vco_core.py, which takes every size from cells/vco_core.py. From left to right it holds the bit inverters, the bank of 15 units in bit order with a dummy at each end, the tank's exits, the varactors, the pair in common centroid (ABBA over BAAB) inside its guard ring, the tail legs and the header. The two halves are mirrored about the axis between tp and tn, and tp and tn leave on met5 toward the inductor.
+The core is drawn by layout/vco_core.py, which takes every size from cells/vco_core.py. From left to right it holds the bit inverters, the bank of 15 units in bit order with a dummy at each end, the tank's exits, the varactors, the pair in common centroid (ABBAABBA over BAABBAAB) inside its guard ring, the tail legs and the header. The two halves are mirrored about the axis between tp and tn, and tp and tn leave on met5 toward the inductor.
 
 The tank's branches are drawn for radio frequency, since their resistance is in series with the tank:
 
-- Each side's varactor is 240 fingers of 1.25 by 0.5 um in six rows of 40 on its own side of a well tap on the axis. Every channel between rows holds one gate line that the fingers of both neighbouring rows reach, so each gate is contacted at both ends, and a met4 plate over the side ties the lines through via stacks every 2.4 um. vtune's met3 buses cross between the stacks from one side's rows to the other's.
+- Each side's varactor is 210 fingers of 1.25 by 0.5 um in five rows of 42 on its own side of a well tap on the axis. Every channel between rows holds one gate line that the fingers of both neighbouring rows reach, so each gate is contacted at both ends, and a met4 plate over the side ties the lines through via stacks every 2.4 um. vtune's met3 buses cross between the stacks from one side's rows to the other's.
 - The pair's fingers are barred at both ends. The bars toward the axis drop to a tp and a tn gate line there, which the drain risers also reach.
 - Each side of the tank runs on a met5 plate over its half, on the bank's met4 bus and the varactors' plate. The bank's bottom plates reach their switches through tabs as wide as the unit.
 - The band needs no fixed capacitor beside this wiring, so the 2 by 7 um one was removed.
@@ -109,7 +109,7 @@ A resistive run of the core takes several times a capacitive one, and a reductio
 - Each of the tank's nets (tp, tn, vtune and the bank's switch plates) becomes one node for each kind of device terminal on it and one for its pin. The varactors' gates on tp, for example, are one node. The nodes are joined by the DC equivalent of the net's resistor network with each kind's current shared equally among its terminals, which does not short the line that feeds them.
 - The core's supply path (vdd, hv and cs) keeps its whole network, since its resistance sets the core's current. Lumped, it let the core draw 4 % more than the full extraction (a run during the redraw, not kept as a record).
 - Every other net is one node, and every capacitor is kept, shared among the nodes that its mesh point follows. Coupling capacitors under 0.01 fF (about 5,600 of 7,230, 5 fF in all) move to ground at both their ends.
-- Fingers that end on the same nodes with the same sizes, such as a side's 240 varactor fingers, are written as one device with m and mult, where mult keeps the kit's mismatch of all the fingers together.
+- Fingers that end on the same nodes with the same sizes, such as a side's 210 varactor fingers, are written as one device with m and mult, where mult keeps the kit's mismatch of all the fingers together.
 
 This leaves 2,692 of 19,216 resistors, 569 of 2,725 nodes, 265 of 752 devices and 1,701 of 7,230 capacitors. The last two steps change nothing but the run time: the start-up testbench at the typical corner, run alone by ngspice on the netlist before and after them (2026-12-26), read the same envelope within 1 % and the same frequency within 0.02 %, in 27 s of CPU against 76 s. signoff/core.toml compares the two extractions: its core_swing testbench runs codes 0 and 15 at 0.9 V on both at the slow corner, taking the lumped one from the file that signoff/dibtank.toml gives the macro's testbenches, and the lumped one's swing must lie within 10 % of the full one's at -40 C, where both oscillate. Code 15 sits near the edge of oscillation there, and the lumped extraction reads high (figures below), so the binding swing rows are judged on the full extraction in signoff/core.toml.
 
@@ -137,30 +137,50 @@ signoff checks no current density, so the layout script records the places on th
 
 | Path | Place | Layer | Width (um) or cuts | Rating (mA) | Current (mA) | Margin (%) | Status |
 |---|---|---|---|---|---|---|---|
-| core supply | pair, source straps to the source risers, tp row | via2 | 20 | 9.60 | 6.00 | +60 | ok |
-| core supply | pair, source straps to the source risers, tn row | via2 | 20 | 9.60 | 6.00 | +60 | ok |
-| core supply | pair, source risers to the cs plate | via3 | 190 | 91.20 | 12.00 | +660 | ok |
-| core supply | pair, tp drain riser 0 to its met4 pad | via3 | 18 | 8.64 | 3.00 | +188 | ok |
-| core supply | pair, tp drain riser 0 pad to the met5 plate | via4 | 2 | 4.98 | 3.00 | +66 | ok |
-| core supply | pair, tp drain riser 0 above the rows | met3 | 0.800 | 5.44 | 3.00 | +81 | ok |
-| core supply | pair, tp drain strap of the tp row to riser 0 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
-| core supply | pair, tp drain strap of the tn row to riser 0 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
-| core supply | pair, tp drain riser 3 to its met4 pad | via3 | 18 | 8.64 | 3.00 | +188 | ok |
-| core supply | pair, tp drain riser 3 pad to the met5 plate | via4 | 2 | 4.98 | 3.00 | +66 | ok |
-| core supply | pair, tp drain riser 3 above the rows | met3 | 0.800 | 5.44 | 3.00 | +81 | ok |
-| core supply | pair, tp drain strap of the tp row to riser 3 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
-| core supply | pair, tp drain strap of the tn row to riser 3 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
-| core supply | pair, tn drain riser 1 to its met4 pad | via3 | 18 | 8.64 | 3.00 | +188 | ok |
-| core supply | pair, tn drain riser 1 pad to the met5 plate | via4 | 2 | 4.98 | 3.00 | +66 | ok |
-| core supply | pair, tn drain riser 1 above the rows | met3 | 0.800 | 5.44 | 3.00 | +81 | ok |
-| core supply | pair, tn drain strap of the tp row to riser 1 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
-| core supply | pair, tn drain strap of the tn row to riser 1 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
-| core supply | pair, tn drain riser 2 to its met4 pad | via3 | 18 | 8.64 | 3.00 | +188 | ok |
-| core supply | pair, tn drain riser 2 pad to the met5 plate | via4 | 2 | 4.98 | 3.00 | +66 | ok |
-| core supply | pair, tn drain riser 2 above the rows | met3 | 0.800 | 5.44 | 3.00 | +81 | ok |
-| core supply | pair, tn drain strap of the tp row to riser 2 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
-| core supply | pair, tn drain strap of the tn row to riser 2 | via2 | 4 | 1.92 | 1.50 | +28 | ok |
-| core supply | cs plate between the pair and the tail | met4 | 14.100 | 95.88 | 12.00 | +699 | ok |
+| core supply | pair, source straps to the source risers, tp row | via2 | 18 | 8.64 | 6.00 | +44 | ok |
+| core supply | pair, source straps to the source risers, tn row | via2 | 18 | 8.64 | 6.00 | +44 | ok |
+| core supply | pair, source risers to the cs plate | via3 | 171 | 82.08 | 12.00 | +584 | ok |
+| core supply | pair, tp drain riser 0 to its met4 pad | via3 | 9 | 4.32 | 1.50 | +188 | ok |
+| core supply | pair, tp drain riser 0 pad to the met5 plate | via4 | 2 | 4.98 | 1.50 | +232 | ok |
+| core supply | pair, tp drain riser 0 above the rows | met3 | 0.700 | 4.76 | 1.50 | +217 | ok |
+| core supply | pair, tp drain strap of the tp row to riser 0 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tp drain strap of the tn row to riser 0 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tn drain riser 1 to its met4 pad | via3 | 9 | 4.32 | 1.50 | +188 | ok |
+| core supply | pair, tn drain riser 1 pad to the met5 plate | via4 | 2 | 4.98 | 1.50 | +232 | ok |
+| core supply | pair, tn drain riser 1 above the rows | met3 | 0.700 | 4.76 | 1.50 | +217 | ok |
+| core supply | pair, tn drain strap of the tp row to riser 1 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tn drain strap of the tn row to riser 1 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tn drain riser 2 to its met4 pad | via3 | 9 | 4.32 | 1.50 | +188 | ok |
+| core supply | pair, tn drain riser 2 pad to the met5 plate | via4 | 2 | 4.98 | 1.50 | +232 | ok |
+| core supply | pair, tn drain riser 2 above the rows | met3 | 0.700 | 4.76 | 1.50 | +217 | ok |
+| core supply | pair, tn drain strap of the tp row to riser 2 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tn drain strap of the tn row to riser 2 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tp drain riser 3 to its met4 pad | via3 | 9 | 4.32 | 1.50 | +188 | ok |
+| core supply | pair, tp drain riser 3 pad to the met5 plate | via4 | 2 | 4.98 | 1.50 | +232 | ok |
+| core supply | pair, tp drain riser 3 above the rows | met3 | 0.700 | 4.76 | 1.50 | +217 | ok |
+| core supply | pair, tp drain strap of the tp row to riser 3 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tp drain strap of the tn row to riser 3 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tp drain riser 4 to its met4 pad | via3 | 9 | 4.32 | 1.50 | +188 | ok |
+| core supply | pair, tp drain riser 4 pad to the met5 plate | via4 | 2 | 4.98 | 1.50 | +232 | ok |
+| core supply | pair, tp drain riser 4 above the rows | met3 | 0.700 | 4.76 | 1.50 | +217 | ok |
+| core supply | pair, tp drain strap of the tp row to riser 4 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tp drain strap of the tn row to riser 4 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tn drain riser 5 to its met4 pad | via3 | 9 | 4.32 | 1.50 | +188 | ok |
+| core supply | pair, tn drain riser 5 pad to the met5 plate | via4 | 2 | 4.98 | 1.50 | +232 | ok |
+| core supply | pair, tn drain riser 5 above the rows | met3 | 0.700 | 4.76 | 1.50 | +217 | ok |
+| core supply | pair, tn drain strap of the tp row to riser 5 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tn drain strap of the tn row to riser 5 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tn drain riser 6 to its met4 pad | via3 | 9 | 4.32 | 1.50 | +188 | ok |
+| core supply | pair, tn drain riser 6 pad to the met5 plate | via4 | 2 | 4.98 | 1.50 | +232 | ok |
+| core supply | pair, tn drain riser 6 above the rows | met3 | 0.700 | 4.76 | 1.50 | +217 | ok |
+| core supply | pair, tn drain strap of the tp row to riser 6 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tn drain strap of the tn row to riser 6 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tp drain riser 7 to its met4 pad | via3 | 9 | 4.32 | 1.50 | +188 | ok |
+| core supply | pair, tp drain riser 7 pad to the met5 plate | via4 | 2 | 4.98 | 1.50 | +232 | ok |
+| core supply | pair, tp drain riser 7 above the rows | met3 | 0.700 | 4.76 | 1.50 | +217 | ok |
+| core supply | pair, tp drain strap of the tp row to riser 7 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | pair, tp drain strap of the tn row to riser 7 | via2 | 2 | 0.96 | 0.75 | +28 | ok |
+| core supply | cs plate between the pair and the tail | met4 | 14.600 | 99.28 | 12.00 | +727 | ok |
 | core supply | tail cs head strap on met3, at the pair's end | met3 | 2.300 | 15.64 | 12.00 | +30 | ok |
 | core supply | tail cs head strap to the cs plate | via3 | 1030 | 494.40 | 12.00 | +4020 | ok |
 | core supply | tail cs head strap, met2 to met3 | via2 | 618 | 296.64 | 12.00 | +2372 | ok |
@@ -179,12 +199,12 @@ signoff checks no current density, so the layout script records the places on th
 | core supply | header, tn half's met3 to its source straps | via2 | 384 | 184.32 | 6.00 | +2972 | ok |
 | core supply | header, tn half's drain straps to the hv block | via2 | 24 | 11.52 | 6.00 | +92 | ok |
 | core supply | header, tn half's drain strap at the hv block | met2 | 3.400 | 9.52 | 6.00 | +59 | ok |
-| core supply | tp plate between the pair and the exit | met5 | 12.170 | 123.77 | 6.00 | +1963 | ok |
-| core supply | tn plate between the pair and the exit | met5 | 12.170 | 123.77 | 6.00 | +1963 | ok |
+| core supply | tp plate between the pair and the exit | met5 | 10.450 | 106.28 | 6.00 | +1671 | ok |
+| core supply | tn plate between the pair and the exit | met5 | 10.450 | 106.28 | 6.00 | +1671 | ok |
 | core supply | tp exit on met5 | met5 | 4.000 | 40.68 | 6.00 | +578 | ok |
 | core supply | tn exit on met5 | met5 | 4.000 | 40.68 | 6.00 | +578 | ok |
 
-The table is the output of `make current-paths` on the layout of commit f90813d (2026-12-26): 46 of 46 places within their rating. The most core current that a testbench read there was 10.9 mA (swing testbench at code 15, fast process with high R and C, 85 C, in the corner crossings).
+The table is the output of `make current-paths` on the layout of commit f3ca3d2 (2026-12-26): 66 of 66 places within their rating. The pair's eight instances a side each have a drain riser, so the current of a side's half shares four risers. The most core current that a testbench read is 10.3 mA (swing testbench at code 15, fast process with high R and C, 85 C, in the corner crossings).
 
 ## Pins
 
@@ -201,17 +221,17 @@ The table is the output of `make current-paths` on the layout of commit f90813d 
 
 ## Device stress
 
-At the fast corner (ff, 1.89 V, 85 C) the stress testbench reads the peak device voltages below, over codes 0 and 15 at 0.5 and 1.3 V tuning and at a lock point (code 8 at 1.1 V), where the loop settles in ordinary use. The bank switch's and the pair's peaks over the band corners are above the kit's 1.95 V rating of the 1.8 V devices, and so is the switch's at the lock point. The specification fixes the switch bias at vaon and the tank's DC level at 0 V, so this stands as an open item.
+At the fast corner (ff, 1.89 V, 85 C) the stress testbench reads the peak device voltages below, over codes 0 and 15 at 0.5 and 1.3 V tuning and at a lock point (code 8 at 1.1 V), where the loop settles in ordinary use. The bank switch's, the varactor's and the pair's peaks over the band corners are above the kit's 1.95 V rating of the 1.8 V devices, and so are the switch's and the pair's at the lock point. The specification fixes the switch bias at vaon and the tank's DC level at 0 V, so this stands as an open item.
 
-| Device | Voltage | Peak over the band corners (V) | At the lock point (V) | Core as landed, capacitance only: band corners / lock point (V) |
-|---|---|---|---|---|
-| bank switch, off | gate to drain | 2.69 | 2.39 | 2.92 / 2.75 |
-| varactor | gate oxide | 1.91 | 1.60 | 2.20 / 1.89 |
-| pair | source to gate | 2.36 | 1.96 | 2.75 / 2.32 |
-| pair | gate to drain | 1.83 | 1.17 | 2.41 / 1.87 |
-| pair | source to drain | 2.36 | 1.96 | 2.76 / 2.32 |
+| Device | Voltage | Peak over the band corners (V) | At the lock point (V) | Redrawn core before the loop gain: band corners / lock point (V) | Core as landed, capacitance only: band corners / lock point (V) |
+|---|---|---|---|---|---|
+| bank switch, off | gate to drain | 2.70 | 2.60 | 2.69 / 2.39 | 2.92 / 2.75 |
+| varactor | gate oxide | 2.11 | 1.85 | 1.91 / 1.60 | 2.20 / 1.89 |
+| pair | source to gate | 2.27 | 2.02 | 2.36 / 1.96 | 2.75 / 2.32 |
+| pair | gate to drain | 2.05 | 1.76 | 1.83 / 1.17 | 2.41 / 1.87 |
+| pair | source to drain | 2.27 | 2.03 | 2.36 / 1.96 | 2.76 / 2.32 |
 
-These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the core's lumped resistive extraction, recorded by `make stress` in doc/runs/stress.txt (run of 2026-12-26 at commit f90813d, with the testbench's probes renamed to the lumped extraction's nodes). Every peak is at code 0 and 0.5 V, where the tank swings 1.82 V; the tank's resistance lowered the swing and with it every peak. Code 15 at 1.3 V does not start there (7 mV), so its case adds no peak. The last column is the record made on the core as landed. The testbench has no row, so `signoff run` leaves it out.
+These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the core's lumped resistive extraction, recorded by `make stress` in doc/runs/stress.txt (run of 2026-12-26 at commit f3ca3d2, the core with its loop gain raised). The switch's and the pair's peaks are at code 0 and 0.5 V, where the tank swings 2.05 V, and the varactor's at code 0 and 1.3 V (values of each case read from the same run's waveforms). The wider pair swings the tank further at the fast corner, which raised every peak but the pair's source to gate; before the loop gain was raised, code 15 at 1.3 V did not start there, so its case added no peak. The last two columns are the records made on the redrawn core at commit f90813d and on the core as landed. The testbench has no row, so `signoff run` leaves it out.
 
 ## Sign-off
 
@@ -249,14 +269,12 @@ The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, n
 
 ## Corner crossings
 
-`make crossings` was rerun on the redrawn core, with the core's lumped resistive extraction, on 2026-12-26 at commit f90813d: its 80 runs by `make crossing-runs -j 8` (15 min of wall time, 115 CPU-minutes), then crossings/table.py, which wrote doc/crossings.md. Eleven runs failed and 49 figures miss or have none. All but two come from the oscillator's loop gain at code 15, and the two others are the band centre at two hot crossings:
+`make crossings` was rerun on the core with its loop gain raised, with the core's lumped resistive extraction, on 2026-12-26 at commit f3ca3d2: its 88 runs by `make crossing-runs -j 8`, while `make held-code` shared the machine's 8 cores (so no wall time is given), then crossings/table.py, which wrote doc/crossings.md. The wake testbench is now in its set, pinned like the start-up to the crossing's own temperature and run with the coil's own resistance. Every run ended and every figure met every row that names it, 0 misses:
 
-- The start-up at code 15 and 1.3 V comes within 30 ns only at the slow process with low R and C (27.3 ns). At the fast process, 1.71 V and -40 C the tank grows but has not settled by 36 ns, and at the six other crossings it does not start.
-- After a 5 ns sleep the tank restarts at three crossings only, and there the isolation releases 30.1 to 45.4 ns after en.
-- The code 15 swing at 0.9 V misses at the three hot crossings: 0.001 V at the slow process, 0.17 V at the fast process at 1.71 V and 0.003 V at the fast process with high R and C.
-- Code 8 at 0.9 V runs at 3.640 GHz at the slow process, 1.71 V and 85 C, and at 3.628 GHz at the fast process with high R and C, under the 3.7 GHz that the band-centre row holds at the typical corner only. The core as landed read 3.732 and 3.712 GHz there.
-
-The blocks outside the core met their rows at every crossing: the headers' sleep current, the buffer's bias loop, the prescaler alone at 3.0 and 4.9 GHz, and the chain's division by 16.
+- The start-up at code 15 and 1.3 V takes 5.0 to 11.8 ns, the longest at the slow process, 1.71 V and 85 C, where the envelope's growth time constant is 0.80 ns; the wake after a 60 ns sleep takes 5.2 to 10.7 ns and its first fdiv rise comes 14.7 to 23.2 ns after en, the latest at the fast process with high R and C, where the isolation's timer is slowest.
+- The code 15 swing at 0.9 V is 1.25 to 1.70 V and the code 0 swing 1.60 to 1.92 V. The most core current that the swing testbench read is 10.3 mA (code 15, fast process with high R and C, 85 C).
+- Code 8 at 0.9 V runs at 3.722 to 4.017 GHz, inside the 3.7 to 4.1 GHz that the band-centre row holds at the typical corner; the redrawn core before the loop gain read 3.640 and 3.628 GHz at the two hot crossings. The lowest setting reads at most 3.598 GHz and the highest at least 4.256 GHz.
+- The blocks outside the core met their rows at every crossing: the headers' sleep current, the buffer's bias loop, the isolation after a 5 ns sleep, the prescaler alone at 3.0 and 4.9 GHz, and the chain's division by 16.
 
 ## Open items
 

@@ -98,3 +98,9 @@ The held rows, added with the held-code record at commit 7b77c72, judge the held
 ## make stress probed nodes that the lumped extraction renames
 
 The stress testbench probed bit 0's bank plates by their names in the capacitance-only extraction (dp0_0 and dn0_0). The lumped resistive extraction gives each kind of device terminal on such a net its own node, so ngspice found none of the vectors to write and `make stress` failed. The testbench now probes the bit 0 switch's own terminal nodes on both plates.
+
+## The wake missed 30 ns at the hot end of the slow process
+
+A review ran the landed macro at the slow process, 1.71 V and 85 C, which is inside the specification's range but not one of signoff's three corners (its slow corner is cold). There, on the capacitance-only extraction, the wake after a 60 ns sleep reached 10 % of its final swing at 34.4 ns and its first fdiv rise came at 35.2 ns, against 30 ns, and the start-up took 28.9 ns (design review, Y1). The envelope grew cleanly, with a time constant near 4.3 ns, so the cause was the oscillator's small-signal margin at code 15 and 1.3 V, where the tank's capacitance is largest and its loss conductance highest: the pair's transconductance was only about 1.2 times the tank's loss. The pair ran at 0.65 V of overdrive there, so more tail current bought little (doc/attempts/loop-gain-1). `make crossings` had read 25.1 ns for the start-up at that point before the varactor grew, and its set of testbenches never held the wake. With the tank's resistance extracted, the oscillator did not start there at all.
+
+The pair is now twice as wide on a longer tail at the same typical current, and a smaller bank unit and less varactor keep the band centred (doc/attempts/loop-gain-2 to -4). The start-up, the wake and its first fdiv rise at the slow process, 1.71 V and 85 C are project rows, with the envelope's growth time constant held to at most 2 ns there, and margin rows hold the wake with the coil's resistance 25 % higher. The crossings run the wake testbench.
