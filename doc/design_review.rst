@@ -277,10 +277,10 @@ gain answer.
        and 1.3 V was about 4.3 ns. With the tank's resistance extracted the oscillator did not
        start there at all.
      - serious
-     - The pair is twice as wide (eight instances of 15 um a side) on a tail of twelve 11.5 um
-       legs, so that it draws the same typical current at a lower overdrive. A 4.5 um bank unit and
-       a varactor of 131 um2 a side keep the band centred beside the pair's capacitance
-       (doc/attempts/loop-gain-1 to -4). The startup and wake testbenches print the envelope's
+     - The pair is twice as wide (eight instances of 15 um a side) on a tail of twelve 13 um
+       legs, so that it draws a little less typical current at a lower overdrive. A 4.2 um bank
+       unit and a varactor of 131 um2 a side keep the band centred beside the pair's capacitance,
+       and a guard of 4 counts keeps the held code's room (doc/attempts/loop-gain-1 to -5). The startup and wake testbenches print the envelope's
        growth time constant at every corner, and the crossings run the wake testbench.
      - Rows growth_slow_hot (at most 2 ns), startup_slow_hot, wake_slow_hot and
        wake_fdiv_slow_hot of signoff/dibtank.toml at the slow corner with temp = 85, and
@@ -351,7 +351,9 @@ gain answer.
        on the same tail drew 4.1 to 4.3 mA more, about 29.6 to 29.9 mW at typical against 30 mW.
      - serious
      - A wider pair with a longer tail that keeps the typical current: the core's operating
-       point draws 8.97 mA at typical against 9.07 mA before. More tail current alone was tried
+       point draws 8.38 mA at typical against 9.07 mA before, so the swing that compresses the
+       varactor grows less. The held code's room fell to 17.9 MHz up and 18.7 MHz down at the slow
+       process, and a smaller bank step and a guard of 4 counts keep it over one count. More tail current alone was tried
        and rejected (doc/attempts/loop-gain-1); a boost during start-up was not tried, since
        the margin's swing row needs the gain in the steady state. The power testbench trims
        vtune onto 3.9 GHz.

@@ -76,11 +76,13 @@ The power testbench trims vtune within 0.5 to 1.3 V until the tank runs within 0
 
 ## Calibration
 
-The logic (rtl/dibtank_cal.sv) runs on vaon from a 25 MHz clk_ref. After rst_n is released it asserts hold, so that the PLL parks vtune at 0.9 V, and waits 2 us. It then searches the code from its MSB. Each trial applies the code, waits 4 cycles, counts fdiv rises for 40 cycles (1.6 us, 390 counts at 3.9 GHz) in a ripple counter whose clock is gated by the kit's sky130_fd_sc_hd__dlclkp_1, waits 2 cycles for the ripple, and keeps the trial bit when the count reaches target plus a guard of 5 counts. The search ends on the highest code that runs at or above the target at 0.9 V, so the loop tunes from there toward 1.3 V. A count under half the target raises err. en low during a search discards it through a flop that en sets at once, and the search restarts when en is high again. The code is held through sleep until rst_n. The whole search takes 9.46 us from reset release.
+The logic (rtl/dibtank_cal.sv) runs on vaon from a 25 MHz clk_ref. After rst_n is released it asserts hold, so that the PLL parks vtune at 0.9 V, and waits 2 us. It then searches the code from its MSB. Each trial applies the code, waits 4 cycles, counts fdiv rises for 40 cycles (1.6 us, 390 counts at 3.9 GHz) in a ripple counter whose clock is gated by the kit's sky130_fd_sc_hd__dlclkp_1, waits 2 cycles for the ripple, and keeps the trial bit when the count reaches target plus a guard of 4 counts. The search ends on the highest code that runs at or above the target at 0.9 V, so the loop tunes from there toward 1.3 V. A count under half the target raises err. en low during a search discards it through a flop that en sets at once, and the search restarts when en is high again. The code is held through sleep until rst_n. The whole search takes 9.46 us from reset release.
 
-The guard of 5 counts was chosen by `make held-code` on the extracted macro's transistors. At each process corner it runs the whole macro at the four ends of the supply and temperature range (held_point testbench), repeats the logic's search from those frequencies for every target word from 370 to 410 with both counts that a window can read, and checks each code that the search can end on at the opposite end. The transistors give the room that limits each case (toward 0.5 V for a code calibrated cold and checked hot, toward 1.3 V the other way round), and the other room comes from the model. On the core as landed (run of 2026-12-25 at commit 6ee7e41, capacitance-only extraction) the least room was 22.0 MHz up and 22.5 MHz down, both at the slow process, and the plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md); the first build had left no room down with a guard of 4, so the varactor has 15 instances a side instead of 12 (doc/attempts). The run was repeated on the redrawn core with its lumped resistive extraction (doc/held_code.md, run of 2026-12-26 at commit f90813d with the held-code run's fix for the exit status of its points, doc/failures.md; 288 runs, 17.7 min of wall time and 132 CPU-minutes on 8 cores). Every word is held at every corner, both ways round. The least room is 104.3 MHz up (slow process, calibrated at -40 C and 1.71 V, checked at 85 C and 1.89 V) and 45.6 MHz down (slow process, calibrated at 85 C and 1.71 V, checked at -40 C and 1.89 V), against 115.6 and 49.1 MHz at the typical process and 140.9 and 49.6 MHz at the fast one, and the other room is at least 241 MHz. The model, fitted at each end to the same runs, stands beside the transistors in that record as a comparison only, and its least rooms differ from theirs by up to 21 MHz. The four held rows in CI still sit at the points where the core as landed had its least room, and are met there with at least 64 MHz to spare (Results); the redrawn core's least room down is at another pair of ends (word 372 on code 5), which no row holds yet, an open item in signoff/pending.
+The guard of 4 counts was chosen by `make held-code` on the extracted macro's transistors. At each process corner it runs the whole macro at the four ends of the supply and temperature range (held_point testbench), repeats the logic's search from those frequencies for every target word from 370 to 410 with both counts that a window can read, and checks each code that the search can end on at the opposite end. The transistors give the room that limits each case (toward 0.5 V for a code calibrated cold and checked hot, toward 1.3 V the other way round), and the other room comes from the model. On the core as landed (run of 2026-12-25 at commit 6ee7e41, capacitance-only extraction) the least room was 22.0 MHz up and 22.5 MHz down, both at the slow process, with a guard of 5, and the plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md); the first build had left no room down with a guard of 4, so the varactor grew (doc/attempts). The redrawn core of "The tank's resistance drawn down and extracted" had 104.3 MHz up and 45.6 MHz down (run at commit f90813d).
 
-The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the macro: a fixed capacitance, the four bit capacitances, and a varactor in two straight segments joined at 0.9 V whose change grows with the bank's share of the capacitance. It integrates f = 1/(2 pi sqrt(L C)) into phase on an internal node and drives fdiv as a smooth function of phase/16. The model bench (benches/model.py) fits it at each corner from eleven runs of the whole macro with the extracted core, compares it with those runs, and co-simulates it with the logic through d_cosim (Icarus) for eleven targets from 3.7 to 4.1 GHz. `make model-fit` writes the fitted parameters of each corner to model/fit, from which `make cal` runs. The fits in model/fit were made on 2026-12-26 at commit f7bd43e, with the core's lumped resistive extraction (2.2 min of wall time on 8 cores), and with them `make cal FTARGET=3.9e9` chooses code 5, done 9.46 us after reset release, which holds 3.9 GHz at 0.969 V.
+The core with its loop gain raised swings further, which compresses the varactor's range, and its first form (doc/attempts/loop-gain-4) left 4 of 41 words unheld at the slow process: -1.8 MHz of room down, calibrated at 85 C and 1.89 V and checked at -40 C and 1.71 V (run at commit f3ca3d2). A smaller bank step, a tail a little longer and a guard of 4 counts gave the room back (doc/attempts/loop-gain-5). The last run, on the final core (doc/held_code.md, run of 2026-12-26 at commit cd98231 with the core's lumped resistive extraction, while `make crossings` shared the machine's 8 cores), holds every word at every corner, both ways round. The least room is 17.9 MHz up (slow process, word 408 on code 5, calibrated at -40 C and 1.71 V, checked at 85 C and 1.89 V) and 18.7 MHz down (slow process, word 405 on code 0, calibrated at 85 C and 1.89 V, checked at -40 C and 1.71 V), against 20.5 and 22.7 MHz at the typical process and 39.2 and 31.9 MHz at the fast one. That is under two counts each way, less than the redrawn core had: the room is the price of the loop gain at the hot end of the slow process. The model, fitted at each end to the same runs, stands beside the transistors in that record as a comparison only, and its least rooms differ from theirs by up to 2.6 MHz. The four held rows in CI sit at the slow and typical processes' least-room points of this run, each failing once its code has less than one count of room left for its word (Results).
+
+The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the macro: a fixed capacitance, the four bit capacitances, and a varactor in two straight segments joined at 0.9 V whose change grows with the bank's share of the capacitance. It integrates f = 1/(2 pi sqrt(L C)) into phase on an internal node and drives fdiv as a smooth function of phase/16. The model bench (benches/model.py) fits it at each corner from eleven runs of the whole macro with the extracted core, compares it with those runs, and co-simulates it with the logic through d_cosim (Icarus) for eleven targets from 3.7 to 4.1 GHz. `make model-fit` writes the fitted parameters of each corner to model/fit, from which `make cal` runs. The fits in model/fit were made on 2026-12-26 at commit cd98231, with the core's lumped resistive extraction (while other runs shared the machine, so no wall time is given), and with them `make cal FTARGET=3.9e9` chooses code 7, done 9.46 us after reset release, which holds 3.9 GHz at 0.984 V.
 
 ## Drawn core
 
@@ -204,7 +206,7 @@ signoff checks no current density, so the layout script records the places on th
 | core supply | tp exit on met5 | met5 | 4.000 | 40.68 | 6.00 | +578 | ok |
 | core supply | tn exit on met5 | met5 | 4.000 | 40.68 | 6.00 | +578 | ok |
 
-The table is the output of `make current-paths` on the layout of commit f3ca3d2 (2026-12-26): 66 of 66 places within their rating. The pair's eight instances a side each have a drain riser, so the current of a side's half shares four risers. The most core current that a testbench read is 10.3 mA (swing testbench at code 15, fast process with high R and C, 85 C, in the corner crossings).
+The table is the output of `make current-paths` on the layout of commit f3ca3d2 (2026-12-26): 66 of 66 places within their rating. The pair's eight instances a side each have a drain riser, so the current of a side's half shares four risers. The most core current that a testbench read is 9.6 mA (swing testbench at code 15, fast process with high R and C, 85 C, in the corner crossings).
 
 ## Pins
 
@@ -221,17 +223,17 @@ The table is the output of `make current-paths` on the layout of commit f3ca3d2 
 
 ## Device stress
 
-At the fast corner (ff, 1.89 V, 85 C) the stress testbench reads the peak device voltages below, over codes 0 and 15 at 0.5 and 1.3 V tuning and at a lock point (code 8 at 1.1 V), where the loop settles in ordinary use. The bank switch's, the varactor's and the pair's peaks over the band corners are above the kit's 1.95 V rating of the 1.8 V devices, and so are the switch's and the pair's at the lock point. The specification fixes the switch bias at vaon and the tank's DC level at 0 V, so this stands as an open item.
+At the fast corner (ff, 1.89 V, 85 C) the stress testbench reads the peak device voltages below, over codes 0 and 15 at 0.5 and 1.3 V tuning and at a lock point (code 8 at 1.1 V), where the loop settles in ordinary use. The bank switch's, the varactor's and the pair's peaks over the band corners are above the kit's 1.95 V rating of the 1.8 V devices, and so are the switch's and the pair's source to gate and drain at the lock point. The specification fixes the switch bias at vaon and the tank's DC level at 0 V, so this stands as an open item.
 
 | Device | Voltage | Peak over the band corners (V) | At the lock point (V) | Redrawn core before the loop gain: band corners / lock point (V) | Core as landed, capacitance only: band corners / lock point (V) |
 |---|---|---|---|---|---|
-| bank switch, off | gate to drain | 2.70 | 2.60 | 2.69 / 2.39 | 2.92 / 2.75 |
-| varactor | gate oxide | 2.11 | 1.85 | 1.91 / 1.60 | 2.20 / 1.89 |
-| pair | source to gate | 2.27 | 2.02 | 2.36 / 1.96 | 2.75 / 2.32 |
-| pair | gate to drain | 2.05 | 1.76 | 1.83 / 1.17 | 2.41 / 1.87 |
-| pair | source to drain | 2.27 | 2.03 | 2.36 / 1.96 | 2.76 / 2.32 |
+| bank switch, off | gate to drain | 2.64 | 2.56 | 2.69 / 2.39 | 2.92 / 2.75 |
+| varactor | gate oxide | 2.08 | 1.83 | 1.91 / 1.60 | 2.20 / 1.89 |
+| pair | source to gate | 2.20 | 1.98 | 2.36 / 1.96 | 2.75 / 2.32 |
+| pair | gate to drain | 1.99 | 1.72 | 1.83 / 1.17 | 2.41 / 1.87 |
+| pair | source to drain | 2.21 | 1.98 | 2.36 / 1.96 | 2.76 / 2.32 |
 
-These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the core's lumped resistive extraction, recorded by `make stress` in doc/runs/stress.txt (run of 2026-12-26 at commit f3ca3d2, the core with its loop gain raised). The switch's and the pair's peaks are at code 0 and 0.5 V, where the tank swings 2.05 V, and the varactor's at code 0 and 1.3 V (values of each case read from the same run's waveforms). The wider pair swings the tank further at the fast corner, which raised every peak but the pair's source to gate; before the loop gain was raised, code 15 at 1.3 V did not start there, so its case added no peak. The last two columns are the records made on the redrawn core at commit f90813d and on the core as landed. The testbench has no row, so `signoff run` leaves it out.
+These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the core's lumped resistive extraction, recorded by `make stress` in doc/runs/stress.txt (run of 2026-12-26 at commit cd98231, the core with its loop gain raised). The switch's and the pair's peaks are at code 0 and 0.5 V, where the tank swings 1.99 V, and the varactor's at code 0 and 1.3 V (values of each case read from the same run's waveforms). The wider pair swings the tank further at the fast corner, which raised the switch's, the varactor's and the pair's gate-to-drain peaks; before the loop gain was raised, code 15 at 1.3 V did not start there, so its case added no peak. The last two columns are the records made on the redrawn core at commit f90813d and on the core as landed. The testbench has no row, so `signoff run` leaves it out.
 
 ## Sign-off
 
@@ -269,11 +271,12 @@ The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, n
 
 ## Corner crossings
 
-`make crossings` was rerun on the core with its loop gain raised, with the core's lumped resistive extraction, on 2026-12-26 at commit f3ca3d2: its 88 runs by `make crossing-runs -j 8`, while `make held-code` shared the machine's 8 cores (so no wall time is given), then crossings/table.py, which wrote doc/crossings.md. The wake testbench is now in its set, pinned like the start-up to the crossing's own temperature and run with the coil's own resistance. Every run ended and every figure met every row that names it, 0 misses:
+`make crossings` was rerun on the final core, with the core's lumped resistive extraction, on 2026-12-26 at commit cd98231: its 88 runs by `make crossing-runs -j 6`, while `make held-code` shared the machine's 8 cores (so no wall time is given), then crossings/table.py, which wrote doc/crossings.md. The wake testbench is now in its set, pinned like the start-up to the crossing's own temperature and run with the coil's own resistance. Every run ended, and one figure misses:
 
-- The start-up at code 15 and 1.3 V takes 5.0 to 11.8 ns, the longest at the slow process, 1.71 V and 85 C, where the envelope's growth time constant is 0.80 ns; the wake after a 60 ns sleep takes 5.2 to 10.7 ns and its first fdiv rise comes 14.7 to 23.2 ns after en, the latest at the fast process with high R and C, where the isolation's timer is slowest.
-- The code 15 swing at 0.9 V is 1.25 to 1.70 V and the code 0 swing 1.60 to 1.92 V. The most core current that the swing testbench read is 10.3 mA (code 15, fast process with high R and C, 85 C).
-- Code 8 at 0.9 V runs at 3.722 to 4.017 GHz, inside the 3.7 to 4.1 GHz that the band-centre row holds at the typical corner; the redrawn core before the loop gain read 3.640 and 3.628 GHz at the two hot crossings. The lowest setting reads at most 3.598 GHz and the highest at least 4.256 GHz.
+- The lowest setting (code 15 at 1.3 V) reads 3.672 GHz at the slow process with low R and C (1.71 V, -40 C), over the 3.65 GHz that the coverage row holds at signoff's three corners, where it reads at most 3.50 GHz. The low MIM capacitance of that crossing and the smaller bank step that keeps the held code's room (doc/attempts/loop-gain-5) raise the band's bottom together; the 3.70 GHz target is still reached there, with 28 MHz to spare instead of the row's 50. It stands in signoff/pending.
+- The start-up at code 15 and 1.3 V takes 5.1 to 10.7 ns, the longest at the slow process, 1.71 V and 85 C, where the envelope's growth time constant is 0.86 ns (1.14 ns at most, at the fast process with high R and C); the wake after a 60 ns sleep takes 5.2 to 10.5 ns and its first fdiv rise comes 13.8 to 23.1 ns after en.
+- The code 15 swing at 0.9 V is 1.25 to 1.69 V and the code 0 swing 1.53 to 1.86 V. The most core current that the swing testbench read is 9.6 mA (code 15, fast process with high R and C, 85 C).
+- Code 8 at 0.9 V runs at 3.782 to 4.085 GHz, inside the 3.7 to 4.1 GHz that the band-centre row holds at the typical corner; the redrawn core before the loop gain read 3.640 and 3.628 GHz at the two hot crossings. The highest setting reads at least 4.293 GHz.
 - The blocks outside the core met their rows at every crossing: the headers' sleep current, the buffer's bias loop, the isolation after a 5 ns sleep, the prescaler alone at 3.0 and 4.9 GHz, and the chain's division by 16.
 
 ## Open items

@@ -103,4 +103,8 @@ The stress testbench probed bit 0's bank plates by their names in the capacitanc
 
 A review ran the landed macro at the slow process, 1.71 V and 85 C, which is inside the specification's range but not one of signoff's three corners (its slow corner is cold). There, on the capacitance-only extraction, the wake after a 60 ns sleep reached 10 % of its final swing at 34.4 ns and its first fdiv rise came at 35.2 ns, against 30 ns, and the start-up took 28.9 ns (design review, Y1). The envelope grew cleanly, with a time constant near 4.3 ns, so the cause was the oscillator's small-signal margin at code 15 and 1.3 V, where the tank's capacitance is largest and its loss conductance highest: the pair's transconductance was only about 1.2 times the tank's loss. The pair ran at 0.65 V of overdrive there, so more tail current bought little (doc/attempts/loop-gain-1). `make crossings` had read 25.1 ns for the start-up at that point before the varactor grew, and its set of testbenches never held the wake. With the tank's resistance extracted, the oscillator did not start there at all.
 
-The pair is now twice as wide on a longer tail at the same typical current, and a smaller bank unit and less varactor keep the band centred (doc/attempts/loop-gain-2 to -4). The start-up, the wake and its first fdiv rise at the slow process, 1.71 V and 85 C are project rows, with the envelope's growth time constant held to at most 2 ns there, and margin rows hold the wake with the coil's resistance 25 % higher. The crossings run the wake testbench.
+The pair is now twice as wide on a longer tail at a little less typical current, a smaller bank unit and less varactor keep the band centred, and a guard of 4 counts keeps the held code's room, which the stronger pair's larger swing had taken (doc/attempts/loop-gain-2 to -5). The start-up, the wake and its first fdiv rise at the slow process, 1.71 V and 85 C are project rows, with the envelope's growth time constant held to at most 2 ns there, and margin rows hold the wake with the coil's resistance 25 % higher. The crossings run the wake testbench.
+
+## The stronger pair took the held code's room
+
+The first form of the core with its loop gain raised (doc/attempts/loop-gain-4) met every row at the hot end of the slow process, but `make held-code` on it found 4 of 41 target words that the held code no longer held at the slow process, calibrated at 85 C and 1.89 V and checked at -40 C and 1.71 V (least room -1.8 MHz, run at commit f3ca3d2). The wider pair swings the tank further, over more of the varactor's curve, so that the varactor's range toward 1.3 V shrank against the drift between the two ends, and the design had less varactor as well. The held rows in CI did not see it, since they still sat at the redrawn core's least-room points. A smaller bank step, a tail a little longer and a guard of 4 counts gave the room back (doc/attempts/loop-gain-5), and the held rows moved to the new run's least-room points.

@@ -24,4 +24,4 @@ As attempt 3: `make layout extract`, `signoff run signoff/core.toml --only drc,l
 
 ## Result
 
-Kept. The band is centred again (code 8 at 3.859 GHz against 3.800 on the redrawn core), and the wake with the coil a quarter more resistive comes within 30 ns with its first fdiv rise 5.3 ns inside the limit. Less varactor means less tuning range for each code, so the held code was run again on this core (doc/held_code.md).
+Kept for the band and the loop gain, but not on its own. The band is centred again (code 8 at 3.859 GHz against 3.800 on the redrawn core), and the wake with the coil a quarter more resistive comes within 30 ns with its first fdiv rise 5.3 ns inside the limit. But `make held-code` on this core (commit f3ca3d2, 2026-12-26) found 4 of 41 target words at the slow process that the held code no longer holds: calibrated at 85 C and 1.89 V, checked at -40 C and 1.71 V, the least room down was -1.8 MHz (word 392 on code 2), and 1.5 MHz at the typical process, against 45.6 MHz on the redrawn core. Its points give the cause at code 2 at the slow process: the drift between the two ends is 183 MHz at 0.9 V, the range toward 1.3 V at the cold end 277 MHz and the step to code 3 at the hot end 47 MHz. The stronger pair's larger swing compresses the varactor's range, and less varactor shortens it further. Attempt 5 gives the room back.
