@@ -74,6 +74,22 @@ The tank's resistance leaves the oscillator at code 15 short of loop gain. At 1.
 
 The power testbench trims vtune within 0.5 to 1.3 V until the tank runs within 0.5% of 3.9 GHz on 20 ns search runs, and steps to the neighbouring code when its own can't reach it. It then measures the 40 ns run at that setting, and gives no figure unless the tank runs within 1% of 3.9 GHz there. In this run it ended on code 7 at 0.841 V and read 20.6 mW at 3.898 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. Both come from the macro with the core's lumped resistive extraction, so the tank's Q includes its wiring and gate resistance: a loaded Q of 7.63 and a noise factor of 5.01 at 3.804 GHz in this run. The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the core's lumped extraction at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The held-code rows come from the held_point testbench, which starts the whole macro on a 50 mV kick and times the tank over 12 to 22 ns, and they sit at the ends of the supply and temperature range where the held-code run on the landed core found the least room (Calibration). The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself. The planted faults (a TSPC output on its clock, a strict compare in the logic, and the core's last code pin on code2) were each caught, by presc_low_ratio, logic_bench and cal_targets. The datasheet (doc/datasheet.md) was generated from this run.
 
+## Loop gain
+
+A review ran the macro at the slow process, 1.71 V and 85 C, inside the specification's range but not one of signoff's corners (its slow corner is cold), and found the wake after a 60 ns sleep at 34.4 ns on the core as landed; with the tank's resistance extracted, the redrawn core did not start there at all. Code 15 at 1.3 V is the weakest point: the tank's capacitance is largest, so its loss conductance through the coil is highest and the envelope grows slowest. A small-signal AC run of the macro at its operating point there (doc/attempts/loop-gain-1) read a net loss of +0.65 mS across the tank, with the pair at 0.65 V of overdrive, where more current buys little transconductance.
+
+The change (doc/attempts/loop-gain-1 to -5):
+
+- The pair is twice as wide, eight instances of 15 um a side in two ABBA groups, on twelve tail legs of 13 um instead of 6 um, so that it runs at a lower overdrive on a little less current: the core's operating point draws 8.38 mA at typical and 11.54 mA at the fast corner, against 9.07 and 12.17 mA before (DC runs of the core and its tank at code 5 and 0.9 V).
+- The bank's unit MIM is 4.2 um square instead of 5.3 um and each side's varactor 131 um2 instead of 150 um2, so that the band stays centred beside the wider pair's capacitance.
+- The stronger pair's larger swing compressed the varactor's range and took the held code's room, so the smaller step and a guard of 4 counts instead of 5 give it back (Calibration).
+- The tank cell holds the route's allowance, 0.1 ohm a side between each tank pin and the coil, in every testbench, and a coil_scale parameter for the coil's own resistance, which the margin rows raise by 25 %, since a metal coil gains about 23 % from 27 to 85 C. The datasheet states the allowance for the integrator's route.
+- The startup and wake testbenches print the time constant of the envelope's growth, fitted between 1 % and 10 % of the final swing, at every corner.
+
+A boost of the tail current only while the tank grows was not tried: more current bought little gain at this overdrive, and the margin's swing row needs the gain in the steady state.
+
+LOOPGAIN_TABLE
+
 ## Calibration
 
 The logic (rtl/dibtank_cal.sv) runs on vaon from a 25 MHz clk_ref. After rst_n is released it asserts hold, so that the PLL parks vtune at 0.9 V, and waits 2 us. It then searches the code from its MSB. Each trial applies the code, waits 4 cycles, counts fdiv rises for 40 cycles (1.6 us, 390 counts at 3.9 GHz) in a ripple counter whose clock is gated by the kit's sky130_fd_sc_hd__dlclkp_1, waits 2 cycles for the ripple, and keeps the trial bit when the count reaches target plus a guard of 4 counts. The search ends on the highest code that runs at or above the target at 0.9 V, so the loop tunes from there toward 1.3 V. A count under half the target raises err. en low during a search discards it through a flop that en sets at once, and the search restarts when en is high again. The code is held through sleep until rst_n. The whole search takes 9.46 us from reset release.
@@ -97,14 +113,14 @@ The tank's branches are drawn for radio frequency, since their resistance is in 
 
 signoff/core.toml extracts the core with resistance as well as capacitance (parasitics = "rc") and is the reference for the tank's loss. Its tank_loss testbench reads that extraction as a resistor network (dibtank.netlist) and gives the resistance from each tank pin to each branch, all fingers together. Magic lumps a gate finger's poly and a diffusion column's contacts into resistors that read higher than the distributed values, so these are Magic's figures, which is what the sign-off simulates. Magic's resistance does not depend on the corner, so the testbench runs once.
 
-| Branch, a side (ohm) | Landed core | Redrawn core | Row |
-|---|---|---|---|
-| tank pin to the varactor gates | 2.73 | 1.01 | at most 1.2 |
-| tank pin to the pair's gates | 55.7 | 27.7 | at most 33 |
-| tank pin to the bank's MIM top plates | 0.37 | 0.21 | at most 0.25 |
-| tp side's varactor sources and drains to the tn side's, through vtune | 2.39 | 1.83 | at most 2.2 |
+| Branch, a side (ohm) | Landed core | Redrawn core | Final core | Row |
+|---|---|---|---|---|
+| tank pin to the varactor gates | 2.73 | 1.01 | 1.14 | at most 1.2 |
+| tank pin to the pair's gates | 55.7 | 27.7 | 14.2 | at most 33 |
+| tank pin to the bank's MIM top plates | 0.37 | 0.21 | 0.23 | at most 0.25 |
+| tp side's varactor sources and drains to the tn side's, through vtune | 2.39 | 1.83 | 2.07 | at most 2.2 |
 
-The landed core's figures come from its resistive extraction at commit 40a3853, read by the same code. Each bank unit also reaches its switch through about 8 ohm on the tp side and 11 ohm on the tn side, nearly all of it in the switch's diffusion contacts, which is now the largest loss after the coil at code 15 (doc/failures.md).
+The landed core's figures come from its resistive extraction at commit 40a3853, read by the same code, the redrawn core's from the CI run at commit f90813d, and the final core's from the CI run at commit c34f864. The final core's pair has twice the fingers, which halves its gate branch; its varactor has five rows a side instead of six, which raises its branch and the cross through vtune a little (Loop gain). Each bank unit also reaches its switch through about 8 ohm on the tp side and 11 ohm on the tn side, nearly all of it in the switch's diffusion contacts, which is now the largest loss after the coil at code 15 (doc/failures.md).
 
 A resistive run of the core takes several times a capacitive one, and a reduction that kept every mesh point of the tank's nets still took about two and a half times as long in the macro's testbenches (timed span runs during the redraw, not kept as a record). So the macro's testbenches take the core's resistive extraction lumped by `make extract` (dibtank.netlist):
 
@@ -115,21 +131,21 @@ A resistive run of the core takes several times a capacitive one, and a reductio
 
 This leaves 2,692 of 19,216 resistors, 569 of 2,725 nodes, 265 of 752 devices and 1,701 of 7,230 capacitors. The last two steps change nothing but the run time: the start-up testbench at the typical corner, run alone by ngspice on the netlist before and after them (2026-12-26), read the same envelope within 1 % and the same frequency within 0.02 %, in 27 s of CPU against 76 s. signoff/core.toml compares the two extractions: its core_swing testbench runs codes 0 and 15 at 0.9 V on both at the slow corner, taking the lumped one from the file that signoff/dibtank.toml gives the macro's testbenches, and the lumped one's swing must lie within 10 % of the full one's at -40 C, where both oscillate. Code 15 sits near the edge of oscillation there, and the lumped extraction reads high (figures below), so the binding swing rows are judged on the full extraction in signoff/core.toml.
 
-These figures come from `signoff run signoff/core.toml` in the CI run of 2026-12-26 at commit f90813d (verdict SIGNOFF OPEN, both misses listed in signoff/pending), on the core's full resistive extraction with its tank and the buffers' load, at the slow process and 1.71 V. The lumped figures are the same bench's runs of the lumped extraction.
+These figures come from `signoff run signoff/core.toml` in the CI run of 2026-12-26 at commit c34f864 (verdict SIGNOFF PASS), on the core's full resistive extraction with its tank and the buffers' load, at the slow process and 1.71 V. The lumped figures are the same bench's runs of the lumped extraction.
 
 | Figure | Limit | -40 C | 85 C |
 |---|---|---|---|
-| swing at code 0, 0.9 V (V) | at least 0.8 | 1.565 | 1.375 |
-| swing at code 15, 0.9 V (V) | at least 0.8 | 0.782, missed | 0.0004, does not start |
-| start-up at code 15, 1.3 V (ns) | at most 30 | | does not start by 45 ns |
-| lumped extraction's swing against the full one's, code 0 / code 15 (%) | within 10 | +2.0 / +7.6 | |
+| swing at code 0, 0.9 V (V) | at least 0.8 | 1.579 | 1.439 |
+| swing at code 15, 0.9 V (V) | at least 0.8 | 1.298 | 1.169 |
+| start-up at code 15, 1.3 V (ns) | at most 30 | | 11.50 |
+| lumped extraction's swing against the full one's, code 0 / code 15 (%) | within 10 | +6.7 / +8.3 | |
 
 | Figure | Value |
 |---|---|
-| area (um2) | 18670 |
-| extracted wiring capacitance, all nets (fF) | 1356 |
+| area (um2) | 19213 |
+| extracted wiring capacitance, all nets (fF) | 1375 |
 
-The tank's resistance leaves code 15 without enough loop gain at the slow process: the oscillator keeps 0.78 V at -40 C and does not start at 85 C. The redraw halved the branches' resistance, and what remains at code 15 is the loop gain itself, with the coil and the switches' contacts as the largest losses (doc/attempts/tank-loss-1 to -3). These rows stand in signoff/pending for the change that raises the loop gain.
+On the redrawn core (CI run at commit f90813d) the tank's resistance left code 15 without enough loop gain at the slow process: the oscillator kept 0.78 V at -40 C and did not start at 85 C. The wider pair of the final core (Loop gain) meets both rows with at least 46 % to spare. The lumped extraction reads the code 15 swing 8.3 % above the full one's, inside the 10 % that its row allows but nearer to it than the redrawn core's 7.6 %.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
@@ -281,4 +297,4 @@ The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, n
 
 ## Open items
 
-Every unmet row and every open item stands in signoff/pending with its reason. With the tank's resistance in every testbench, the oscillator at code 15 has too little loop gain at the slow process: on the core's full resistive extraction at 0.9 V it swings 0.78 V at -40 C against 0.8 V and does not start at 85 C, and at 1.3 V the macro does not start at any of signoff's three corners. So the code 15 swing rows, the core's own start-up row at 85 C, the lowest setting, and the start-up and wake rows at every corner with the buffers', fdiv's and the short sleep's rows that follow them are missed or have no figure. The same loop gain sets the misses at the crossings outside signoff's corners (Corner crossings). They wait for the change that raises the loop gain, which also brings the rows at the hot end of the slow process and the margin rows (Y1, Z3 and Z4 of the design review). The other open items are the device voltages above the kit's rating (Device stress), the converter case that only `make crossings` holds, the review's findings on the out-of-band flag, the start-up charge, the bank's settling and the make targets' defaults, the held rows, which still sit where the core as landed had its least room (Calibration), the blocks other than the core, which are not drawn yet, the assembly with its abstract, and the quadrature mode. The three attempts at the tank's loss, the three at the pushing row and the two at the held code's room are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the reviews with the runs that cover them in doc/design_review.rst.
+Every unmet row and every open item stands in signoff/pending with its reason. The oscillator's loop gain at code 15 was raised (Loop gain), so the code 15 swing, the start-up, the wake and the rows that follow them are met at every corner and at the slow process, 1.71 V and 85 C, and the rows that waited for it have left the list. What remains: the device voltages above the kit's rating (Device stress), which the larger swing raised; the lowest setting at one crossing that signoff's corners do not reach (Corner crossings); the converter case that only `make crossings` holds; the review's findings on the out-of-band flag, the start-up charge, the bank's settling and the make targets' defaults; the blocks other than the core, which are not drawn yet; the assembly with its abstract; and the quadrature mode. The five attempts at the loop gain, the three at the tank's loss, the three at the pushing row and the two at the held code's room are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the reviews with the runs that cover them in doc/design_review.rst.
