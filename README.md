@@ -29,50 +29,57 @@ The isolation gate is the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on vaon. It
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-26 at commit f90813d (`signoff run signoff/dibtank.toml` in `.ci/run` on a clean clone, verdict SIGNOFF OPEN: every item that failed stands in signoff/pending). The core is simulated from its resistive extraction with the tank's nets lumped (Drawn core), and the other blocks from their schematics with estimated wire loads. The Netlist column says which: "lumped rc" is the whole macro with the core's lumped resistive extraction, "schematic" a block alone with no core, and "RTL" or "routed" the logic. signoff's own table labels the macro's rows "met on the schematic" because some blocks of the deck have no layout; the run's netlist holds the extracted core. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv. A row the run left without a figure reads "no figure", with what the testbench saw.
+Every figure below is from the CI run of 2026-12-26 at commit c34f864 (`signoff run signoff/dibtank.toml` in `.ci/run` on a clean clone). All 42 rows were met; that run's verdict was SIGNOFF FAIL only because the patch of one planted fault no longer applied to the changed top level. Commit 5ad3d0e mends that patch without touching a circuit or a testbench, and its CI run read SIGNOFF PASS with the same figures (Sign-off). The core is simulated from its resistive extraction with the tank's nets lumped (Drawn core), and the other blocks from their schematics with estimated wire loads. The Netlist column says which: "lumped rc" is the whole macro with the core's lumped resistive extraction, "schematic" a block alone with no core, and "RTL" or "routed" the logic. signoff's own table labels the macro's rows "met on the schematic" because some blocks of the deck have no layout; the run's netlist holds the extracted core. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv. A row the run left without a figure reads "no figure", with what the testbench saw.
 
 | Row | Limit | Netlist | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| lowest setting, code 15 at 1.3 V (GHz) | at most 3.65 | lumped rc | no figure: 10 fdiv edges after 15 ns | no figure: 0 edges | no figure: 4 edges |
-| highest setting, code 0 at 0.5 V (GHz) | at least 4.15 | lumped rc | 4.459 | 4.504 | 4.471 |
-| highest setting under mismatch, 8 samples (GHz) | at least 4.15 | lumped rc | 4.459 to 4.460 | | |
-| lowest setting at -40 C, edge of the 3.70 GHz target (GHz) | at most 3.69 | lumped rc | | | 3.379 |
-| highest setting at 85 C and 1.89 V, edge of the 4.10 GHz target (GHz) | at least 4.11 | lumped rc | | 4.438 | |
-| code 8 at 0.9 V (GHz) | 3.7 to 4.1 | lumped rc | 3.800 | | |
+| lowest setting, code 15 at 1.3 V (GHz) | at most 3.65 | lumped rc | 3.502 | 3.491 | 3.528 |
+| highest setting, code 0 at 0.5 V (GHz) | at least 4.15 | lumped rc | 4.330 | 4.417 | 4.283 |
+| highest setting under mismatch, 8 samples (GHz) | at least 4.15 | lumped rc | 4.329 to 4.330 | | |
+| lowest setting at -40 C and 1.89 V, edge of the 3.70 GHz target (GHz) | at most 3.69 | lumped rc | | | 3.627 |
+| highest setting at 85 C and 1.89 V, edge of the 4.10 GHz target (GHz) | at least 4.11 | lumped rc | | 4.308 | |
+| code 8 at 0.9 V (GHz) | 3.7 to 4.1 | lumped rc | 3.920 | | |
 | tank over fdiv frequency, code 8 at 0.9 V | 15.9 to 16.1 | lumped rc | 16.00 | 16.00 | 16.00 |
-| start-up to 10% of final swing (ns) | at most 30 | lumped rc | no figure: does not start, 9 mV at 45 ns | no figure: 2 mV | no figure: 3 mV |
-| start-up under mismatch, 8 samples (ns) | at most 30 | lumped rc | no figure: does not start, 7 to 15 mV at 45 ns | | |
-| wake after 60 ns sleep to 10% of final swing (ns) | at most 30 | lumped rc | no figure: does not restart, 56 mV 70 ns after the wake | no figure: 0.4 mV | no figure: 10 mV |
-| buffer outputs within 10% of each rail after wake (ns) | at most 30 | lumped rc | no figure | no figure | no figure |
-| first fdiv rise after wake (ns) | at most 30 | lumped rc | no figure | no figure | no figure |
-| fdiv while asleep (mV) | at most 100 | lumped rc | 0.007 | 0.155 | 0.005 |
-| differential swing, code 0 at 0.9 V (V) | at least 0.8 | lumped rc | | 1.596 (-40 C), 1.409 (85 C) | |
-| differential swing, code 15 at 0.9 V (V) | at least 0.8 | lumped rc | | 0.841 (-40 C), 0.001 (85 C), missed | |
-| active power near 3.9 GHz, vtune trimmed (mW) | at most 30 | lumped rc | 20.6 | | |
+| start-up to 10% of final swing (ns) | at most 30 | lumped rc | 6.01 | 9.55 | 5.65 |
+| start-up under mismatch, 8 samples (ns) | at most 30 | lumped rc | 5.73 to 6.13 | | |
+| wake after 60 ns sleep to 10% of final swing (ns) | at most 30 | lumped rc | 6.01 | 8.20 | 5.90 |
+| buffer outputs within 10% of each rail after wake (ns) | at most 30 | lumped rc | 3.89 | 6.36 | 3.63 |
+| first fdiv rise after wake (ns) | at most 30 | lumped rc | 15.74 | 18.61 | 14.58 |
+| fdiv while asleep (mV) | at most 100 | lumped rc | 0.032 | 0.154 | 0.048 |
+| differential swing, code 0 at 0.9 V (V) | at least 0.8 | lumped rc | | 1.685 (-40 C), 1.534 (85 C) | |
+| differential swing, code 15 at 0.9 V (V) | at least 0.8 | lumped rc | | 1.405 (-40 C), 1.254 (85 C) | |
+| active power near 3.9 GHz, vtune trimmed (mW) | at most 30 | lumped rc | 19.99 | | |
 | sleep current from vdd (uA) | at most 2 | lumped rc | | | 0.0067 |
 | buffer bias loop phase margin, buffer alone (deg) | at least 45 | schematic | 81.2 | 76.6 | 89.1 |
-| isolation release after a 5 ns sleep (ns) | at least 10 | lumped rc | no figure: the tank does not restart, 40 mV at the record's end | no figure: 0.4 mV | no figure: 8 mV |
-| fdiv edges before that release | 0 | lumped rc | no figure | no figure | no figure |
+| isolation release after a 5 ns sleep (ns) | at least 10 | lumped rc | 13.73 | 16.35 | 12.23 |
+| fdiv edges before that release | 0 | lumped rc | 0 | 0 | 0 |
 | prescaler alone, input over fdiv frequency at 3.0 and 4.9 GHz | 15.9 to 16.1 | schematic | 16.00 | 16.00 | 16.00 |
 | prescaler alone at 4.9 GHz under mismatch, 8 samples | 15.9 to 16.1 | schematic | 16.00 | | |
-| phase noise at 1 MHz, estimate from .noise and loaded Q (dBc/Hz) | at most -112, stretch | lumped rc | -119.2 | | |
-| frequency pushing (MHz/V) | at most 150, stretch | lumped rc | 40.3 | | |
-| held code, target word 409 on code 1: code 1 at 1.3 V, -40 C and 1.71 V (GHz) | at most 4.08 | lumped rc | | 3.909 | |
-| held code, target word 408 on code 4: code 4 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.09 | lumped rc | | 4.154 | |
-| held code, target word 383 on code 6: code 6 at 1.3 V, -40 C and 1.89 V (GHz) | at most 3.82 | lumped rc | 3.679 | | |
-| held code, target word 405 on code 5: code 5 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.06 | lumped rc | 4.131 | | |
-| model against the macro, worst of codes 0, 7 and 15 at 0.9 V (%) | at most 1 | model, fitted on lumped rc | 0.209 | 0.308 | 0.182 |
+| phase noise at 1 MHz, estimate from .noise and loaded Q (dBc/Hz) | at most -112, stretch | lumped rc | -120.2 | | |
+| frequency pushing (MHz/V) | at most 150, stretch | lumped rc | 146.4 | | |
+| growth time constant of the start-up's envelope, code 15 at 1.3 V, slow process, 1.71 V, 85 C (ns) | at most 2 | lumped rc | | 0.859 | |
+| start-up there (ns) | at most 30 | lumped rc | | 10.65 | |
+| wake after 60 ns sleep there (ns) | at most 30 | lumped rc | | 10.47 | |
+| first fdiv rise after that wake (ns) | at most 30 | lumped rc | | 23.08 | |
+| wake there, coil's resistance 25% higher (ns) | at most 30 | lumped rc | | 15.44 | |
+| first fdiv rise after that wake (ns) | at most 30 | lumped rc | | 19.72 | |
+| code 15 swing at 0.9 V there, coil's resistance 25% higher (V) | at least 0.8 | lumped rc | | 1.056 | |
+| held code, target word 405 on code 0: code 0 at 1.3 V, -40 C and 1.71 V (GHz) | at most 4.04 | lumped rc | | 4.031 | |
+| held code, target word 408 on code 5: code 5 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.09 | lumped rc | | 4.098 | |
+| held code, target word 401 on code 1: code 1 at 1.3 V, -40 C and 1.71 V (GHz) | at most 4.00 | lumped rc | 3.987 | | |
+| held code, target word 402 on code 7: code 7 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.03 | lumped rc | 4.041 | | |
+| model against the macro, worst of codes 0, 7 and 15 at 0.9 V (%) | at most 1 | model, fitted on lumped rc | 0.037 | 0.116 | 0.014 |
 | targets from 3.7 to 4.1 GHz held by the calibrated code within 0.5 to 1.3 V (of 11) | at least 10 | model with RTL | 11 | 11 | 11 |
 | reset release to done, worst of the 11 targets (us) | at most 10 | model with RTL | 9.46 | 9.46 | 9.46 |
 | logic testbench failures | 0 | RTL | 0 | | |
 | outputs unknown after reset, Icarus reset test | 0 | RTL | 0 | | |
-| setup slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | routed | 1.127 | | |
-| hold slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | routed | 0.095 | | |
+| setup slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | routed | 0.330 | | |
+| hold slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | routed | 0.178 | | |
 | routing and antenna violations of the stock flow | 0 | routed | 0 | | |
 
-The tank's resistance leaves the oscillator at code 15 short of loop gain. At 1.3 V, where the varactor adds most capacitance, it does not start at any of the three corners: the start-up testbench's envelope grows from the 1 mV kick to only 9 mV by 45 ns at the typical corner, so the lowest setting, the start-up, the wake and every row that follows the wake (buffers, fdiv, the isolation's release) have no figure. At 0.9 V and the slow process it keeps 0.84 V at -40 C and does not start at 85 C. These rows stand in signoff/pending with their best figures, for the change that raises the loop gain. Code 15 at 1.3 V does start at the fast process, 1.89 V and -40 C (the band-edge row, 3.379 GHz), and the model bench still times it from the ring of its 50 mV kick, which does not need the tank to grow.
+The oscillator at code 15 now has loop gain to spare at every corner (Loop gain). The startup testbench prints the growth time constant of its envelope at each corner: 0.663 ns at the typical corner, 0.608 ns at the slow corner and 0.713 ns at the fast corner, and 0.859 ns at the slow process, 1.71 V and 85 C, where its row holds it. The wake testbench there reads 1.184 ns, and 1.861 ns with the coil's resistance 25 % higher. The frequency pushing rose from 40.3 to 146.4 MHz/V, under its stretch limit by 2 %: the wider pair's larger swing moves with the supply, and the varactor turns that into frequency. The phase noise estimate is 1.0 dB better than before.
 
-The power testbench trims vtune within 0.5 to 1.3 V until the tank runs within 0.5% of 3.9 GHz on 20 ns search runs, and steps to the neighbouring code when its own can't reach it. It then measures the 40 ns run at that setting, and gives no figure unless the tank runs within 1% of 3.9 GHz there. In this run it ended on code 7 at 0.841 V and read 20.6 mW at 3.898 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. Both come from the macro with the core's lumped resistive extraction, so the tank's Q includes its wiring and gate resistance: a loaded Q of 7.63 and a noise factor of 5.01 at 3.804 GHz in this run. The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the core's lumped extraction at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The held-code rows come from the held_point testbench, which starts the whole macro on a 50 mV kick and times the tank over 12 to 22 ns, and they sit at the ends of the supply and temperature range where the held-code run on the landed core found the least room (Calibration). The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself. The planted faults (a TSPC output on its clock, a strict compare in the logic, and the core's last code pin on code2) were each caught, by presc_low_ratio, logic_bench and cal_targets. The datasheet (doc/datasheet.md) was generated from this run.
+The power testbench trims vtune within 0.5 to 1.3 V until the tank runs within 0.5% of 3.9 GHz on 20 ns search runs, and steps to the neighbouring code when its own can't reach it. It then measures the 40 ns run at that setting, and gives no figure unless the tank runs within 1% of 3.9 GHz there. In this run it ended on code 7 at 0.991 V and read 19.99 mW at 3.900 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. Both come from the macro with the core's lumped resistive extraction, so the tank's Q includes its wiring and gate resistance: a loaded Q of 7.57 and a noise factor of 5.84 at 3.921 GHz in this run. The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the core's lumped extraction at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The held-code rows come from the held_point testbench, which starts the whole macro on a 50 mV kick and times the tank over 12 to 22 ns, and they sit at the ends of the supply and temperature range where the held-code run on the final core found the least room (Calibration). The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself. Of the planted faults, a TSPC output on its clock and a strict compare in the logic were caught, by presc_low_ratio and logic_bench; the third, the core's last code pin on code2, did not apply in this run, since its patch still held the tank's line as it read before the coil_scale parameter; in the run at 5ad3d0e it was caught by cal_targets. The datasheet (doc/datasheet.md) was generated from the run at 5ad3d0e.
 
 ## Loop gain
 
@@ -88,7 +95,21 @@ The change (doc/attempts/loop-gain-1 to -5):
 
 A boost of the tail current only while the tank grows was not tried: more current bought little gain at this overdrive, and the margin's swing row needs the gain in the steady state.
 
-LOOPGAIN_TABLE
+Weighed against the rows that the review named (Z4), on the CI runs at commit f90813d (redrawn core) and c34f864 (final core), the held-code runs at f90813d and cd98231, and the stress records at the same commits:
+
+| Figure | Redrawn core | Final core |
+|---|---|---|
+| growth time constant, code 15 at 1.3 V, slow process, 1.71 V, 85 C (ns), row at most 2 | does not start | 0.859 |
+| wake after a 60 ns sleep there, and its first fdiv rise (ns) | does not restart | 10.47, 23.08 |
+| the same with the coil's resistance 25 % higher (ns) | not run | 15.44, 19.72 |
+| code 15 swing at 0.9 V there, coil 25 % higher (V) | not run | 1.056 |
+| code 15 swing at 0.9 V, slow corner, -40 / 85 C (V) | 0.841 / 0.001 | 1.405 / 1.254 |
+| active power near 3.9 GHz, typical (mW), row at most 30 | 20.6 | 19.99 |
+| frequency pushing, typical (MHz/V), stretch at most 150 | 40.3 | 146.4 |
+| held code's least room up / down, slow process (MHz) | 104.3 / 45.6 | 17.9 / 18.7 |
+| peak device voltage at the fast corner, switch / varactor / pair (V), rating 1.95 | 2.69 / 1.91 / 2.36 | 2.64 / 2.08 / 2.21 |
+
+The loop gain costs the held code most of its room, the pushing nearly all of its stretch margin, and the varactor 0.13 V more over its rating; the power fell.
 
 ## Calibration
 
@@ -253,7 +274,7 @@ These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the
 
 ## Sign-off
 
-The project needs `signoff` (1.6), the sign-off command installed on this machine. signoff/dibtank.toml simulates every bench of the macro at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/core.toml judges the drawn core alone with DRC, LVS, its full resistive extraction and rows of its own. Only a run whose last line reads SIGNOFF PASS is signed off. In the last CI run both configurations read SIGNOFF OPEN: every item that failed stands in signoff/pending, so neither is signed off. signoff/pending, which `make test` prints, holds those rows with their best figures and the project's own open items that no check judges.
+The project needs `signoff` (1.6), the sign-off command installed on this machine. signoff/dibtank.toml simulates every bench of the macro at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/core.toml judges the drawn core alone with DRC, LVS, its full resistive extraction and rows of its own. Only a run whose last line reads SIGNOFF PASS is signed off. In the last CI run, on a clean clone of commit 5ad3d0e, both configurations read SIGNOFF PASS: signoff/core.toml with 10 of 10 rows and its planted fault caught, and signoff/dibtank.toml with 42 of 42 rows and 3 of 3 planted faults caught. signoff/pending, which `make test` prints, holds the project's own open items that no check judges, each with its figure where it has one.
 
 ## Setup and use
 
@@ -271,7 +292,7 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 | `make wake CORNER=ff` | sleep, then wake on a held code |
 | `make cal FTARGET=3.9e9 [CORNER=tt]` | calibration on the fitted model of that corner with the logic; prints each trial's code and count, the chosen code, the time to done and the tuning voltage that holds the target |
 | `make model-fit` | fits the model at the three corners (whole macro, extracted core), writes model/fit and prints the parameters |
-| `make held-code` | transistor runs at the supply and temperature ends of each corner, the search repeated for every target word and each code checked at the other end; writes doc/held_code.md (about 300 runs, over an hour on 8 cores) |
+| `make held-code` | transistor runs at the supply and temperature ends of each corner, the search repeated for every target word and each code checked at the other end; writes doc/held_code.md (about 300 runs; 17.7 min on 8 cores with nothing else running, at commit f90813d) |
 | `make logic`, `make flow` | the logic's testbench and reset test, and the stock OpenROAD flow with its timing at both Liberty corners |
 | `make stress` | peak device voltages at the fast corner; writes doc/runs/stress.txt |
 | `make layout`, `make layout-png` | draws the core into build/layout/vco_core.gds, and its picture into doc/ |
@@ -283,7 +304,7 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 
 `make cal` refuses a target that is not a number or lies outside 3.0 to 5.0 GHz, and runs nothing. The logic is timed against the kit's stock slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty files, the nearest to vaon's 1.71 to 1.89 V. matplotlib is used only by `make datasheet`.
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 20 min of wall time (`ci: wall time` line) at commit f90813d, and 121.6 CPU-minutes (user 120.2 plus sys 1.4 min of `time .ci/run`), under the 150 CPU-minutes that CI may take so that a machine with 2 cores can run it. Of the wall time, signoff/core.toml's rows took 5.1 min, most of it the core's full resistive extraction at codes 0 and 15 at each temperature end, the macro's rows 11.1 min and its planted faults 3.2 min. The run before it, at commit 87793a5, wrote each finger of the lumped extraction as its own device and kept every capacitor, and took 52 min and 339 CPU-minutes; writing the parallel fingers as one device and moving the smallest coupling capacitors to ground (Drawn core) brought it under the budget. The same CI on a clean clone of commit f7bd43e, which adds the records and the fixes to the make targets after it, took 21 min and 126.8 CPU-minutes with the same verdicts and the same rows met and missed. Its figures differ from those in Results by at most 0.4 % (the model's agreement at the fast corner, 0.1815 against 0.1822 %) and frequency pushing reads 40.34 against 40.27 MHz/V.
+The CI run behind Results (`.ci/run` on a clean clone of commit c34f864 with an empty HOME, 8 cores, nothing else running) took 30 min of wall time (`ci: wall time` line) and 188.6 CPU-minutes (user 187.3 plus sys 1.3 min of `time .ci/run`), over the 150 CPU-minutes that CI may take so that a machine with 2 cores can run it; it stands in signoff/pending. Of the wall time, signoff/core.toml's rows took 8.4 min (5.1 min at commit f90813d), most of it the core's full resistive extraction at codes 0 and 15 at each temperature end, and the macro's rows 20.0 min (11.1 min). The code 15 runs that did not start before (the start-up at every corner and under mismatch, the wakes and the lowest settings) now run a growing and then settled tank, through which ngspice takes more steps, and the rows at the slow process and 85 C add four runs. The previous CI run, at commit f90813d, took 20 min and 121.6 CPU-minutes. The same CI on a clean clone of commit 5ad3d0e, which mends only the planted fault's patch and the pending list, read both configurations SIGNOFF PASS with every figure the same as at c34f864, in 28 min of wall time and 175.4 CPU-minutes (user 174.1 plus sys 1.4 min), also over the budget.
 
 ## Corner crossings
 
