@@ -77,19 +77,19 @@ Every figure below is from the CI run of 2026-12-26 at commit c34f864 (`signoff 
 | hold slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | routed | 0.178 | | |
 | routing and antenna violations of the stock flow | 0 | routed | 0 | | |
 
-The oscillator at code 15 now has loop gain to spare at every corner (Loop gain). The startup testbench prints the growth time constant of its envelope at each corner: 0.663 ns at the typical corner, 0.608 ns at the slow corner and 0.713 ns at the fast corner, and 0.859 ns at the slow process, 1.71 V and 85 C, where its row holds it. The wake testbench there reads 1.184 ns, and 1.861 ns with the coil's resistance 25 % higher. The frequency pushing rose from 40.3 to 146.4 MHz/V, under its stretch limit by 2 %: the wider pair's larger swing moves with the supply, and the varactor turns that into frequency. The phase noise estimate is 1.0 dB better than before.
+The oscillator at code 15 now has loop gain to spare at every corner (Loop gain). The startup testbench prints the growth time constant of its envelope at each corner: 0.663 ns at the typical corner, 0.608 ns at the slow corner and 0.713 ns at the fast corner, and 0.859 ns at the slow process, 1.71 V and 85 C, where its row holds it. The wake testbench there reads 1.184 ns, and 1.861 ns with the coil's resistance 25 % higher. The frequency pushing rose from 40.3 to 146.4 MHz/V, under its stretch limit by 2 %: we take the cause to be the wider pair's larger swing, which moves with the supply and which the varactor turns into frequency, but no run has separated that from the pair's own capacitance. The phase noise estimate is 1.0 dB better than before.
 
 The power testbench trims vtune within 0.5 to 1.3 V until the tank runs within 0.5% of 3.9 GHz on 20 ns search runs, and steps to the neighbouring code when its own can't reach it. It then measures the 40 ns run at that setting, and gives no figure unless the tank runs within 1% of 3.9 GHz there. In this run it ended on code 7 at 0.991 V and read 19.99 mW at 3.900 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. Both come from the macro with the core's lumped resistive extraction, so the tank's Q includes its wiring and gate resistance: a loaded Q of 7.57 and a noise factor of 5.84 at 3.921 GHz in this run. The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the core's lumped extraction at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The held-code rows come from the held_point testbench, which starts the whole macro on a 50 mV kick and times the tank over 12 to 22 ns, and they sit at the ends of the supply and temperature range where the held-code run on the final core found the least room (Calibration). The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself. Of the planted faults, a TSPC output on its clock and a strict compare in the logic were caught, by presc_low_ratio and logic_bench; the third, the core's last code pin on code2, did not apply in this run, since its patch still held the tank's line as it read before the coil_scale parameter; in the run at 5ad3d0e it was caught by cal_targets. The datasheet (doc/datasheet.md) was generated from the run at 5ad3d0e.
 
 ## Loop gain
 
-A review ran the macro at the slow process, 1.71 V and 85 C, inside the specification's range but not one of signoff's corners (its slow corner is cold), and found the wake after a 60 ns sleep at 34.4 ns on the core as landed; with the tank's resistance extracted, the redrawn core did not start there at all. Code 15 at 1.3 V is the weakest point: the tank's capacitance is largest, so its loss conductance through the coil is highest and the envelope grows slowest. A small-signal AC run of the macro at its operating point there (doc/attempts/loop-gain-1) read a net loss of +0.65 mS across the tank, with the pair at 0.65 V of overdrive, where more current buys little transconductance.
+A review ran the macro at the slow process, 1.71 V and 85 C, inside the specification's range but not one of signoff's corners (its slow corner is cold), and found the wake after a 60 ns sleep at 34.4 ns on the core as landed; with the tank's resistance extracted, the redrawn core did not start there at all. Code 15 at 1.3 V is the weakest point: the tank's capacitance is largest, so its loss conductance through the coil is highest and the envelope grows slowest. A small-signal AC run of the macro's netlist with the core's lumped resistive extraction, at its operating point there (doc/attempts/loop-gain-1; a scratch deck, not kept, used only to choose the trials), read a net loss of +0.65 mS across the tank, with the pair at 0.65 V of overdrive, where more current buys little transconductance.
 
 The change (doc/attempts/loop-gain-1 to -5):
 
-- The pair is twice as wide, eight instances of 15 um a side in two ABBA groups, on twelve tail legs of 13 um instead of 6 um, so that it runs at a lower overdrive on a little less current: the core's operating point draws 8.38 mA at typical and 11.54 mA at the fast corner, against 9.07 and 12.17 mA before (DC runs of the core and its tank at code 5 and 0.9 V).
+- The pair is twice as wide, eight instances of 15 um a side in two ABBA groups, on twelve tail legs of 13 um instead of 6 um, so that it runs at a lower overdrive on a little less current: the core's operating point draws 8.38 mA at typical and 11.54 mA at the fast corner, against 9.07 and 12.17 mA before (DC operating points of the core's lumped resistive extraction and its tank at code 5 and 0.9 V, from a scratch deck that is not kept).
 - The bank's unit MIM is 4.2 um square instead of 5.3 um and each side's varactor 131 um2 instead of 150 um2, so that the band stays centred beside the wider pair's capacitance.
-- The stronger pair's larger swing compressed the varactor's range and took the held code's room, so the smaller step and a guard of 4 counts instead of 5 give it back (Calibration).
+- The held code's room fell (its range toward 1.3 V at code 2 at the slow process was 277 MHz against a drift of 183 MHz between the ends, held_point runs in doc/attempts/loop-gain-4); we take the stronger pair's larger swing, spread over more of the varactor's curve, to be the main cause, which no run has checked on its own, so the smaller step and a guard of 4 counts instead of 5 give it back (Calibration).
 - The tank cell holds the route's allowance, 0.1 ohm a side between each tank pin and the coil, in every testbench, and a coil_scale parameter for the coil's own resistance, which the margin rows raise by 25 %, since a metal coil gains about 23 % from 27 to 85 C. The datasheet states the allowance for the integrator's route.
 - The startup and wake testbenches print the time constant of the envelope's growth, fitted between 1 % and 10 % of the final swing, at every corner.
 
@@ -150,7 +150,7 @@ A resistive run of the core takes several times a capacitive one, and a reductio
 - Every other net is one node, and every capacitor is kept, shared among the nodes that its mesh point follows. Coupling capacitors under 0.01 fF (about 5,600 of 7,230, 5 fF in all) move to ground at both their ends.
 - Fingers that end on the same nodes with the same sizes, such as a side's 210 varactor fingers, are written as one device with m and mult, where mult keeps the kit's mismatch of all the fingers together.
 
-This leaves 2,692 of 19,216 resistors, 569 of 2,725 nodes, 265 of 752 devices and 1,701 of 7,230 capacitors. The last two steps change nothing but the run time: the start-up testbench at the typical corner, run alone by ngspice on the netlist before and after them (2026-12-26), read the same envelope within 1 % and the same frequency within 0.02 %, in 27 s of CPU against 76 s. signoff/core.toml compares the two extractions: its core_swing testbench runs codes 0 and 15 at 0.9 V on both at the slow corner, taking the lumped one from the file that signoff/dibtank.toml gives the macro's testbenches, and the lumped one's swing must lie within 10 % of the full one's at -40 C, where both oscillate. Code 15 sits near the edge of oscillation there, and the lumped extraction reads high (figures below), so the binding swing rows are judged on the full extraction in signoff/core.toml.
+On the final core this leaves 3,038 of 19,347 resistors, 631 of 2,747 nodes, 297 of 724 devices and 1,766 capacitors (`make extract` in the CI run at commit 5ad3d0e). The last two steps change nothing but the run time: the start-up testbench at the typical corner, run alone by ngspice on the netlist before and after them (2026-12-26), read the same envelope within 1 % and the same frequency within 0.02 %, in 27 s of CPU against 76 s. signoff/core.toml compares the two extractions: its core_swing testbench runs codes 0 and 15 at 0.9 V on both at the slow corner, taking the lumped one from the file that signoff/dibtank.toml gives the macro's testbenches, and the lumped one's swing must lie within 10 % of the full one's at -40 C, where both oscillate. Code 15 sits near the edge of oscillation there, and the lumped extraction reads high (figures below), so the binding swing rows are judged on the full extraction in signoff/core.toml.
 
 These figures come from `signoff run signoff/core.toml` in the CI run of 2026-12-26 at commit c34f864 (verdict SIGNOFF PASS), on the core's full resistive extraction with its tank and the buffers' load, at the slow process and 1.71 V. The lumped figures are the same bench's runs of the lumped extraction.
 
