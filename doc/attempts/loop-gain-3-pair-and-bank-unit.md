@@ -26,4 +26,4 @@ Drawn and extracted. The pair has eight instances of 15 um a side instead of fou
 
 ## Result
 
-Rejected for the band. Every row at the hot end of the slow process is met, but the larger settled swing of the stronger pair pulls the varactor toward its larger capacitance over more of each cycle, so code 8 fell to 3.751 GHz, 51 MHz over its lower limit, and code 0 at 0.5 V to 4.176 GHz, 26 MHz over its limit, too little for the crossings and mismatch. Attempt 4 gives the band its centre back with less varactor.
+Rejected for the band. Every row at the hot end of the slow process is met, but code 8 fell (we take the cause to be the stronger pair's larger swing over the varactor's curve, not checked on its own) to 3.751 GHz, 51 MHz over its lower limit, and code 0 at 0.5 V to 4.176 GHz, 26 MHz over its limit, too little for the crossings and mismatch. Attempt 4 gives the band its centre back with less varactor.
