@@ -1,8 +1,12 @@
 CORNER ?= tt
-TEMP ?= 27
-CODE ?= 8
-VTUNE ?= 0.9
 PYTHON ?= python3
+
+# The venv of .ci/run holds scipy, which the model fit, the held-code run and the benches' scripts
+# need, so its Python comes first on the path wherever it has been made.
+ifneq ($(wildcard build/venv/bin/python3),)
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+endif
+
 PYEDA ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 CONFIG := signoff/dibtank.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -15,6 +19,13 @@ corner_ff := fast
 corner_fast := fast
 SIGNOFF_CORNER := $(corner_$(CORNER))
 
+# TEMP, CODE and VTUNE may be given. A temperature not given is the corner's own.
+corner_temp_typical := 27
+corner_temp_slow := -40
+corner_temp_fast := 85
+SIM_TEMP = $(or $(TEMP),$(corner_temp_$(SIGNOFF_CORNER)))
+temp_words = $(if $(TEMP),given,the $(SIGNOFF_CORNER) corner's own)
+
 .PHONY: sim wake test cells extract check-args crossings crossing-runs model cal logic flow layout layout-png current-paths model-fit held-code stress datasheet
 
 cells/%.spice: cells/%.py
@@ -24,22 +35,24 @@ cells: cells/vco_core.spice
 
 check-args:
 	@test -n "$(SIGNOFF_CORNER)" || { echo "CORNER must be tt, ss or ff (or typical, slow, fast), not '$(CORNER)'"; exit 2; }
-	@$(PYTHON) -c "import sys; t = float('$(TEMP)'); sys.exit(0 if -40 <= t <= 85 else 1)" 2>/dev/null \
+	@test -z "$(TEMP)" || $(PYTHON) -c "import sys; t = float('$(TEMP)'); sys.exit(0 if -40 <= t <= 85 else 1)" 2>/dev/null \
 	  || { echo "TEMP must be a number from -40 to 85 C, not '$(TEMP)'"; exit 2; }
-	@$(PYTHON) -c "import sys; c = '$(CODE)'; sys.exit(0 if c.isdigit() and 0 <= int(c) <= 15 else 1)" \
+	@test -z "$(CODE)" || $(PYTHON) -c "import sys; c = '$(CODE)'; sys.exit(0 if c.isdigit() and 0 <= int(c) <= 15 else 1)" \
 	  || { echo "CODE must be an integer from 0 to 15, not '$(CODE)'"; exit 2; }
-	@$(PYTHON) -c "import sys; v = float('$(VTUNE)'); sys.exit(0 if 0 <= v <= 1.8 else 1)" 2>/dev/null \
+	@test -z "$(VTUNE)" || $(PYTHON) -c "import sys; v = float('$(VTUNE)'); sys.exit(0 if 0 <= v <= 1.8 else 1)" 2>/dev/null \
 	  || { echo "VTUNE must be a voltage from 0 to 1.8 V, not '$(VTUNE)'"; exit 2; }
 
-# Both run the extracted core, with the tank, buffers and prescaler as schematics.
+# Both run the extracted core, with the tank, buffers and prescaler as schematics. sim runs code 8 at
+# 0.9 V unless told otherwise, and wake the wake testbench's own code 15 at 1.3 V.
 sim: check-args cells layout extract
-	@echo "dibtank $(SIGNOFF_CORNER) corner, $(TEMP) C, code $(CODE), vtune $(VTUNE) V, extracted core"
-	@signoff sim $(CONFIG) chain --corner $(SIGNOFF_CORNER) --at temp=$(TEMP) --at code=$(CODE) --at vtune_v=$(VTUNE) \
-	  | $(PYTHON) benches/summary.py
+	@echo "dibtank $(SIGNOFF_CORNER) corner, $(SIM_TEMP) C ($(temp_words)), code $(or $(CODE),8), vtune $(or $(VTUNE),0.9) V, extracted core"
+	@signoff sim $(CONFIG) chain --corner $(SIGNOFF_CORNER) --at temp=$(SIM_TEMP) --at code=$(or $(CODE),8) \
+	  --at vtune_v=$(or $(VTUNE),0.9) | $(PYTHON) benches/summary.py
 
 wake: check-args cells layout extract
-	@echo "dibtank wake, $(SIGNOFF_CORNER) corner, extracted core"
-	@signoff sim $(CONFIG) wake --corner $(SIGNOFF_CORNER)
+	@echo "dibtank wake, $(SIGNOFF_CORNER) corner, $(SIM_TEMP) C ($(temp_words)), code $(or $(CODE),15), vtune $(or $(VTUNE),1.3) V, extracted core"
+	@signoff sim $(CONFIG) wake --corner $(SIGNOFF_CORNER) --at temp=$(SIM_TEMP) --at code=$(or $(CODE),15) \
+	  --at vtune_v=$(or $(VTUNE),1.3)
 
 test: cells layout extract
 	$(PYTHON) -m pytest -q tests
@@ -92,7 +105,9 @@ cal:
 	@test -n "$(SIGNOFF_CORNER)" || { echo "CORNER must be tt, ss or ff (or typical, slow, fast), not '$(CORNER)'"; exit 2; }
 	@test -n "$(FTARGET)" || { echo "FTARGET must give the target in Hz, for example make cal FTARGET=3.9e9"; exit 2; }
 	@test -f $(MODEL_PARAMS) || { echo "$(MODEL_PARAMS) is missing, so the $(SIGNOFF_CORNER) corner has no fitted model yet (make model-fit)"; exit 2; }
-	$(PYTHON) -m dibtank.cosim cal --params $(MODEL_PARAMS) --target '$(FTARGET)' --folder build/cal/$(SIGNOFF_CORNER)
+	@mkdir -p build/cal
+	@folder=$$(mktemp -d build/cal/$(SIGNOFF_CORNER).XXXXXX) && echo "run folder $$folder" && \
+	  $(PYTHON) -m dibtank.cosim cal --params $(MODEL_PARAMS) --target '$(FTARGET)' --folder $$folder
 
 logic:
 	$(PYTHON) tb/run.py

@@ -6,7 +6,7 @@
 Ven en_in 0 {vaon}
 
 * 42.5 fC into tp and out of tn puts about 50 mV across the tank
-Ikick50 tn tp pwl(0 0 50p 0 60p 2.125m 80p 2.125m 90p 0)
+Ikick50 tn tp pwl(0 0 50p 0 60p 2.125m 70p 2.125m 80p 0)
 
 .option klu
 .tran 5p 22n

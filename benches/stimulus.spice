@@ -31,6 +31,8 @@ Cloop vtune 0 2p
 
 * START-UP CHARGE
 * 0.85 fC pushed into tp and pulled from tn at each enable edge gives about 1 mV differential
-* on 1.7 pF a side. Each deck sets t_kick and t_rekick, the times of the two pulses.
-Ikick tn tp pwl(0 0 {t_kick} 0 {t_kick+10e-12} 42.5u {t_kick+30e-12} 42.5u {t_kick+40e-12} 0
-+ {t_rekick} 0 {t_rekick+10e-12} 42.5u {t_rekick+30e-12} 42.5u {t_rekick+40e-12} 0)
+* on 1.7 pF a side: 42.5 uA for 10 ps between two 10 ps ramps. Each deck sets t_kick and t_rekick,
+* the times of the two pulses, and kick_scale scales the charge.
+.param kick_scale=1
+Ikick tn tp pwl(0 0 {t_kick} 0 {t_kick+10e-12} {42.5e-6*kick_scale} {t_kick+20e-12} {42.5e-6*kick_scale} {t_kick+30e-12} 0
++ {t_rekick} 0 {t_rekick+10e-12} {42.5e-6*kick_scale} {t_rekick+20e-12} {42.5e-6*kick_scale} {t_rekick+30e-12} 0)
