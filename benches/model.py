@@ -105,7 +105,7 @@ def main():
     lines = []
     for f_target, result in zip(model.CAL_TARGETS_HZ, results):
         vtune = None if result.code is None else model.tuning_voltage(params, result.code, f_target)
-        hits += vtune is not None and result.done and not result.err
+        hits += vtune is not None and result.done and not result.err and not result.out_of_band
         if result.t_done_us is not None:
             times.append(result.t_done_us)
         first_code, first_count, _ = result.trials[0]
@@ -116,11 +116,12 @@ def main():
         window_errors.append(abs(first_count - result.first_window_count))
         lines.append(f"{f_target / 1e9:.2f} GHz: code {result.code}, "
                      f"vtune {'none' if vtune is None else f'{vtune:.3f} V'}, "
-                     f"done {result.t_done_us if result.t_done_us is None else round(result.t_done_us, 3)} us")
+                     f"done {result.t_done_us if result.t_done_us is None else round(result.t_done_us, 3)} us, "
+                     f"out_of_band {'high' if result.out_of_band else 'low'}")
     print("\n".join(lines))
     (folder / "calibration.json").write_text(json.dumps([
         {"target_hz": f_target, "target_count": result.target_count, "guard": result.guard, "code": result.code,
-         "trials": result.trials, "done": result.done, "err": result.err,
+         "trials": result.trials, "done": result.done, "err": result.err, "out_of_band": result.out_of_band,
          "t_done_us": result.t_done_us,
          "vtune_v": None if result.code is None else model.tuning_voltage(params, result.code, f_target)}
         for f_target, result in zip(model.CAL_TARGETS_HZ, results)], indent=2) + "\n")

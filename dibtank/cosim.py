@@ -23,6 +23,7 @@ CLOCK_PERIOD_S = 1 / model.REF_HZ
 CLOCK_FIRST_RISE_S = 20e-9
 RELEASE_S = 80e-9               # midway between the clk_ref rises at 60 and 100 ns
 BUDGET_S = 10e-6
+CODE0_TRIAL_S = 46 * CLOCK_PERIOD_S     # settling, window and ripple of code 0's own trial
 BRIDGE_DELAY_S = 10e-12
 LOGIC_DELAY_S = 100e-12
 CODE_EDGE_S = 100e-12
@@ -50,6 +51,7 @@ class Calibration:
     trials: list = field(default_factory=list)
     done: bool = False
     err: bool = False
+    out_of_band: bool = False
     t_done_us: float | None = None
     first_window_hz: float | None = None
     guard: int | None = None
@@ -325,8 +327,9 @@ def plan_calibration(params, targets, vaon=1.8):
     if len(checked) > MAX_COPIES:
         raise CosimError(f"{len(checked)} targets in one run, at most {MAX_COPIES}")
 
+    # A search that ends on code 0 may count code 0 itself after the budget
     step = model.DIVIDE / _band_top(params) / CAL_STEPS
-    t_stop = RELEASE_S + BUDGET_S + CLOCK_PERIOD_S
+    t_stop = RELEASE_S + BUDGET_S + CODE0_TRIAL_S + CLOCK_PERIOD_S
     return CalibrationPlan(checked, [target_count(target) for target in checked], t_stop, step, float(vaon))
 
 
@@ -378,7 +381,8 @@ def calibration_deck(params, plan):
 
     inputs = ["clk_d", "rst_d", "high_d"] + vector("fdiv{}_d")
     outputs = []
-    for name in ("code{}_0_d", "code{}_1_d", "code{}_2_d", "code{}_3_d", "hold{}_d", "done{}_d", "err{}_d"):
+    for name in ("code{}_0_d", "code{}_1_d", "code{}_2_d", "code{}_3_d", "hold{}_d", "done{}_d", "err{}_d",
+                 "out_of_band{}_d"):
         outputs += vector(name)
     lines += [
         "* LOGIC",
@@ -405,7 +409,7 @@ _BANK_LINE = re.compile(r"dibtank_cal_bank copies (\d+) guard (\d+)$")
 _RELEASE_LINE = re.compile(r"reset released at (\d+\.\d+) ns$")
 _TARGET_LINE = re.compile(r"cal (\d+) target (\d+)$")
 _TRIAL_LINE = re.compile(r"cal (\d+) trial code (\d+) count (\d+) window (\d+\.\d+) (\d+\.\d+) ns$")
-_END_LINE = re.compile(r"cal (\d+) (done|err) code (\d+) at (\d+\.\d+) ns$")
+_END_LINE = re.compile(r"cal (\d+) (done|err|out_of_band) code (\d+) at (\d+\.\d+) ns$")
 
 
 def read_calibration_log(log, plan):
@@ -413,6 +417,8 @@ def read_calibration_log(log, plan):
     results = [Calibration(target, count) for target, count in zip(plan.targets, plan.counts)]
     windows = [None] * copies
     seen_targets = [None] * copies
+    errors = [None] * copies
+    flags = [None] * copies
     header = None
     release = None
 
@@ -438,9 +444,14 @@ def read_calibration_log(log, plan):
                 result.done = True
                 result.code = int(match[3])
                 result.t_done_us = (when - RELEASE_S) * 1e6
-            else:
+            elif match[2] == "err":
                 result.err = True
-                result.note = f"err rose {(when - RELEASE_S) * 1e6:.3f} us after reset release on code {match[3]}"
+                errors[index] = (when, int(match[3]))
+            else:
+                # The code tells which side of the band the target lies on
+                result.out_of_band = True
+                result.code = int(match[3])
+                flags[index] = when
         elif line.startswith(("cal ", "dibtank_cal_bank", "reset released")):
             raise CosimError(f"unparsed line in the logic's log: {line!r}")
 
@@ -458,8 +469,18 @@ def read_calibration_log(log, plan):
         raise CosimError(f"the logic saw reset released at {release * 1e9:.3f} ns, "
                          f"not at {RELEASE_S * 1e9:.3f} ns")
 
-    for result in results:
-        if not result.done and not result.err:
+    for result, error, flag in zip(results, errors, flags):
+        if error is not None:
+            result.note = f"err rose {(error[0] - RELEASE_S) * 1e6:.3f} us after reset release on code {error[1]}"
+        if flag is not None and error is not None and error[0] == flag:
+            side = {0: "above code 0's reach", 15: "below code 15's reach"}.get(result.code, "on no edge of the band")
+            result.note = (f"out_of_band and err rose {(flag - RELEASE_S) * 1e6:.3f} us after reset release "
+                           f"on code {result.code}, so the target lies {side}")
+        elif flag is not None:
+            result.note = "; ".join(filter(None, [
+                result.note, f"out_of_band rose {(flag - RELEASE_S) * 1e6:.3f} us after reset release on "
+                             f"code {result.code} without err at the same time"]))
+        if not result.done and not result.err and not result.out_of_band:
             result.note = (f"done never rose within {(plan.t_stop - RELEASE_S) * 1e6:.2f} us "
                            f"of reset release, after {len(result.trials)} trials")
     return results, windows
@@ -540,6 +561,8 @@ def _report(params, result):
     if result.first_window_count is not None:
         lines.append(f"first window: model at {result.first_window_hz / 1e9:.4f} GHz, "
                      f"f T/16 = {result.first_window_count:.2f} counts")
+    lines.append("done {}, err {}, out_of_band {}".format(
+        *("high" if pin else "low" for pin in (result.done, result.err, result.out_of_band))))
     if not result.done:
         lines.append(f"no code chosen: {result.note}")
         return lines, 1

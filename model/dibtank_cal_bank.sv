@@ -16,7 +16,8 @@ module dibtank_cal_bank #(
     output logic [COPIES-1:0] code3,
     output logic [COPIES-1:0] hold,
     output logic [COPIES-1:0] done,
-    output logic [COPIES-1:0] err
+    output logic [COPIES-1:0] err,
+    output logic [COPIES-1:0] out_of_band
 );
 
   // libvvp runs one simulation a process, so every copy shares this one d_cosim instance. The
@@ -33,15 +34,16 @@ module dibtank_cal_bank #(
     assign {code3[index], code2[index], code1[index], code0[index]} = code;
 
     dibtank_cal cal (
-        .clk_ref(clk_ref),
-        .rst_n  (rst_n),
-        .en     (en),
-        .fdiv   (fdiv[index]),
-        .target (TARGETS[12*index +: 12]),
-        .code   (code),
-        .hold   (hold[index]),
-        .done   (done[index]),
-        .err    (err[index])
+        .clk_ref    (clk_ref),
+        .rst_n      (rst_n),
+        .en         (en),
+        .fdiv       (fdiv[index]),
+        .target     (TARGETS[12*index +: 12]),
+        .code       (code),
+        .hold       (hold[index]),
+        .done       (done[index]),
+        .err        (err[index]),
+        .out_of_band(out_of_band[index])
     );
 
     if (index == 0) begin : header
@@ -71,6 +73,9 @@ module dibtank_cal_bank #(
 
     always @(posedge err[index])
       $display("cal %0d err code %0d at %0.3f ns", index, code, $realtime);
+
+    always @(posedge out_of_band[index])
+      $display("cal %0d out_of_band code %0d at %0.3f ns", index, code, $realtime);
   end
 
 endmodule

@@ -7,7 +7,17 @@ module dibtank_cal #(
     parameter int SETTLE_WAIT = 50,     // clk_ref cycles for vtune to reach 0.9 V
     parameter int TRIAL_SETTLE = 4,     // clk_ref cycles for bank bias and tank
     parameter int WINDOW = 40,          // clk_ref cycles of counting
-    parameter int RIPPLE = 2            // clk_ref cycles for the ripple counter to settle
+    parameter int RIPPLE = 2,           // clk_ref cycles for the ripple counter to settle
+
+    // Least reach of the varactor from 0.9 V over the process corners and the supply and
+    // temperature ends, in whole counts of 10 MHz less one, since a window reads the floor or the
+    // ceiling of f T/16. In the held-code run (make held-code) code 0 gains only 37.5 MHz toward
+    // 0.5 V, at the fast process, -40 C and 1.89 V.
+    parameter int REACH_UP = 2,
+    // Code 15 loses at least 184.5 MHz toward 1.3 V, at the same end. That run has no code 15 at
+    // 0.9 V and 85 C at the typical and slow processes, and held_point runs of those four ends
+    // read more.
+    parameter int REACH_DOWN = 17
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -17,7 +27,8 @@ module dibtank_cal #(
     output logic [3:0]  code,
     output logic        hold,
     output logic        done,
-    output logic        err
+    output logic        err,
+    output logic        out_of_band
 );
 
   // RESET AND ENABLE SYNCHRONISERS
@@ -95,10 +106,14 @@ module dibtank_cal #(
   logic [12:0] threshold;
   logic        fast_enough;
   logic        dead;
+  logic        reaches_up;                // code 0 tunes up to the target, from its own or code 1's count
+  logic        reaches_down;              // code 15 can tune down to the target
 
-  assign threshold   = {1'b0, target} + 13'(GUARD);
-  assign fast_enough = {1'b0, count} >= threshold;
-  assign dead        = {count, 1'b0} < {1'b0, target};
+  assign threshold    = {1'b0, target} + 13'(GUARD);
+  assign fast_enough  = {1'b0, count} >= threshold;
+  assign dead         = {count, 1'b0} < {1'b0, target};
+  assign reaches_up   = {1'b0, target} <= {1'b0, count} + 13'(REACH_UP);
+  assign reaches_down = {1'b0, count} <= {1'b0, target} + 13'(REACH_DOWN);
 
   always_ff @(posedge clk_ref or negedge reset_n_sync)
     if (!reset_n_sync) begin
@@ -110,6 +125,7 @@ module dibtank_cal #(
       hold        <= 1'b1;
       done        <= 1'b0;
       err         <= 1'b0;
+      out_of_band <= 1'b0;
       window      <= 1'b0;
       count_clear <= 1'b1;
       slept_clear <= 1'b0;
@@ -167,11 +183,35 @@ module dibtank_cal #(
           end else begin
             timer       <= '0;
             count_clear <= 1'b1;
-            if (trial_bit == 4'b0001) begin
-              code  <= fast_enough ? code : kept;
-              hold  <= 1'b0;
-              done  <= 1'b1;
-              state <= DONE;
+            if (trial_bit == 4'b0000) begin
+              // code 0's own trial
+              if (reaches_up) begin
+                hold  <= 1'b0;
+                done  <= 1'b1;
+                state <= DONE;
+              end else begin
+                err         <= 1'b1;
+                out_of_band <= 1'b1;
+                state       <= FAILED;
+              end
+            end else if (trial_bit == 4'b0001) begin
+              if (fast_enough && code == 4'd15 && !reaches_down) begin
+                err         <= 1'b1;
+                out_of_band <= 1'b1;
+                state       <= FAILED;
+              end else if (!fast_enough && kept == 4'd0 && !reaches_up) begin
+                // Code 0 runs faster than code 1, so code 1's count settles most targets and
+                // code 0 is counted only for the rest. At 85 C code 1 runs near 4.09 GHz and
+                // in-band targets end on code 0, where a fifth trial would end past 10 us.
+                code      <= 4'd0;
+                trial_bit <= 4'b0000;
+                state     <= SETTLE;
+              end else begin
+                code  <= fast_enough ? code : kept;
+                hold  <= 1'b0;
+                done  <= 1'b1;
+                state <= DONE;
+              end
             end else begin
               kept      <= fast_enough ? code : kept;
               code      <= (fast_enough ? code : kept) | (trial_bit >> 1);

@@ -22,18 +22,20 @@ module cal_tb;
   logic        hold;
   logic        done;
   logic        err;
+  logic        out_of_band;
   logic        fdiv;
 
   dibtank_cal dut (
-      .clk_ref(clk_ref),
-      .rst_n  (rst_n),
-      .en     (en),
-      .fdiv   (fdiv),
-      .target (target),
-      .code   (code),
-      .hold   (hold),
-      .done   (done),
-      .err    (err)
+      .clk_ref    (clk_ref),
+      .rst_n      (rst_n),
+      .en         (en),
+      .fdiv       (fdiv),
+      .target     (target),
+      .code       (code),
+      .hold       (hold),
+      .done       (done),
+      .err        (err),
+      .out_of_band(out_of_band)
   );
 
   osc_model osc (
@@ -53,8 +55,11 @@ module cal_tb;
 
   // LOGIC'S OWN TIMING
   int  guard;
+  int  reach_up;
+  int  reach_down;
   real window_ns;
   real trial_ns;
+  real case_ns;                            // long enough for a search with code 0's own trial
 
   // MONITORS
   logic    watching = 1'b0;
@@ -62,6 +67,7 @@ module cal_tb;
   realtime release_time;
   realtime done_time;                      // first done rise, -1 until then
   realtime err_time;
+  realtime flag_time;
   int      hold_faults;                    // samples with hold not the inverse of done
   int      unknowns;                       // samples with an unknown output
   logic    held;
@@ -73,7 +79,7 @@ module cal_tb;
   always @(negedge clk_ref)
     if (watching) begin
       // Icarus 13 reads $isunknown of a concatenation as unknown, so the XOR reduction is used
-      if ((^{code, hold, done, err}) === 1'bx) unknowns++;
+      if ((^{code, hold, done, err, out_of_band}) === 1'bx) unknowns++;
       if (hold !== ~done) hold_faults++;
       if (done === 1'b1) begin
         if (!held) begin
@@ -89,6 +95,7 @@ module cal_tb;
 
   always @(posedge done) if (watching && done_time < 0) done_time = $realtime;
   always @(posedge err) if (watching && err_time < 0) err_time = $realtime;
+  always @(posedge out_of_band) if (watching && flag_time < 0) flag_time = $realtime;
   always @(posedge fdiv) fdiv_rises++;
 
   // STIMULUS
@@ -101,7 +108,8 @@ module cal_tb;
     quiet_time();
     rst_n = 1'b0;
     #1;
-    reset_clean = reset_clean && code === 4'd0 && hold === 1'b1 && done === 1'b0 && err === 1'b0;
+    reset_clean = reset_clean && code === 4'd0 && hold === 1'b1 && done === 1'b0 && err === 1'b0 &&
+                  out_of_band === 1'b0;
   endtask
 
   task automatic release_reset();
@@ -120,6 +128,7 @@ module cal_tb;
     en           = case_en;
     done_time    = -1;
     err_time     = -1;
+    flag_time    = -1;
     hold_faults  = 0;
     unknowns     = 0;
     held         = 1'b0;
@@ -147,6 +156,31 @@ module cal_tb;
       if (seen_count(trial_code, case_scale, ceiling) >= case_target + guard) chosen = trial_code;
     return chosen;
   endfunction
+
+  // The whole search with its flags, every count read as its floor or as its ceiling. A search
+  // that ends on code 0 counts code 0 itself when code 1's count leaves the target out of reach.
+  task automatic expected_outcome(input int case_target, input real case_scale, input logic ceiling,
+                                  output int chosen, output logic flagged, output int trials);
+    int kept;
+    int trial_code;
+    int counted;
+
+    kept = 0;
+    for (int trial = 1; trial <= 4; trial++) begin
+      trial_code = kept | (16 >> trial);
+      counted    = seen_count(trial_code, case_scale, ceiling);
+      if (counted >= case_target + guard) kept = trial_code;
+    end
+    chosen  = kept;
+    trials  = 4;
+    flagged = 1'b0;
+    if (kept == 15) begin
+      flagged = counted > case_target + reach_down;
+    end else if (kept == 0 && case_target > counted + reach_up) begin
+      trials  = 5;
+      flagged = case_target > seen_count(0, case_scale, ceiling) + reach_up;
+    end
+  endtask
 
   // The search as the model sees it, with lost counts taken from one trial (1 is the MSB)
   function automatic int disturbed_search(input int case_target, input int cut_trial, input real lost);
@@ -188,36 +222,58 @@ module cal_tb;
     if (done_falls > 0) problems = {problems, ", done fell without a reset"};
   endtask
 
-  // done must rise within DONE_LIMIT of start, and not before earliest
+  // done must rise, or err and out_of_band together for a target out of reach, within DONE_LIMIT
+  // of start and one more trial when code 0 is counted, and not before earliest
   task automatic judge_search(input string name, input int case_target, input real case_scale,
                               input realtime start, input string since, input realtime earliest,
                               input string extra);
-    int    low;
-    int    high;
-    string expected;
-    string detail;
-    string problems;
+    int      low;
+    int      high;
+    logic    low_flag;
+    logic    high_flag;
+    int      low_trials;
+    int      high_trials;
+    realtime limit;
+    realtime end_time;
+    string   expected;
+    string   outcome;
+    string   detail;
+    string   problems;
 
-    low      = expected_code(case_target, case_scale, 1'b0);
-    high     = expected_code(case_target, case_scale, 1'b1);
+    expected_outcome(case_target, case_scale, 1'b0, low, low_flag, low_trials);
+    expected_outcome(case_target, case_scale, 1'b1, high, high_flag, high_trials);
     // Icarus pads a string chosen by ?: to the longer one, so the choice uses if
     if (low == high) expected = $sformatf("%0d", low);
     else             expected = $sformatf("%0d or %0d", low, high);
+    if (low_flag) outcome = "out_of_band";
+    else          outcome = "done";
+    if (low_trials == 5 || high_trials == 5) limit = DONE_LIMIT + trial_ns;
+    else                                     limit = DONE_LIMIT;
+    if (low_flag) end_time = flag_time;
+    else          end_time = done_time;
     problems = "";
 
-    if (done_time < 0) begin
+    if (end_time < 0) begin
       detail   = $sformatf("code %0d, expected %s, target %0d, guard %0d%s", code, expected,
                            case_target, guard, extra);
-      problems = {problems, ", done never rose"};
+      problems = {problems, $sformatf(", %s never rose", outcome)};
     end else begin
-      detail = $sformatf("code %0d, expected %s, target %0d, guard %0d, done %.2f us after %s%s",
-                         code, expected, case_target, guard, (done_time - start) / 1000.0, since,
-                         extra);
-      if (done_time - start > DONE_LIMIT) problems = {problems, ", done late"};
-      if (done_time < earliest) problems = {problems, ", done rose before a whole search"};
+      detail = $sformatf("code %0d, expected %s, target %0d, guard %0d, %s %.2f us after %s%s",
+                         code, expected, case_target, guard, outcome, (end_time - start) / 1000.0,
+                         since, extra);
+      if (end_time - start > limit) problems = {problems, $sformatf(", %s late", outcome)};
+      if (end_time < earliest) problems = {problems, $sformatf(", %s rose before a whole search", outcome)};
     end
     if (code !== 4'(low) && code !== 4'(high)) problems = {problems, ", wrong code"};
-    if (err_time >= 0) problems = {problems, ", err rose"};
+    if (low_flag !== high_flag) begin
+      problems = {problems, ", bench setup: the floor and the ceiling of the counts disagree on the flag"};
+    end else if (low_flag) begin
+      if (err_time != flag_time) problems = {problems, ", err did not rise with out_of_band"};
+      if (done_time >= 0) problems = {problems, ", done rose"};
+    end else begin
+      if (err_time >= 0) problems = {problems, ", err rose"};
+      if (flag_time >= 0) problems = {problems, ", out_of_band rose"};
+    end
     check_common(problems);
     report(name, detail, problems);
   endtask
@@ -225,7 +281,7 @@ module cal_tb;
   // CASES
   task automatic target_case(input string name, input int case_target);
     start_case(case_target, 1.0, 1'b0, 1'b1);
-    #(DONE_LIMIT + 1000.0);
+    #(case_ns);
     judge_search(name, case_target, 1.0, release_time, "reset release", release_time, "");
   endtask
 
@@ -255,6 +311,35 @@ module cal_tb;
     else
       judge_search(name, case_target, case_scale, release_time, "reset release", release_time,
                    $sformatf(", code %0d counts %0d", trial_code, exact));
+  endtask
+
+  // The model is scaled as above, and the target sits offset counts from trial_code's count, on
+  // one side of a flag or of code 0's own trial.
+  task automatic edge_case(input string name, input int trial_code, input int offset,
+                           input logic want_flag, input int want_trials);
+    real  counts;
+    int   exact;
+    real  case_scale;
+    int   case_target;
+    int   chosen;
+    logic flagged[2];
+    int   trials[2];
+
+    counts      = window_count(trial_code, 1.0, window_ns);
+    exact       = int'($floor(counts + 0.5));
+    case_scale  = exact / counts;
+    case_target = exact + offset;
+
+    start_case(case_target, case_scale, 1'b0, 1'b1);
+    #(case_ns);
+    expected_outcome(case_target, case_scale, 1'b0, chosen, flagged[0], trials[0]);
+    expected_outcome(case_target, case_scale, 1'b1, chosen, flagged[1], trials[1]);
+    if (flagged[0] !== want_flag || flagged[1] !== want_flag || trials[0] != want_trials ||
+        trials[1] != want_trials)
+      report(name, "bench setup", ", the model does not put the target on this side of the edge");
+    else
+      judge_search(name, case_target, case_scale, release_time, "reset release", release_time,
+                   $sformatf(", code %0d counts %0d, %0d trials", trial_code, exact, want_trials));
   endtask
 
   // A 20 ns sleep that no clk_ref edge sees, inside the window of one trial. The target leaves
@@ -308,6 +393,7 @@ module cal_tb;
       if (err_time - release_time > DONE_LIMIT) problems = {problems, ", err late"};
     end
     if (done_time >= 0) problems = {problems, ", done rose"};
+    if (flag_time >= 0) problems = {problems, ", out_of_band rose"};
     check_common(problems);
     report("dead fdiv", detail, problems);
   endtask
@@ -364,9 +450,12 @@ module cal_tb;
 
   // SEQUENCE
   initial begin
-    guard     = dut.GUARD;
-    window_ns = dut.WINDOW * CLK_PERIOD;
-    trial_ns  = (dut.TRIAL_SETTLE + dut.WINDOW + dut.RIPPLE) * CLK_PERIOD;
+    guard      = dut.GUARD;
+    reach_up   = dut.REACH_UP;
+    reach_down = dut.REACH_DOWN;
+    window_ns  = dut.WINDOW * CLK_PERIOD;
+    trial_ns   = (dut.TRIAL_SETTLE + dut.WINDOW + dut.RIPPLE) * CLK_PERIOD;
+    case_ns    = DONE_LIMIT + trial_ns + 1000.0;
 
     for (int step = 0; step <= 10; step++)
       target_case($sformatf("target %.2f GHz", 3.70 + step * 0.04), target_of(3.7e9 + step * 40.0e6));
@@ -379,6 +468,13 @@ module cal_tb;
     exact_case(7, 1'b0);
     exact_case(8, 1'b1);
     exact_case(8, 1'b0);
+
+    edge_case("target at code 15's reach", 15, -reach_down, 1'b0, 4);
+    edge_case("target one count below code 15's reach", 15, -reach_down - 1, 1'b1, 4);
+    edge_case("target at code 1's count plus code 0's reach", 1, reach_up, 1'b0, 4);
+    edge_case("target one count above that, code 0 counted", 1, reach_up + 1, 1'b0, 5);
+    edge_case("target at code 0's reach", 0, reach_up, 1'b0, 5);
+    edge_case("target one count above code 0's reach", 0, reach_up + 1, 1'b1, 5);
 
     sleep_case(1, 8, 1'b1);
     sleep_case(2, 8, 1'b0);

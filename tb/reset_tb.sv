@@ -26,20 +26,22 @@ module reset_scenario #(
   logic        hold;
   logic        done;
   logic        err;
-  logic [6:0]  outputs;
+  logic        out_of_band;
+  logic [7:0]  outputs;
   logic        checking = 1'b0;
-  logic [6:0]  seen_unknown = '0;
+  logic [7:0]  seen_unknown = '0;
 
   dibtank_cal dut (
-      .clk_ref(clk_ref),
-      .rst_n  (rst_n),
-      .en     (en),
-      .fdiv   (fdiv),
-      .target (target),
-      .code   (code),
-      .hold   (hold),
-      .done   (done),
-      .err    (err)
+      .clk_ref    (clk_ref),
+      .rst_n      (rst_n),
+      .en         (en),
+      .fdiv       (fdiv),
+      .target     (target),
+      .code       (code),
+      .hold       (hold),
+      .done       (done),
+      .err        (err),
+      .out_of_band(out_of_band)
   );
 
   function automatic int draw(input int low, input int high);
@@ -54,7 +56,7 @@ module reset_scenario #(
 
   // CHECK
   // Every output bit is looked at on both clock edges and whenever an output moves.
-  assign outputs = {code, hold, done, err};
+  assign outputs = {code, hold, done, err, out_of_band};
 
   always @(posedge clk_ref or negedge clk_ref or outputs)
     if (checking)
@@ -156,8 +158,8 @@ module reset_tb;
     wait (finished[0] === 1'b1 && finished[1] === 1'b1 && finished[2] === 1'b1 && finished[3] === 1'b1);
     total = 0;
     foreach (unknown_bits[i]) begin
-      if (i == 0) $display("inputs unknown at start: %0d of 7 output bits seen unknown", unknown_bits[i]);
-      else        $display("random inputs %0d: %0d of 7 output bits seen unknown", i, unknown_bits[i]);
+      if (i == 0) $display("inputs unknown at start: %0d of 8 output bits seen unknown", unknown_bits[i]);
+      else        $display("random inputs %0d: %0d of 8 output bits seen unknown", i, unknown_bits[i]);
       total += unknown_bits[i];
     end
     $display("unknown_outputs = %0d", total);

@@ -41,6 +41,13 @@ def calibration_run(tmp_path_factory):
     return folder, cosim.calibrate(model.Params(), [3.9e9], folder)
 
 
+# The default model spans about 3.55 to 4.41 GHz at 0.9 V
+@pytest.fixture(scope="session")
+def out_of_band_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("out_of_band")
+    return folder, cosim.calibrate(model.Params(), [4.8e9, 3.1e9], folder)
+
+
 # KNOWN TANK
 
 @pytest.mark.parametrize("point", list(KNOWN_TANKS))
@@ -67,16 +74,42 @@ def test_first_window_counts_model_frequency_once(calibration_run):
 
 def test_calibration_ends_on_a_code_that_holds_the_target(calibration_run):
     _, (result,) = calibration_run
-    assert result.done and not result.err
+    assert result.done and not result.err and not result.out_of_band
     assert len(result.trials) == 4
     assert result.t_done_us < 10
     assert model.tuning_voltage(model.Params(), result.code, 3.9e9) is not None
 
 
+def test_target_above_the_band_is_flagged_after_code_0_is_counted(out_of_band_run):
+    _, (above, _) = out_of_band_run
+    assert above.out_of_band and above.err and not above.done
+    assert above.code == 0 and above.t_done_us is None
+    assert [trial[0] for trial in above.trials] == [8, 4, 2, 1, 0]
+    assert "above code 0's reach" in above.note
+
+
+def test_target_below_the_band_is_flagged_on_code_15(out_of_band_run):
+    _, (_, below) = out_of_band_run
+    assert below.out_of_band and below.err and not below.done
+    assert below.code == 15
+    assert [trial[0] for trial in below.trials] == [8, 12, 14, 15]
+    assert "below code 15's reach" in below.note
+
+
+def test_report_gives_the_flag_and_fails_out_of_band(calibration_run, out_of_band_run):
+    _, (inside,) = calibration_run
+    _, (above, below) = out_of_band_run
+    lines, status = cosim._report(model.Params(), inside)
+    assert "done high, err low, out_of_band low" in lines and status == 0
+    for result in (above, below):
+        lines, status = cosim._report(model.Params(), result)
+        assert "done low, err high, out_of_band high" in lines and status == 1
+
+
 def test_dead_fdiv_ends_in_err_with_a_note(tmp_path):
     asleep = model.Params(t_start=20e-6)
     (result,) = cosim.calibrate(asleep, [3.9e9], tmp_path)
-    assert result.err and not result.done
+    assert result.err and not result.done and not result.out_of_band
     assert result.code is None and result.t_done_us is None
     assert [trial[:2] for trial in result.trials] == [(8, 0)]
     assert "err rose" in result.note
@@ -113,6 +146,24 @@ def test_unknown_code_in_log_is_an_error(calibration_run):
     plan = cosim.plan_calibration(model.Params(), [3.9e9])
     with pytest.raises(cosim.CosimError, match="unparsed line"):
         cosim.read_calibration_log(log.replace("trial code 4 ", "trial code X "), plan)
+
+
+def test_flag_of_a_copy_not_run_is_an_error(out_of_band_run):
+    folder, _ = out_of_band_run
+    log = (folder / "calibration.log").read_text()
+    plan = cosim.plan_calibration(model.Params(), [4.8e9, 3.1e9])
+    with pytest.raises(cosim.CosimError, match="log names copy 7"):
+        cosim.read_calibration_log(log.replace("cal 1 out_of_band", "cal 7 out_of_band"), plan)
+
+
+def test_flag_without_err_is_noted(out_of_band_run):
+    folder, _ = out_of_band_run
+    log = "\n".join(line for line in (folder / "calibration.log").read_text().splitlines()
+                    if not line.strip().startswith("cal 1 err"))
+    plan = cosim.plan_calibration(model.Params(), [4.8e9, 3.1e9])
+    (_, below), _ = cosim.read_calibration_log(log, plan)
+    assert below.out_of_band and not below.err
+    assert "without err" in below.note
 
 
 def test_run_that_stops_early_is_an_error(tmp_path):
