@@ -221,6 +221,18 @@ that this change covers are below. The others wait for later work and stand in s
        three process corners, both diagonals of the supply and temperature range, both ways
        round, with at least 22.0 MHz of room each way. Rows held_room_down and held_room_up, and
        their typical twins, hold the worst words in CI.
+   * - W2
+     - A target outside the band ended with done high and err low, on code 0 for 4.8 GHz and on
+       code 15 for 3.1 GHz, and only the Python wrapper said that the code could not hold it.
+     - serious
+     - The logic raises err and out_of_band and leaves done low when code 15's count stands more
+       than 17 counts above the target or code 0's more than 2 below it, the varactor's least
+       reach less one count. Code 0 is judged from code 1's count, or from a fifth trial of its
+       own when that is not enough, so that in-band targets ending on code 0 at 85 C keep the
+       10 us.
+     - Logic bench cases above code 0's reach and below code 15's and one count inside each edge,
+       on both sides of code 0's own trial. make cal FTARGET=4.8e9 and 3.1e9. cal_time of the
+       model bench at every corner.
 
 Review of the plan changed after the build
 ------------------------------------------

@@ -113,7 +113,7 @@ The loop gain costs the held code most of its room, the pushing nearly all of it
 
 ## Calibration
 
-The logic (rtl/dibtank_cal.sv) runs on vaon from a 25 MHz clk_ref. After rst_n is released it asserts hold, so that the PLL parks vtune at 0.9 V, and waits 2 us. It then searches the code from its MSB. Each trial applies the code, waits 4 cycles, counts fdiv rises for 40 cycles (1.6 us, 390 counts at 3.9 GHz) in a ripple counter whose clock is gated by the kit's sky130_fd_sc_hd__dlclkp_1, waits 2 cycles for the ripple, and keeps the trial bit when the count reaches target plus a guard of 4 counts. The search ends on the highest code that runs at or above the target at 0.9 V, so the loop tunes from there toward 1.3 V. A count under half the target raises err. en low during a search discards it through a flop that en sets at once, and the search restarts when en is high again. The code is held through sleep until rst_n. The whole search takes 9.46 us from reset release.
+The logic (rtl/dibtank_cal.sv) runs on vaon from a 25 MHz clk_ref. After rst_n is released it asserts hold, so that the PLL parks vtune at 0.9 V, and waits 2 us. It then searches the code from its MSB. Each trial applies the code, waits 4 cycles, counts fdiv rises for 40 cycles (1.6 us, 390 counts at 3.9 GHz) in a ripple counter whose clock is gated by the kit's sky130_fd_sc_hd__dlclkp_1, waits 2 cycles for the ripple, and keeps the trial bit when the count reaches target plus a guard of 4 counts. The search ends on the highest code that runs at or above the target at 0.9 V, so the loop tunes from there toward 1.3 V. A count under half the target raises err. A target that the band cannot reach raises err with out_of_band and leaves done low, and the code (0 or 15) gives the side. Code 15's count may stand at most 17 counts above the target and code 0's at most 2 below it, the varactor's least reach toward 1.3 and 0.5 V over the corners and ends in whole counts less one (184.5 and 37.5 MHz, both at the fast process, -40 C and 1.89 V, in the held-code run of 2026-12-26 at commit cd98231, with four held_point runs of code 15 at 0.9 V and 85 C that it lacks, made on 2026-12-26 on the same circuits). Code 0 is judged from code 1's count and counted in a fifth trial (1.84 us) only when that is not enough, because the fast corner's 4.06 and 4.10 GHz targets end on code 0. No in-band target needed that trial in the model co-simulation of the eleven targets at the three corners (RTL of commit 4586642, 2026-12-26). en low during a search discards it through a flop that en sets at once, and the search restarts when en is high again. The code is held through sleep until rst_n. The whole search takes 9.46 us from reset release.
 
 The guard of 4 counts was chosen by `make held-code` on the extracted macro's transistors. At each process corner it runs the whole macro at the four ends of the supply and temperature range (held_point testbench), repeats the logic's search from those frequencies for every target word from 370 to 410 with both counts that a window can read, and checks each code that the search can end on at the opposite end. The transistors give the room that limits each case (toward 0.5 V for a code calibrated cold and checked hot, toward 1.3 V the other way round), and the other room comes from the model. On the core as landed (run of 2026-12-25 at commit 6ee7e41, capacitance-only extraction) the least room was 22.0 MHz up and 22.5 MHz down, both at the slow process, with a guard of 5, and the plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md); the first build had left no room down with a guard of 4, so the varactor grew (doc/attempts). The redrawn core of "The tank's resistance drawn down and extracted" had 104.3 MHz up and 45.6 MHz down (run at commit f90813d).
 
@@ -258,6 +258,23 @@ The table is the output of `make current-paths` on the layout of commit f3ca3d2 
 | fdiv | digital out | vaon | tank frequency divided by 16, held low in sleep |
 | tp, tn | analog | | tank nodes, to the inductor outside the drawn core |
 
+The calibration logic (rtl/dibtank_cal.sv) runs on vaon.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk_ref | in | 25 MHz reference |
+| rst_n | in | asynchronous reset, released synchronously, whose release starts a calibration |
+| en | in | the macro's enable, which discards a search when low and restarts it when high again |
+| fdiv | in | the macro's output |
+| target[11:0] | in | expected count of fdiv rises in one 1.6 us window, f_target x 1.6 us / 16 (390 at 3.9 GHz) |
+| code[3:0] | out | band code to the macro, held through sleep until rst_n (with out_of_band high, 0 for a target above the band and 15 for one below it) |
+| hold | out | asks the PLL to hold vtune at 0.9 V from reset until done, and stays high when the calibration fails |
+| done | out | the code is final |
+| err | out | the calibration failed and done stays low, after a window that counted under half the target (dead fdiv, out_of_band low) or with out_of_band high |
+| out_of_band | out | rises with err when code 0 cannot tune up to the target toward 0.5 V or code 15 cannot tune down to it toward 1.3 V |
+
+A PLL that reads only done and err treats a target out of the band's reach as a failed calibration.
+
 ## Device stress
 
 At the fast corner (ff, 1.89 V, 85 C) the stress testbench reads the peak device voltages below, over codes 0 and 15 at 0.5 and 1.3 V tuning and at a lock point (code 8 at 1.1 V), where the loop settles in ordinary use. The bank switch's, the varactor's and the pair's peaks over the band corners are above the kit's 1.95 V rating of the 1.8 V devices, and so are the switch's and the pair's source to gate and drain at the lock point. The specification fixes the switch bias at vaon and the tank's DC level at 0 V, so this stands as an open item.
@@ -290,7 +307,7 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 |---|---|
 | `make sim` | whole circuit with the extracted core at one corner, code and tuning voltage; prints frequency counted at fdiv, swing and start-up time |
 | `make wake CORNER=ff` | sleep, then wake on a held code |
-| `make cal FTARGET=3.9e9 [CORNER=tt]` | calibration on the fitted model of that corner with the logic; prints each trial's code and count, the chosen code, the time to done and the tuning voltage that holds the target |
+| `make cal FTARGET=3.9e9 [CORNER=tt]` | calibration on the fitted model of that corner with the logic; prints each trial's code and count, the done, err and out_of_band pins, the chosen code, the time to done and the tuning voltage that holds the target |
 | `make model-fit` | fits the model at the three corners (whole macro, extracted core), writes model/fit and prints the parameters |
 | `make held-code` | transistor runs at the supply and temperature ends of each corner, the search repeated for every target word and each code checked at the other end; writes doc/held_code.md (about 300 runs; 17.7 min on 8 cores with nothing else running, at commit f90813d) |
 | `make logic`, `make flow` | the logic's testbench and reset test, and the stock OpenROAD flow with its timing at both Liberty corners |
@@ -318,4 +335,4 @@ The CI run behind Results (`.ci/run` on a clean clone of commit c34f864 with an 
 
 ## Open items
 
-Every unmet row and every open item stands in signoff/pending with its reason. The oscillator's loop gain at code 15 was raised (Loop gain), so the code 15 swing, the start-up, the wake and the rows that follow them are met at every corner and at the slow process, 1.71 V and 85 C, and the rows that waited for it have left the list. What remains: the device voltages above the kit's rating (Device stress), which the larger swing raised; the lowest setting at one crossing that signoff's corners do not reach (Corner crossings); the converter case that only `make crossings` holds; the review's findings on the out-of-band flag, the start-up charge, the bank's settling and the make targets' defaults; the blocks other than the core, which are not drawn yet; the assembly with its abstract; and the quadrature mode. The five attempts at the loop gain, the three at the tank's loss, the three at the pushing row and the two at the held code's room are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the reviews with the runs that cover them in doc/design_review.rst.
+Every unmet row and every open item stands in signoff/pending with its reason. The oscillator's loop gain at code 15 was raised (Loop gain), so the code 15 swing, the start-up, the wake and the rows that follow them are met at every corner and at the slow process, 1.71 V and 85 C, and the rows that waited for it have left the list. What remains: the device voltages above the kit's rating (Device stress), which the larger swing raised; the lowest setting at one crossing that signoff's corners do not reach (Corner crossings); the converter case that only `make crossings` holds; the review's findings on the start-up charge, the bank's settling and the make targets' defaults; the blocks other than the core, which are not drawn yet; the assembly with its abstract; and the quadrature mode. The five attempts at the loop gain, the three at the tank's loss, the three at the pushing row and the two at the held code's room are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the reviews with the runs that cover them in doc/design_review.rst.
