@@ -233,6 +233,33 @@ that this change covers are below. The others wait for later work and stand in s
      - Logic bench cases above code 0's reach and below code 15's and one count inside each edge,
        on both sides of code 0's own trial. make cal FTARGET=4.8e9 and 3.1e9. cal_time of the
        model bench at every corner.
+   * - W3
+     - The start-up pulse, two 10 ps ramps and 20 ps at 42.5 uA, carried 1.275 fC a side, a
+       1.5 mV differential imbalance, not the stated 0.85 fC and 1 mV. The model's point deck
+       put 63.75 fC where it stated 42.5 fC.
+     - minor
+     - The flat part of each pulse is 10 ps, so the pulses carry the stated charge.
+     - Rows startup_settled and startup_small_charge at every corner: the tank starts from a code
+       settled before enable with the stated charge and with a tenth of it.
+@@W4@@
+   * - W5
+     - tp leaves the drawn core from one edge and tn from the other, while a centre-tapped
+       inductor has its terminals side by side, so one tank net must run around the core.
+     - minor
+     - At the assembly, tp and tn leave side by side on one edge, mirrored, and the wiring outside
+       the core is estimated per side from the assembled layout.
+     - The assembled macro's extraction. Not built yet: the assembly stands in signoff/pending.
+   * - W6
+     - make sim CORNER=ss ran at 27 C unless TEMP was given, make wake ignored CODE, VTUNE and
+       TEMP, two make cal runs at one corner shared a folder and both failed, and make model-fit
+       and make held-code needed scipy while the Makefile called python3.
+     - minor
+     - TEMP follows the corner unless given, and the first line says which. make wake passes
+       CODE, VTUNE and TEMP, with its testbench's code 15 at 1.3 V when they are not given. Each
+       make cal run makes its own folder under build/cal. The Makefile puts build/venv/bin first
+       on its path when the venv exists.
+     - make -n sim CORNER=ss, make -n wake CORNER=ff CODE=3 TEMP=0, and two make cal
+       FTARGET=3.9e9 at once, each ending on code 7 (2026-12-26).
 
 Review of the plan changed after the build
 ------------------------------------------
@@ -255,6 +282,37 @@ Review of the plan changed after the build
        transistor frequencies with both counts that a window can read, never from the equations.
      - make held-code, which gives each least room with the word, the code and the counts that
        set it.
+   * - X2
+     - With the blocks listed and dibtank unlisted, every binding row, the fit and the held-code
+       run would simulate per-block extractions joined by estimated wire loads, never the
+       assembled wiring, and a whole-macro LVS against a subcircuit that holds wire loads or the
+       tank fails.
+     - serious
+     - Once assembled, dibtank is listed with its GDS, so that its flat extraction stands in
+       every bench. Its subcircuit holds only drawn blocks, and the tank and its wiring stand in
+       the testbenches.
+     - The macro's own configuration (DRC, LVS, extraction and one row) and every binding row on
+       the flat extraction. Not built yet: the assembly stands in signoff/pending.
+   * - X3
+     - A LEF with obstructions only over drawn metal leaves gaps through which the stock flow's
+       met4 and met5 straps cross the core, about 5 fF and 7 MHz for each strap over 50 um of
+       tank wiring, with supply noise coupled into the tank.
+     - serious
+     - Magic's lef write -hide, one obstruction a layer over the whole macro with the pins cut
+       out, and a datasheet that forbids routing over the macro.
+     - The LEF read back by OpenROAD in a short placement test. Not built yet: the assembly
+       stands in signoff/pending.
+   * - X4
+     - A quadrature divider doubles the buffers' load at 4.9 GHz, where the latches already
+       regenerate on small margins, moves the held code by a few MHz that its own rows would not
+       see, and takes the power to at least 27.8 mW against 30 mW.
+     - serious
+     - The prescaler, span and mismatch testbenches run with the mode on and off, a row on the
+       frequency shift when the mode turns on, resized or separate buffers, the power row read
+       with the mode off, and the mode's header gated from the vdd domain and off while en is
+       low.
+     - Those rows at every corner once the mode is built. Not built yet: the quadrature mode
+       stands in signoff/pending.
    * - X5
      - A smaller bank step buys about one count of room and squeezes the band's edge. A unit 23 %
        smaller puts the fast process's lowest setting at -40 C near 3.70 GHz, which the coverage
