@@ -15,7 +15,7 @@ corner_ff := fast
 corner_fast := fast
 SIGNOFF_CORNER := $(corner_$(CORNER))
 
-.PHONY: sim wake test cells extract check-args crossings crossing-runs model cal logic flow layout layout-png current-paths model-fit held-code stress datasheet
+.PHONY: sim wake test cells extract check-args crossings crossing-runs model cal logic flow layout layout-png current-paths model-fit held-code stress bank-settling datasheet
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
@@ -147,6 +147,21 @@ stress: cells layout extract
 	  echo "# run on $$(date -u +%F) at commit $$(git rev-parse --short HEAD), core's lumped resistive extraction" > doc/runs/stress.txt; \
 	  echo "$$command" >> doc/runs/stress.txt; $$command >> doc/runs/stress.txt 2>&1; status=$$?; \
 	  cat doc/runs/stress.txt; exit $$status
+
+# Each bit turning off on a trial's code change, at the fast and slow corners and at the slow process's
+# hot end, one after another. The bench prints more figures than signoff sim's summary holds, so
+# each run's post log follows its command.
+bank-settling: cells layout extract
+	@mkdir -p doc/runs
+	@echo "# run on $$(date -u +%F) at commit $$(git rev-parse --short HEAD), core's lumped resistive extraction" > doc/runs/bank_settling.txt; \
+	  status=0; \
+	  for run in "fast fast" "slow slow" "slow_hot slow --at temp=85"; do \
+	    set -- $$run; folder=$$1; shift; \
+	    command="signoff sim $(CONFIG) bank_settling --corner $$* --samples 0 -j 1 --out build/bank-settling/$$folder"; \
+	    echo "$$command" >> doc/runs/bank_settling.txt; $$command >> doc/runs/bank_settling.txt 2>&1 || status=1; \
+	    cat build/bank-settling/$$folder/spec/bank_settling/*/post.log >> doc/runs/bank_settling.txt || status=1; \
+	  done; \
+	  cat doc/runs/bank_settling.txt; exit $$status
 
 datasheet:
 	@test -f build/signoff/dibtank/report.json || $(MAKE) --no-print-directory test

@@ -227,6 +227,58 @@ def stress():
         emit(name, value)
 
 
+# The kit's junction model passes a few nA a plate at -0.3 V and 1 to 10 uA at -0.5 V.
+CONDUCTS_V = (-0.3, -0.5)
+COUNT_HZ = 10e6
+FINE_HZ = 1e6
+SETTLED_WINDOW = 5e-9
+
+
+def bank_settling():
+    """Each bit turning off in turn. The drains of the bit are judged from the code step to the next
+    step, and the tank's frequency cycle by cycle against its mean over the last 5 ns before it."""
+    wave = load("bank_settling.raw")
+    t, v = tank(wave)
+    steps = []
+    for bit in (3, 2, 1, 0):
+        falls = measure.crossings(t, wave[f"v(c{bit}_in)"], VAON / 2, "fall")
+        if len(falls) != 1:
+            raise measure.MeasureError(f"code bit {bit} falls {len(falls)} times, once expected")
+        steps.append((bit, falls[0]))
+    ends = [step for _, step in steps[1:]] + [t[-1]]
+
+    f_before = measure.frequency(t, v, 0.0, steps[0][1] - SETTLED_WINDOW, steps[0][1], min_periods=8)
+    for (bit, t_step), t_end in zip(steps, ends):
+        drains = load(f"bank_bit{bit}.raw")
+        time = drains["time"]
+        names = [name for name in drains if name != "time"]
+        if not names:
+            raise measure.MeasureError(f"bank_bit{bit}.raw holds no drain")
+        window = (time >= t_step) & (time <= t_end)
+        emit(f"bit{bit}_drain_min_v", measure.worst([drains[name][window].min() for name in names], "min")[1])
+        for level in CONDUCTS_V:
+            spells = [measure.time_below(time, drains[name], level, t_step, t_end) for name in names]
+            tag = f"{-level:.1f}".replace(".", "v")
+            emit(f"bit{bit}_under_{tag}_ns", measure.worst([span for span, _ in spells], "max")[1] * 1e9)
+            emit(f"bit{bit}_under_{tag}_sum_ns", measure.worst([total for _, total in spells], "max")[1] * 1e9)
+
+        # Bit inverter within 10 % of vaon
+        bias = wave[f"v(xdut.xcore.bias{bit})"]
+        emit(f"bit{bit}_bias_ns", measure.time_below(t, bias, 0.9 * VAON, t_step, t_end)[0] * 1e9)
+
+        count, f_after = measure.frequency_settle_time(t, v, t_step, t_end, COUNT_HZ, SETTLED_WINDOW)
+        fine, _ = measure.frequency_settle_time(t, v, t_step, t_end, FINE_HZ, SETTLED_WINDOW)
+        half = SETTLED_WINDOW / 2
+        drift = (measure.frequency(t, v, 0.0, t_end - half, t_end, min_periods=8)
+                 - measure.frequency(t, v, 0.0, t_end - 2 * half, t_end - half, min_periods=8))
+        emit(f"bit{bit}_settle_10mhz_ns", count * 1e9)
+        emit(f"bit{bit}_settle_1mhz_ns", fine * 1e9)
+        emit(f"bit{bit}_f_ghz", f_after / 1e9)
+        emit(f"bit{bit}_step_mhz", (f_after - f_before) / 1e6)
+        emit(f"bit{bit}_final_drift_mhz", drift / 1e6)
+        f_before = f_after
+
+
 def noise():
     boltzmann_t = 1.380649e-23 * (273.15 + float(os.environ.get("SIGNOFF_TEMP", "27")))
     t, v = tank(load("noise_tran.raw"))
@@ -258,7 +310,7 @@ def noise():
 
 BENCHES = {"chain": chain, "presc": presc, "span": span, "point": point, "startup": startup, "wake": wake, "wake_short": wake,
            "swing": swing, "swing_one": swing_one, "power": power, "sleep": sleep, "pushing": pushing, "stress": stress,
-           "noise": noise}
+           "noise": noise, "bank_settling": bank_settling}
 
 
 def main():

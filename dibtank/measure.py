@@ -182,6 +182,64 @@ def growth_time(t, v, t0, low=0.01, high=0.1, final_window=None, min_final=0.0):
     return float(1 / slope)
 
 
+# SETTLING AFTER A STEP
+
+def frequency_settle_time(t, v, t_step, t_stop, tolerance, final_window, level=0.0):
+    """Time from t_step until every later whole cycle up to t_stop runs within tolerance of the final
+    frequency, and that frequency, the mean of the cycles that start in the last final_window. Each
+    cycle runs from one rising crossing to the next, and it settles at the end of the last cycle
+    outside the band."""
+    edges = crossings(t, v, level, "rise")
+    edges = edges[(edges >= t_step) & (edges <= t_stop)]
+    if edges.size < 2:
+        raise MeasureError(f"fewer than 2 rising crossings between {t_step:.4g} s and {t_stop:.4g} s")
+    starts, ends = edges[:-1], edges[1:]
+    cycle = 1 / (ends - starts)
+
+    final_start = t_stop - final_window
+    if final_start <= t_step:
+        raise MeasureError("final window starts before the step, the record is too short to judge settling")
+    in_final = starts >= final_start
+    if np.count_nonzero(in_final) < 4:
+        raise MeasureError(f"only {np.count_nonzero(in_final)} cycles in the final window, too short to judge")
+    final = float(np.mean(cycle[in_final]))
+
+    outside = np.flatnonzero(np.abs(cycle - final) > tolerance)
+    if outside.size == 0:
+        return float(starts[0] - t_step), final
+    last = outside[-1]
+    if ends[last] > final_start:
+        raise MeasureError(
+            f"frequency never settles within {tolerance:.4g} Hz of {final:.6g} Hz, "
+            f"a cycle ending at {ends[last]:.4g} s is still outside"
+        )
+    return float(ends[last] - t_step), final
+
+
+def time_below(t, v, level, t_start, t_stop):
+    """Time from t_start to the end of the last spell of v under level, and the sum of the spells,
+    both inside t_start to t_stop. A spell that lasts to t_stop has no end, so it raises."""
+    t, v = _waveform(t, v)
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise MeasureError(
+            f"window {t_start:.4g} s to {t_stop:.4g} s is empty or outside the record "
+            f"({t[0]:.4g} s to {t[-1]:.4g} s)"
+        )
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, t, v)], v[inside], [np.interp(t_stop, t, v)]))
+    if values[-1] < level:
+        raise MeasureError(f"still under {level:.4g} at {t_stop:.4g} s, the end of the window")
+
+    enter = crossings(times, values, level, "fall")
+    leave = crossings(times, values, level, "rise")
+    if values[0] < level:
+        enter = np.concatenate(([t_start], enter))
+    if leave.size == 0:
+        return 0.0, 0.0
+    return float(leave[-1] - t_start), float(np.sum(leave - enter))
+
+
 # REDUCTION
 
 def average(t, y, t_start, t_stop):

@@ -165,3 +165,75 @@ def test_growth_time_refuses_a_tank_that_never_starts():
     tank = 2e-3 * np.sin(2 * np.pi * 4e9 * time)
     with pytest.raises(measure.MeasureError, match="has not started"):
         measure.growth_time(time, tank, T0, min_final=0.1)
+
+
+def drain(time, dc_after, amplitude=0.8, cycles=3):
+    """A bank drain swung by the tank about 0 V for a few cycles, then about dc_after."""
+    dc = np.where(time < cycles / F_TANK, 0.0, dc_after)
+    return dc - amplitude * np.sin(2 * np.pi * F_TANK * time)
+
+
+@pytest.mark.parametrize("level", [-0.3, -0.5])
+def test_time_below_of_a_swinging_drain(level):
+    time = simulator_grid(5e-9)
+    omega = 2 * np.pi * F_TANK
+    onset = np.arcsin(-level / 0.8)
+    span, total = measure.time_below(time, drain(time, 2.0), level, 0.0, 4e-9)
+    assert span == pytest.approx(2 / F_TANK + (np.pi - onset) / omega, abs=1e-12)
+    assert total == pytest.approx(3 * (np.pi - 2 * onset) / omega, abs=3e-12)
+
+
+def test_time_below_counts_a_spell_under_way_at_the_start():
+    time = simulator_grid(5e-9)
+    omega = 2 * np.pi * F_TANK
+    quarter = 0.25 / F_TANK
+    onset = np.arcsin(0.3 / 0.8)
+    span, total = measure.time_below(time, drain(time, 2.0, cycles=1), -0.3, quarter, 4e-9)
+    assert span == pytest.approx((np.pi - onset) / omega - quarter, abs=1e-12)
+    assert total == pytest.approx(span, abs=1e-12)
+
+
+def test_time_below_of_a_drain_that_never_dips():
+    time = simulator_grid(5e-9)
+    assert measure.time_below(time, drain(time, 2.0, amplitude=0.2), -0.3, 0.0, 4e-9) == (0.0, 0.0)
+
+
+def test_time_below_refuses_a_spell_without_end():
+    time = simulator_grid(5e-9)
+    with pytest.raises(measure.MeasureError, match="still under"):
+        measure.time_below(time, drain(time, 2.0), -0.3, 0.0, 0.25 / F_TANK)
+
+
+def stepped_tank(time, t_step, f_before, f_after, tau):
+    """A tank whose frequency moves from f_before to f_after exponentially from t_step, with phase
+    integrated exactly."""
+    since = np.clip(time - t_step, 0, None)
+    before = np.minimum(time, t_step)
+    cycles = f_before * before + f_after * since + (f_before - f_after) * tau * (1 - np.exp(-since / tau))
+    return 0.8 * np.sin(2 * np.pi * cycles)
+
+
+@pytest.mark.parametrize("f_before", [F_TANK - 100e6, F_TANK + 100e6])
+@pytest.mark.parametrize("tolerance", [10e6, 1e6])
+def test_frequency_settle_time_of_an_exponential_step(f_before, tolerance):
+    time = simulator_grid(40e-9)
+    tank = stepped_tank(time, T0, f_before, F_TANK, TAU)
+    settle, final = measure.frequency_settle_time(time, tank, T0, 40e-9, tolerance, 5e-9)
+    assert final == pytest.approx(F_TANK, rel=1e-5)
+    # The cycle that ends the settling holds the instant the band is reached
+    assert settle == pytest.approx(TAU * np.log(100e6 / tolerance), abs=1 / F_TANK)
+
+
+def test_frequency_settle_time_refuses_a_slow_tail():
+    time = simulator_grid(40e-9)
+    tank = stepped_tank(time, T0, F_TANK - 100e6, F_TANK, 20e-9)
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        measure.frequency_settle_time(time, tank, T0, 40e-9, 1e6, 5e-9)
+
+
+def test_frequency_settle_time_of_a_steady_tank():
+    time = simulator_grid(20e-9)
+    tank = stepped_tank(time, T0, F_TANK, F_TANK, TAU)
+    settle, final = measure.frequency_settle_time(time, tank, T0, 20e-9, 1e6, 5e-9)
+    assert 0 <= settle <= 1 / F_TANK
+    assert final == pytest.approx(F_TANK, rel=1e-6)

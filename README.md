@@ -295,6 +295,7 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 | `make held-code` | transistor runs at the supply and temperature ends of each corner, the search repeated for every target word and each code checked at the other end; writes doc/held_code.md (about 300 runs; 17.7 min on 8 cores with nothing else running, at commit f90813d) |
 | `make logic`, `make flow` | the logic's testbench and reset test, and the stock OpenROAD flow with its timing at both Liberty corners |
 | `make stress` | peak device voltages at the fast corner; writes doc/runs/stress.txt |
+| `make bank-settling` | each bank bit turning off on a trial's code change, at the fast and slow corners and at the slow process, 1.71 V and 85 C; writes doc/runs/bank_settling.txt |
 | `make layout`, `make layout-png` | draws the core into build/layout/vco_core.gds, and its picture into doc/ |
 | `make extract` | the core's resistive extraction (signoff/core.toml) lumped on the tank's nets into build/extracted/vco_core_tank.spice, which the macro's testbenches simulate |
 | `make current-paths` | checks the core's supply path against the kit's current ratings from the GDS; writes build/layout/current_paths.md |
