@@ -4,6 +4,8 @@ dibtank phase noise estimate at 1 MHz from .noise and the loaded tank Q, code 8 
 .csparam vaon_nominal={vaon}
 .param t_kick=0.05n t_rekick=1u
 .include benches/macro.spice
+* The small-signal analyses linearise at the operating point, so the code is there from the start.
+.param code_at_start=1
 Ven en_in 0 dc {vaon}
 Iprobe tn tp dc 0 ac 1
 

@@ -108,3 +108,7 @@ The pair is now twice as wide on a longer tail at a little less typical current,
 ## The stronger pair took the held code's room
 
 The first form of the core with its loop gain raised (doc/attempts/loop-gain-4) met every row at the hot end of the slow process, but `make held-code` on it found 4 of 41 target words that the held code no longer held at the slow process, calibrated at 85 C and 1.89 V and checked at -40 C and 1.71 V (least room -1.8 MHz, run at commit f3ca3d2). At code 2 the range toward 1.3 V at the cold end was 277 MHz against a drift of 183 MHz between the two ends. We take the cause to be the wider pair's larger swing over more of the varactor's curve, with less varactor as well; no run has separated the two. The held rows in CI did not see it, since they still sat at the redrawn core's least-room points. A smaller bank step, a tail a little longer and a guard of 4 counts gave the room back (doc/attempts/loop-gain-5), and the held rows moved to the new run's least-room points.
+
+## The noise testbench judged code 0's tank
+
+The noise testbench's small-signal analyses are linearised at the operating point, where the stimulus held the code at 0 until its step at 0.1 ns. So the loaded Q (7.57) and the noise factor of the phase-noise estimate were code 0's, though the deck names code 8 (found while benching the bank's settling). The deck now sets the code from the operating point on. At the typical corner the estimate reads -120.75 dBc/Hz with a loaded Q of 7.28 (`signoff sim signoff/dibtank.toml noise --corner typical`, 2026-12-26, the core's lumped resistive extraction), against -112 dBc/Hz.
