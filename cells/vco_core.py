@@ -20,7 +20,7 @@ UNIT_MIM = 4.2              # um, square cap_mim_m3_1 of a bank unit
 SWITCH_W = 16.0
 SWITCH_NF = 4
 BIAS_L = 20.0               # res_high_po_0p35, about 19 kohm
-INVERTER_P_W = 1.0          # bit inverters drive only bias resistors
+INVERTER_P_W = 1.0          # one copy a bank unit, driving only its bias resistors
 INVERTER_N_W = 0.5
 
 
@@ -67,11 +67,14 @@ def main():
                              "gate on the tank, 131 um2 a side: room for a held code over supply and temperature, and the band centred beside the wider pair" if i == 0 and side == "p" else ""))
     lines.append("")
 
-    lines.append("* BIT INVERTERS ON VAON")
+    lines.append("* BIT INVERTERS ON VAON, BIT k IS 2^k COPIES")
     for bit in range(4):
-        lines.append(mos(f"MBP{bit}", f"bias{bit}", f"code{bit}", "vaon", "vaon", "pfet_01v8", INVERTER_P_W, 0.15, 1,
-                         "drives only bias resistors" if bit == 0 else ""))
-        lines.append(mos(f"MBN{bit}", f"bias{bit}", f"code{bit}", "vss", "vss", "nfet_01v8", INVERTER_N_W, 0.15, 1, ""))
+        for copy in range(2 ** bit):
+            tag = f"{bit}_{copy}"
+            first = bit == 0
+            lines.append(mos(f"MBP{tag}", f"bias{bit}", f"code{bit}", "vaon", "vaon", "pfet_01v8", INVERTER_P_W, 0.15, 1,
+                             "a copy a unit recharges its two drains, so every bit recharges at bit 0's pace" if first else ""))
+            lines.append(mos(f"MBN{tag}", f"bias{bit}", f"code{bit}", "vss", "vss", "nfet_01v8", INVERTER_N_W, 0.15, 1, ""))
     lines.append("")
 
     lines.append("* BANK, BIT k IS 2^k UNITS")

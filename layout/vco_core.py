@@ -31,6 +31,7 @@ CUTS = [  # name, size, space, enclosure
 
 # PLACEMENT
 BANK_PITCH = 8.0            # capm.11 in Magic's rules keeps unrelated met3 1.34 um from a MIM
+INVERTER_PITCH = 1.8        # met1 of one copy's output to the next copy's gate contact
 CODE_Y = -3.0               # first code line, then 0.6 um a bit downward
 BIAS_Y = 25.2               # first bias line above the bank, mirrored below
 VSS_Y = -6.2
@@ -267,7 +268,7 @@ def bank_unit(pen, xc, bit, dummy):
 
 
 def inverter(pen, x0, bit):
-    """Bit inverter on vaon: pfet over nfet with a shared gate, output on a met3 riser to both bias lines."""
+    """One copy of a bit inverter on vaon: pfet over nfet with a shared gate, output on a met3 riser to both bias lines."""
     pn, nn = SIZES.INVERTER_P_W, SIZES.INVERTER_N_W
     pcols, gates, _ = mos(pen, x0, 1.0, pn, 0.15, 1, "psdm")
     ncols, _, _ = mos(pen, x0, -1.0 - nn, nn, 0.15, 1, "nsdm")
@@ -408,9 +409,11 @@ def build():
     bits = [bit for bit in range(4) for _ in range(2 ** bit)]
 
     # BIT INVERTERS
-    inverter_x = [2.0 + 2.6 * bit for bit in range(4)]
-    for bit, x in enumerate(inverter_x):
+    # One copy a bank unit, in the bank's bit order, so bit k drives its bias lines with 2^k copies.
+    inverter_x = [2.0 + INVERTER_PITCH * k for k in range(len(bits))]
+    for bit, x in zip(bits, inverter_x):
         inverter(pen, x, bit)
+    first_copy = {bit: inverter_x[bits.index(bit)] for bit in range(4)}
     pen.rect("nwell", inverter_x[0] - 1.0, 0.82, inverter_x[-1] + 1.2, 3.63)
     tap(pen, inverter_x[0] - 0.7, 3.0, inverter_x[-1] + 0.9, 3.45, "n")
     tap(pen, inverter_x[0] - 0.7, VSS_Y, inverter_x[-1] + 0.9, VSS_Y + 0.45, "p")
@@ -430,7 +433,7 @@ def build():
         pen.rect("met2", 0.0, y - 0.3, centres[-2] + 0.3, y)
         pen.label(2, f"code{bit}", 0.0, y - 0.3, 0.5, y)
         for half, _ in sides:
-            half.rect("met2", inverter_x[bit] + 0.3, BIAS_Y + 0.6 * bit, centres[-2] + 2.9, BIAS_Y + 0.6 * bit + 0.3)
+            half.rect("met2", first_copy[bit] + 0.3, BIAS_Y + 0.6 * bit, centres[-2] + 2.9, BIAS_Y + 0.6 * bit + 0.3)
 
     # TANK EXITS
     # The band needs no fixed capacitor beside the varactor's and pair's wiring, so the exits
