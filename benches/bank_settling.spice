@@ -34,22 +34,23 @@ alter @vc0[pwl] = [ 0 0 $&t3 0 $&t3e $&high $&t4 $&high $&t4e 0 ]
 
 * BANK DRAINS
 * Both plates of every unit, at the switch's drain and source nodes of the lumped extraction. Magic
-* names every plate but bit 0's by its place, net_X_195_n2 on the tp side and net_X_655_n2 on the
-* tn side, so these lists follow the layout. A name that has gone leaves its raw file unwritten.
-set bit3 = ( v(xdut.xcore.net_80_195_n2__nfet_01v8_d1) v(xdut.xcore.net_80_195_n2__nfet_01v8_s2) v(xdut.xcore.net_80_655_n2__nfet_01v8_d1) v(xdut.xcore.net_80_655_n2__nfet_01v8_s2) )
-set bit3 = ( $bit3 v(xdut.xcore.net_88_195_n2__nfet_01v8_d1) v(xdut.xcore.net_88_195_n2__nfet_01v8_s2) v(xdut.xcore.net_88_655_n2__nfet_01v8_d1) v(xdut.xcore.net_88_655_n2__nfet_01v8_s2) )
-set bit3 = ( $bit3 v(xdut.xcore.net_96_195_n2__nfet_01v8_d1) v(xdut.xcore.net_96_195_n2__nfet_01v8_s2) v(xdut.xcore.net_96_655_n2__nfet_01v8_d1) v(xdut.xcore.net_96_655_n2__nfet_01v8_s2) )
-set bit3 = ( $bit3 v(xdut.xcore.net_104_195_n2__nfet_01v8_d1) v(xdut.xcore.net_104_195_n2__nfet_01v8_s2) v(xdut.xcore.net_104_655_n2__nfet_01v8_d1) v(xdut.xcore.net_104_655_n2__nfet_01v8_s2) )
-set bit3 = ( $bit3 v(xdut.xcore.net_112_195_n2__nfet_01v8_d1) v(xdut.xcore.net_112_195_n2__nfet_01v8_s2) v(xdut.xcore.net_112_655_n2__nfet_01v8_d1) v(xdut.xcore.net_112_655_n2__nfet_01v8_s2) )
-set bit3 = ( $bit3 v(xdut.xcore.net_120_195_n2__nfet_01v8_d1) v(xdut.xcore.net_120_195_n2__nfet_01v8_s2) v(xdut.xcore.net_120_655_n2__nfet_01v8_d1) v(xdut.xcore.net_120_655_n2__nfet_01v8_s2) )
-set bit3 = ( $bit3 v(xdut.xcore.net_128_195_n2__nfet_01v8_d1) v(xdut.xcore.net_128_195_n2__nfet_01v8_s2) v(xdut.xcore.net_128_655_n2__nfet_01v8_d1) v(xdut.xcore.net_128_655_n2__nfet_01v8_s2) )
-set bit3 = ( $bit3 v(xdut.xcore.net_136_195_n2__nfet_01v8_d1) v(xdut.xcore.net_136_195_n2__nfet_01v8_s2) v(xdut.xcore.net_136_655_n2__nfet_01v8_d1) v(xdut.xcore.net_136_655_n2__nfet_01v8_s2) )
-set bit2 = ( v(xdut.xcore.net_48_195_n2__nfet_01v8_d1) v(xdut.xcore.net_48_195_n2__nfet_01v8_s2) v(xdut.xcore.net_48_655_n2__nfet_01v8_d1) v(xdut.xcore.net_48_655_n2__nfet_01v8_s2) )
-set bit2 = ( $bit2 v(xdut.xcore.net_56_195_n2__nfet_01v8_d1) v(xdut.xcore.net_56_195_n2__nfet_01v8_s2) v(xdut.xcore.net_56_655_n2__nfet_01v8_d1) v(xdut.xcore.net_56_655_n2__nfet_01v8_s2) )
-set bit2 = ( $bit2 v(xdut.xcore.net_64_195_n2__nfet_01v8_d1) v(xdut.xcore.net_64_195_n2__nfet_01v8_s2) v(xdut.xcore.net_64_655_n2__nfet_01v8_d1) v(xdut.xcore.net_64_655_n2__nfet_01v8_s2) )
-set bit2 = ( $bit2 v(xdut.xcore.net_72_195_n2__nfet_01v8_d1) v(xdut.xcore.net_72_195_n2__nfet_01v8_s2) v(xdut.xcore.net_72_655_n2__nfet_01v8_d1) v(xdut.xcore.net_72_655_n2__nfet_01v8_s2) )
-set bit1 = ( v(xdut.xcore.net_32_195_n2__nfet_01v8_d1) v(xdut.xcore.net_32_195_n2__nfet_01v8_s2) v(xdut.xcore.net_32_655_n2__nfet_01v8_d1) v(xdut.xcore.net_32_655_n2__nfet_01v8_s2) )
-set bit1 = ( $bit1 v(xdut.xcore.net_40_195_n2__nfet_01v8_d1) v(xdut.xcore.net_40_195_n2__nfet_01v8_s2) v(xdut.xcore.net_40_655_n2__nfet_01v8_d1) v(xdut.xcore.net_40_655_n2__nfet_01v8_s2) )
+* names every plate but bit 0's by the x of its corner in um (net_49_595_n2 is the tp plate of the
+* unit at 50.7 um, net_50_055_n2 its tn plate), so these lists must follow the bank whenever it
+* moves. A name that has gone leaves its raw file unwritten.
+set bit3 = ( v(xdut.xcore.net_97_595_n2__nfet_01v8_d1) v(xdut.xcore.net_97_595_n2__nfet_01v8_s2) v(xdut.xcore.net_98_055_n2__nfet_01v8_d1) v(xdut.xcore.net_98_055_n2__nfet_01v8_s2) )
+set bit3 = ( $bit3 v(xdut.xcore.net_105_595_n2__nfet_01v8_d1) v(xdut.xcore.net_105_595_n2__nfet_01v8_s2) v(xdut.xcore.net_106_055_n2__nfet_01v8_d1) v(xdut.xcore.net_106_055_n2__nfet_01v8_s2) )
+set bit3 = ( $bit3 v(xdut.xcore.net_113_595_n2__nfet_01v8_d1) v(xdut.xcore.net_113_595_n2__nfet_01v8_s2) v(xdut.xcore.net_114_055_n2__nfet_01v8_d1) v(xdut.xcore.net_114_055_n2__nfet_01v8_s2) )
+set bit3 = ( $bit3 v(xdut.xcore.net_121_595_n2__nfet_01v8_d1) v(xdut.xcore.net_121_595_n2__nfet_01v8_s2) v(xdut.xcore.net_122_055_n2__nfet_01v8_d1) v(xdut.xcore.net_122_055_n2__nfet_01v8_s2) )
+set bit3 = ( $bit3 v(xdut.xcore.net_129_595_n2__nfet_01v8_d1) v(xdut.xcore.net_129_595_n2__nfet_01v8_s2) v(xdut.xcore.net_130_055_n2__nfet_01v8_d1) v(xdut.xcore.net_130_055_n2__nfet_01v8_s2) )
+set bit3 = ( $bit3 v(xdut.xcore.net_137_595_n2__nfet_01v8_d1) v(xdut.xcore.net_137_595_n2__nfet_01v8_s2) v(xdut.xcore.net_138_055_n2__nfet_01v8_d1) v(xdut.xcore.net_138_055_n2__nfet_01v8_s2) )
+set bit3 = ( $bit3 v(xdut.xcore.net_145_595_n2__nfet_01v8_d1) v(xdut.xcore.net_145_595_n2__nfet_01v8_s2) v(xdut.xcore.net_146_055_n2__nfet_01v8_d1) v(xdut.xcore.net_146_055_n2__nfet_01v8_s2) )
+set bit3 = ( $bit3 v(xdut.xcore.net_153_595_n2__nfet_01v8_d1) v(xdut.xcore.net_153_595_n2__nfet_01v8_s2) v(xdut.xcore.net_154_055_n2__nfet_01v8_d1) v(xdut.xcore.net_154_055_n2__nfet_01v8_s2) )
+set bit2 = ( v(xdut.xcore.net_65_595_n2__nfet_01v8_d1) v(xdut.xcore.net_65_595_n2__nfet_01v8_s2) v(xdut.xcore.net_66_055_n2__nfet_01v8_d1) v(xdut.xcore.net_66_055_n2__nfet_01v8_s2) )
+set bit2 = ( $bit2 v(xdut.xcore.net_73_595_n2__nfet_01v8_d1) v(xdut.xcore.net_73_595_n2__nfet_01v8_s2) v(xdut.xcore.net_74_055_n2__nfet_01v8_d1) v(xdut.xcore.net_74_055_n2__nfet_01v8_s2) )
+set bit2 = ( $bit2 v(xdut.xcore.net_81_595_n2__nfet_01v8_d1) v(xdut.xcore.net_81_595_n2__nfet_01v8_s2) v(xdut.xcore.net_82_055_n2__nfet_01v8_d1) v(xdut.xcore.net_82_055_n2__nfet_01v8_s2) )
+set bit2 = ( $bit2 v(xdut.xcore.net_89_595_n2__nfet_01v8_d1) v(xdut.xcore.net_89_595_n2__nfet_01v8_s2) v(xdut.xcore.net_90_055_n2__nfet_01v8_d1) v(xdut.xcore.net_90_055_n2__nfet_01v8_s2) )
+set bit1 = ( v(xdut.xcore.net_49_595_n2__nfet_01v8_d1) v(xdut.xcore.net_49_595_n2__nfet_01v8_s2) v(xdut.xcore.net_50_055_n2__nfet_01v8_d1) v(xdut.xcore.net_50_055_n2__nfet_01v8_s2) )
+set bit1 = ( $bit1 v(xdut.xcore.net_57_595_n2__nfet_01v8_d1) v(xdut.xcore.net_57_595_n2__nfet_01v8_s2) v(xdut.xcore.net_58_055_n2__nfet_01v8_d1) v(xdut.xcore.net_58_055_n2__nfet_01v8_s2) )
 set bit0 = ( v(xdut.xcore.dp0_0__nfet_01v8_d1) v(xdut.xcore.dp0_0__nfet_01v8_s2) v(xdut.xcore.dn0_0__nfet_01v8_d1) v(xdut.xcore.dn0_0__nfet_01v8_s2) )
 set tank = ( v(tp) v(tn) v(c0_in) v(c1_in) v(c2_in) v(c3_in) v(xdut.xcore.bias0) v(xdut.xcore.bias1) v(xdut.xcore.bias2) v(xdut.xcore.bias3) )
 
