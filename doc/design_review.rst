@@ -241,7 +241,22 @@ that this change covers are below. The others wait for later work and stand in s
      - The flat part of each pulse is 10 ps, so the pulses carry the stated charge.
      - Rows startup_settled and startup_small_charge at every corner: the tank starts from a code
        settled before enable with the stated charge and with a tenth of it.
-@@W4@@
+   * - W4
+     - When a trial turns a bit off, its switch drains start near 0 V with the tank swinging on
+       them through the MIM, while one small bit inverter recharges them through the bias
+       resistors. After the step from code 8 to 4 at the slow corner bit 3's sixteen drains
+       stayed more than 0.3 V below vss, where their junctions start to conduct, until 4.0 ns
+       after the step (2.4 ns at the fast corner), and the inverter's output took 23.5 ns to come
+       within 10 % of vaon.
+     - minor
+     - Bit k's inverter is 2^k copies of bit 0's, one a bank unit, so every bit recharges at bit
+       0's pace. Bit 3's drains now come back above -0.3 V within 1.49 ns at the slow corner and
+       0.91 ns at the fast corner, with every code's frequency within 0.2 MHz of before. Halving
+       the bias resistors was tried on a copy and barely helped, since the inverter set the pace.
+     - make bank-settling (doc/runs/bank_settling.txt): the search's steps from code 8 to 0 at the
+       fast and slow corners and at the slow process and 85 C, with each bit's lowest drain
+       voltage, the time below -0.3 and -0.5 V and the frequency's settling to 10 and 1 MHz. Rows
+       startup_settled and startup_small_charge beside startup_time.
    * - W5
      - tp leaves the drawn core from one edge and tn from the other, while a centre-tapped
        inductor has its terminals side by side, so one tank net must run around the core.

@@ -112,3 +112,7 @@ The first form of the core with its loop gain raised (doc/attempts/loop-gain-4) 
 ## The noise testbench judged code 0's tank
 
 The noise testbench's small-signal analyses are linearised at the operating point, where the stimulus held the code at 0 until its step at 0.1 ns. So the loaded Q (7.57) and the noise factor of the phase-noise estimate were code 0's, though the deck names code 8 (found while benching the bank's settling). The deck now sets the code from the operating point on. At the typical corner the estimate reads -120.75 dBc/Hz with a loaded Q of 7.28 (`signoff sim signoff/dibtank.toml noise --corner typical`, 2026-12-26, the core's lumped resistive extraction), against -112 dBc/Hz.
+
+## One small inverter recharged a whole bit's drains
+
+Each bank bit had one inverter (pfet 1 um, nfet 0.5 um) on vaon to bias its switches' drains through the bias resistors, sized for bit 0's two drains. When a calibration trial turns bit 3 off, its sixteen drains start near 0 V with the tank swinging on them through the MIM, and at the slow corner they stayed more than 0.3 V below vss, where the junctions start to conduct into the substrate, until 4.0 ns after the step, while the inverter's output took 23.5 ns to reach 90 % of vaon (`make bank-settling`, 2026-12-26, core's lumped resistive extraction). The start-up testbench, which steps the code in just before en, timed this settling as part of the start-up. Bit k now has 2^k copies of the inverter, so bit 3's drains come back within 1.49 ns, and start-up rows on a settled code stand beside the one with the code step.
