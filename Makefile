@@ -15,7 +15,7 @@ corner_ff := fast
 corner_fast := fast
 SIGNOFF_CORNER := $(corner_$(CORNER))
 
-.PHONY: sim wake test cells extract check-args crossings crossing-runs model cal logic flow layout layout-png current-paths model-fit held-code stress datasheet
+.PHONY: sim wake test cells extract check-args crossings crossing-runs model cal logic flow layout layout-png current-paths model-fit held-code stress tuning-gain datasheet
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
@@ -140,6 +140,13 @@ held-code: cells layout extract
 	rm -rf build/held-code
 	$(PYTHON) model/held_code.py runs --jobs 8
 	$(PYTHON) model/held_code.py report
+
+# Every code at 0.5, 0.9 and 1.3 V at each corner's own supply and temperature, 144 runs of the
+# whole macro, four at a time.
+tuning-gain: cells layout extract
+	rm -rf build/tuning-gain
+	$(PYTHON) model/tuning_gain.py runs --jobs 4
+	$(PYTHON) model/tuning_gain.py report
 
 stress: cells layout extract
 	@mkdir -p doc/runs

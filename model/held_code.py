@@ -53,8 +53,9 @@ def guard_from_rtl():
 class Points:
     """Tank frequencies of the whole macro, kept in runs/points.json so that a run can resume."""
 
-    def __init__(self, runs):
+    def __init__(self, runs, ends=None):
         self.runs = runs
+        self.ends = ENDS if ends is None else ends  # name: (temp, supply)
         self.file = runs / "points.json"
         self.values = json.loads(self.file.read_text()) if self.file.is_file() else {}
         self.lock = threading.Lock()
@@ -71,7 +72,8 @@ class Points:
                 if self.get(corner, end, code, vtune) is not None}
 
     def simulate(self, corner, end, code, vtune):
-        temp, supply = ENDS[end]
+        temp, supply = self.ends[end]
+        where = f"{temp} C, {supply} V"
         folder = self.runs / "sims" / f"{corner}_{end}_code{code}_{vtune:.1f}v"
         command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--at", f"temp={temp}",
                    "--at", f"vdd={supply}", "--at", f"vaon={supply}", "--at", f"code={code}",
@@ -83,13 +85,13 @@ class Points:
         # signoff sim also judges the held rows at this point, which is not theirs, and exits 1 when
         # one misses there. The point's own run gave a figure only if signoff printed its frequency.
         if result.returncode not in (0, 1) or not match:
-            raise HeldCodeError(f"no frequency at {corner}, {describe(end)}, code {code}, {vtune} V; "
+            raise HeldCodeError(f"no frequency at {corner}, {where}, code {code}, {vtune} V; "
                                 f"see {folder / 'command.log'}")
         f_hz = float(match.group(1)) * 1e9
         with self.lock:
             self.values[self.key(corner, end, code, vtune)] = f_hz
             self.file.write_text(json.dumps(self.values, indent=1, sort_keys=True) + "\n")
-        print(f"{corner:8s} {describe(end):13s} code {code:2d} at {vtune} V: {f_hz / 1e6:.1f} MHz", flush=True)
+        print(f"{corner:8s} {where:13s} code {code:2d} at {vtune} V: {f_hz / 1e6:.1f} MHz", flush=True)
 
     def fill(self, wanted, jobs):
         todo = sorted({point for point in wanted if self.get(*point) is None})
