@@ -112,7 +112,7 @@ def buffer_start(t, wave, t_enable, t_stop):
     return worst
 
 
-def wake():
+def wake(supply=False):
     """Each figure on its own, so that a tank that fails to restart still leaves the isolation's figures."""
     wave = load("wake.raw")
     t, v = tank(wave)
@@ -153,6 +153,18 @@ def wake():
     else:
         emit("t_fdiv_ns", (later[0] - t_enable) * 1e9)
 
+    # The macro's own current from vaon, over whole fdiv periods from 30 ns after the wake, and over
+    # the sleep's last 30 ns. That window stops 0.5 ns short of the enable edge, whose input buffers
+    # in the isolation block start to switch before en reaches half of vaon.
+    if supply:
+        aon = -wave["i(vaon)"]
+        settled = later[later > t_enable + 30e-9]
+        if len(settled) < 3:
+            failed.append(f"i_vaon_run_ua: only {len(settled)} fdiv rises from 30 ns after the enable edge")
+        else:
+            emit("i_vaon_run_ua", measure.average(t, aon, settled[0], settled[-1]) * 1e6)
+        emit("i_vaon_sleep_ua", measure.average(t, aon, t_enable - 30.5e-9, t_enable - 0.5e-9) * 1e6)
+
     # The missing figures fail their rows.
     for message in failed:
         print(f"post wake: {message}", file=sys.stderr)
@@ -191,6 +203,8 @@ def sleep():
     wave = load("sleep.raw")
     current = -measure.average(wave["time"], wave["i(vdd)"], 100e-9, 200e-9)
     emit("i_sleep_ua", current * 1e6)
+    current = -measure.average(wave["time"], wave["i(vaon)"], 100e-9, 200e-9)
+    emit("i_vaon_sleep_ua", current * 1e6)
 
 
 def pushing():
@@ -256,9 +270,45 @@ def noise():
     emit("pn_1mhz_dbc", pn)
 
 
-BENCHES = {"chain": chain, "presc": presc, "span": span, "point": point, "startup": startup, "wake": wake, "wake_short": wake,
-           "swing": swing, "swing_one": swing_one, "power": power, "sleep": sleep, "pushing": pushing, "stress": stress,
-           "noise": noise}
+# The step is at 6 ns, and the charge is compared over whole tank cycles from 20 to 32 ns, or over
+# 0.25 ns slices while asleep.
+VTUNE_WINDOW = (20e-9, 32e-9)
+
+
+def vtune_load():
+    for state, prefix in (("1", ""), ("0", "sleep_")):
+        for tuning in ("0.5", "0.9", "1.3"):
+            name = tuning.replace(".", "v")
+            runs = {}
+            for size in ("10m", "0"):
+                wave = load(f"vtune_load_{state}_{tuning}_{size}.raw")
+                t, v = tank(wave)
+                if state == "1":
+                    edges = measure.crossings(t, v, 0.0, "rise")
+                else:
+                    edges = VTUNE_WINDOW[0] + 0.25e-9 * np.arange(48)
+                runs[size] = (t, -wave["i(vstep)"], wave["v(vtune_pin)"], edges)
+            emit(f"cin_{prefix}{name}_pf", measure.step_capacitance(runs["10m"], runs["0"], *VTUNE_WINDOW) * 1e12)
+
+            # The run without the step: its operating point, before the tank starts, gives the DC
+            # current, and its mean charge once running the charge that the start drew. The
+            # extraction holds no n-well junction and the kit's pfet_01v8 no gate current, so the
+            # DC current is only what the models leave.
+            t, current, _, edges = runs["0"]
+            emit(f"i_dc_{prefix}{name}_na", current[0] * 1e9)
+            if state == "1":
+                cycles = edges[(edges >= VTUNE_WINDOW[0]) & (edges <= VTUNE_WINDOW[1])]
+                emit(f"q_start_{name}_fc", measure.cycle_charge(t, current, cycles).mean() * 1e15)
+                mean = measure.cycle_means(t, current, cycles)
+                square = measure.cycle_means(t, current ** 2, cycles)
+                emit(f"ripple_{name}_ma", np.sqrt(np.mean(square - mean ** 2)) * 1e3)
+                emit(f"f_{name}_ghz", (len(cycles) - 1) / (cycles[-1] - cycles[0]) / 1e9)
+
+
+BENCHES = {"chain": chain, "presc": presc, "span": span, "point": point, "startup": startup,
+           "wake": lambda: wake(supply=True), "wake_short": wake, "swing": swing, "swing_one": swing_one,
+           "power": power, "sleep": sleep, "pushing": pushing, "stress": stress, "noise": noise,
+           "vtune_load": vtune_load}
 
 
 def main():

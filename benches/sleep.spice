@@ -9,6 +9,6 @@ Ven en_in 0 0
 .tran 50p 200n
 .control
 run
-write sleep.raw i(vdd)
+write sleep.raw i(vdd) i(vaon)
 .endc
 .end

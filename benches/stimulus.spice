@@ -5,8 +5,11 @@
 Vdd vdd 0 {vdd}
 Vaon vaon 0 {vaon}
 
-* CONTROLS THROUGH KIT BUFFERS ON VAON
-Xen en_in 0 0 vaon vaon en sky130_fd_sc_hd__buf_2
+* CONTROLS THROUGH KIT BUFFERS
+* The testbench's own kit cells run from a source of their own at vaon's level, so that the
+* current from vaon is the macro's alone.
+Vbench vbench 0 {vaon}
+Xen en_in 0 0 vbench vbench en sky130_fd_sc_hd__buf_2
 * The code steps in at 0.1 ns, which also starts a tank that runs from the operating point. A deck
 * that wants the code from the operating point on sets code_at_start=1 after this file, since the
 * last .param of a name wins.
@@ -15,10 +18,10 @@ Vc0 c0_in 0 pwl(0 {b0*vaon*code_at_start} 0.1n {b0*vaon*code_at_start} 0.15n {b0
 Vc1 c1_in 0 pwl(0 {b1*vaon*code_at_start} 0.1n {b1*vaon*code_at_start} 0.15n {b1*vaon})
 Vc2 c2_in 0 pwl(0 {b2*vaon*code_at_start} 0.1n {b2*vaon*code_at_start} 0.15n {b2*vaon})
 Vc3 c3_in 0 pwl(0 {b3*vaon*code_at_start} 0.1n {b3*vaon*code_at_start} 0.15n {b3*vaon})
-Xc0 c0_in 0 0 vaon vaon code0 sky130_fd_sc_hd__buf_2
-Xc1 c1_in 0 0 vaon vaon code1 sky130_fd_sc_hd__buf_2
-Xc2 c2_in 0 0 vaon vaon code2 sky130_fd_sc_hd__buf_2
-Xc3 c3_in 0 0 vaon vaon code3 sky130_fd_sc_hd__buf_2
+Xc0 c0_in 0 0 vbench vbench code0 sky130_fd_sc_hd__buf_2
+Xc1 c1_in 0 0 vbench vbench code1 sky130_fd_sc_hd__buf_2
+Xc2 c2_in 0 0 vbench vbench code2 sky130_fd_sc_hd__buf_2
+Xc3 c3_in 0 0 vbench vbench code3 sky130_fd_sc_hd__buf_2
 
 * LOOP FILTER IMPEDANCE
 Vtune vtune_in 0 {vtune_v}

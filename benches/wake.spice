@@ -8,6 +8,6 @@ Ven en_in 0 pwl(0 {vaon} 40n {vaon} 40.05n 0 100n 0 100.05n {vaon})
 .tran 5p 170n
 .control
 run
-write wake.raw v(tp) v(tn) v(en) v(fdiv) v(xdut.d16) v(xdut.bp) v(xdut.bn) v(xdut.vdd_presc) v(xdut.xiso.sleep)
+write wake.raw v(tp) v(tn) v(en) v(fdiv) v(xdut.d16) v(xdut.bp) v(xdut.bn) v(xdut.vdd_presc) v(xdut.xiso.sleep) i(vaon)
 .endc
 .end
