@@ -15,7 +15,7 @@ corner_ff := fast
 corner_fast := fast
 SIGNOFF_CORNER := $(corner_$(CORNER))
 
-.PHONY: sim wake test cells extract check-args crossings crossing-runs model cal logic flow layout layout-png current-paths model-fit held-code stress tuning-gain datasheet
+.PHONY: sim wake test cells extract check-args crossings crossing-runs model cal logic flow layout layout-png current-paths model-fit held-code stress tuning-gain vtune-load datasheet
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
@@ -154,6 +154,20 @@ stress: cells layout extract
 	  echo "# run on $$(date -u +%F) at commit $$(git rev-parse --short HEAD), core's lumped resistive extraction" > doc/runs/stress.txt; \
 	  echo "$$command" >> doc/runs/stress.txt; $$command >> doc/runs/stress.txt 2>&1; status=$$?; \
 	  cat doc/runs/stress.txt; exit $$status
+
+# The tuning pin's large-signal capacitance and DC current at code 8, running and asleep, one run a
+# corner, three at once.
+vtune-load: cells layout extract
+	rm -rf build/vtune-load
+	@mkdir -p doc/runs build/vtune-load
+	@echo "# run on $$(date -u +%F) at commit $$(git rev-parse --short HEAD), core's lumped resistive extraction" > build/vtune-load/head.txt
+	@for corner in typical slow fast; do \
+	  command="signoff sim $(CONFIG) vtune_load --corner $$corner --samples 0 -j 1 --out build/vtune-load/$$corner"; \
+	  { echo "$$command"; $$command 2>&1; echo "exit $$?"; } > build/vtune-load/$$corner.log & \
+	done; wait
+	@cat build/vtune-load/head.txt build/vtune-load/typical.log build/vtune-load/slow.log build/vtune-load/fast.log \
+	  > doc/runs/vtune_load.txt
+	@cat doc/runs/vtune_load.txt; ! grep -q "^exit [^0]" doc/runs/vtune_load.txt
 
 datasheet:
 	@test -f build/signoff/dibtank/report.json || $(MAKE) --no-print-directory test

@@ -236,3 +236,72 @@ def phase_margin(freq, loop_gain):
     step = -log_gain[0] / (log_gain[1] - log_gain[0])
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))[index:index + 2]
     return float(180.0 + phase[0] + step * (phase[1] - phase[0]))
+
+
+# PIN CHARGE
+
+def _on_grid(t, y, times):
+    """The record with times added as samples, y linear between the old ones."""
+    grid = np.union1d(t, times)
+    return grid, np.interp(grid, t, y)
+
+
+def _edges(t, edges):
+    edges = np.asarray(edges, dtype=np.float64)
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasureError("fewer than 2 edges, so no whole cycle")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edges are not strictly increasing")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError(f"edges from {edges[0]:.4g} s to {edges[-1]:.4g} s reach outside the record")
+    return edges
+
+
+def cycle_means(t, y, edges):
+    """Mean of y over each whole cycle between consecutive edges, exact for y linear between samples."""
+    t, y = _waveform(t, y)
+    edges = _edges(t, edges)
+    grid, y = _on_grid(t, y, edges)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(grid))))
+    at_edges = area[np.searchsorted(grid, edges)]
+    return np.diff(at_edges) / np.diff(edges)
+
+
+def cycle_charge(t, current, edges):
+    """Mean over each whole cycle of the charge that current has carried since the record's start,
+    exact for a current linear between samples."""
+    t, current = _waveform(t, current)
+    edges = _edges(t, edges)
+    grid, current = _on_grid(t, current, edges)
+    step = np.diff(grid)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * step)))
+    # The charge is quadratic over each step, so its integral there is taken whole.
+    area = charge[:-1] * step + current[:-1] * step**2 / 2 + (current[1:] - current[:-1]) * step**2 / 6
+    cumulative = np.concatenate(([0.0], np.cumsum(area)))
+    at_edges = cumulative[np.searchsorted(grid, edges)]
+    return np.diff(at_edges) / np.diff(edges)
+
+
+def step_capacitance(stepped, reference, start, stop, min_cycles=4, min_step=1e-3):
+    """Large-signal capacitance of a pin from two runs that differ only by a step of its voltage.
+
+    Each run is (t, current into the pin, pin voltage, cycle edges). The charge and the voltage are
+    averaged over the whole cycles of each run between start and stop, and whatever the step did
+    not cause, such as a slow settling after start-up, cancels between the two runs."""
+    means = []
+    for t, current, voltage, edges in (stepped, reference):
+        t, current = _waveform(t, current)
+        _, voltage = _waveform(t, voltage)
+        edges = _edges(t, edges)
+        inside = (edges[:-1] >= start) & (edges[1:] <= stop)
+        if np.count_nonzero(inside) < min_cycles:
+            raise MeasureError(f"only {np.count_nonzero(inside)} whole cycles between {start:.4g} s and "
+                               f"{stop:.4g} s, {min_cycles} needed")
+        charge = cycle_charge(t, current, edges)[inside]
+        level = cycle_means(t, voltage, edges)[inside]
+        means.append((charge.mean(), level.mean()))
+    (charge_step, level_step), (charge_ref, level_ref) = means
+    if abs(level_step - level_ref) < min_step:
+        raise MeasureError(f"the pin's mean voltage differs by only {(level_step - level_ref) * 1e3:.3g} mV "
+                           "between the runs")
+    return float((charge_step - charge_ref) / (level_step - level_ref))

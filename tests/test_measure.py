@@ -165,3 +165,83 @@ def test_growth_time_refuses_a_tank_that_never_starts():
     tank = 2e-3 * np.sin(2 * np.pi * 4e9 * time)
     with pytest.raises(measure.MeasureError, match="has not started"):
         measure.growth_time(time, tank, T0, min_final=0.1)
+
+
+# PIN CHARGE
+
+C_PIN = 1.5e-12
+STEP_AT = 6e-9
+WINDOW = (20e-9, 32e-9)
+
+
+def pin_record(step_v, scale=1.0, stop=32e-9):
+    """A pin at 0.9 V that steps by step_v at 6 ns and sags back 30 % of it with 4 ns, with C_PIN's charge,
+    a 2f and an f ripple charge and a slow drift beside it. scale multiplies the current only."""
+    # A step ten times finer than the tank's, so the ripple's own trapezoid error stays small
+    steps = np.random.default_rng(3).uniform(0.2e-12, 1.2e-12, int(stop / 0.2e-12))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= stop]
+    omega = 2 * np.pi * F_TANK
+    ramp = np.clip((time - STEP_AT) / 50e-12, -40, 40)
+    edge = 0.5 * (1 + np.tanh(ramp))
+    edge_slope = 0.5 / 50e-12 / np.cosh(ramp) ** 2
+    sag = np.exp(-np.clip(time - STEP_AT, 0, None) / 4e-9)
+    sag_slope = np.where(time > STEP_AT, -sag / 4e-9, 0.0)
+    level = step_v * edge * (1 - 0.3 * sag)
+    level_slope = step_v * (edge_slope * (1 - 0.3 * sag) - 0.3 * edge * sag_slope)
+    voltage = 0.9 + level + 0.02 * np.sin(2 * omega * time)
+    current = (C_PIN * (level_slope + 0.02 * 2 * omega * np.cos(2 * omega * time))
+               + 0.3e-12 * 2 * omega * np.cos(2 * omega * time + 1.1)
+               + 0.05e-12 * omega * np.cos(omega * time + 0.2)
+               + 250e-15 / 3e-9 * np.exp(-time / 3e-9) - 300e-9)
+    edges = measure.crossings(time, np.sin(omega * time + 0.7), 0.0, "rise")
+    return time, scale * current, voltage, edges
+
+
+def test_cycle_means_of_a_ramp_and_a_sine():
+    time = simulator_grid(4e-9)
+    edges = np.array([0.5e-9, 1.5e-9, 2.5e-9])
+    ramp = 2e9 * time
+    np.testing.assert_allclose(measure.cycle_means(time, ramp, edges), [2.0, 4.0], rtol=1e-9)
+    sine = 1.0 + np.sin(2 * np.pi * 1e9 * time)
+    np.testing.assert_allclose(measure.cycle_means(time, sine, edges), [1.0, 1.0], atol=2e-3)
+
+
+def test_cycle_charge_of_a_constant_current():
+    # 1 mA carries 1 pC a ns, so the charge's mean over a cycle is its value at the cycle's middle
+    time = simulator_grid(4e-9)
+    edges = np.array([0.5e-9, 1.5e-9, 3.5e-9])
+    charge = measure.cycle_charge(time, np.full(time.size, 1e-3), edges)
+    np.testing.assert_allclose(charge, [1e-12, 2.5e-12], rtol=1e-9)
+
+
+def test_step_capacitance_through_ripple_drift_and_sag():
+    capacitance = measure.step_capacitance(pin_record(10e-3), pin_record(0.0), *WINDOW)
+    assert capacitance == pytest.approx(C_PIN, rel=0.01)
+
+
+def test_step_capacitance_keeps_the_sign_and_scale_of_the_current():
+    capacitance = measure.step_capacitance(pin_record(10e-3, scale=-2.0), pin_record(0.0, scale=-2.0), *WINDOW)
+    assert capacitance == pytest.approx(-2 * C_PIN, rel=0.01)
+
+
+def test_step_capacitance_takes_the_runs_in_their_order():
+    # swapped runs give the same capacitance, since charge and voltage both change sign
+    capacitance = measure.step_capacitance(pin_record(0.0), pin_record(10e-3), *WINDOW)
+    assert capacitance == pytest.approx(C_PIN, rel=0.01)
+
+
+def test_step_capacitance_refuses_a_window_without_whole_cycles():
+    with pytest.raises(measure.MeasureError, match="whole cycles"):
+        measure.step_capacitance(pin_record(10e-3), pin_record(0.0), 20e-9, 20.5e-9)
+
+
+def test_step_capacitance_refuses_runs_that_do_not_step():
+    with pytest.raises(measure.MeasureError, match="differs by only"):
+        measure.step_capacitance(pin_record(0.0), pin_record(0.0), *WINDOW)
+
+
+def test_step_capacitance_refuses_edges_outside_the_record():
+    time, current, voltage, edges = pin_record(10e-3, stop=20e-9)
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        measure.step_capacitance((time, current, voltage, np.append(edges, 21e-9)), pin_record(0.0), *WINDOW)
