@@ -26,7 +26,7 @@ corner_temp_fast := 85
 SIM_TEMP = $(or $(TEMP),$(corner_temp_$(SIGNOFF_CORNER)))
 temp_words = $(if $(TEMP),given,the $(SIGNOFF_CORNER) corner's own)
 
-.PHONY: sim wake test cells extract check-args crossings crossing-runs model cal logic flow layout layout-png current-paths model-fit held-code stress bank-settling datasheet
+.PHONY: sim wake test cells extract check-args crossings crossing-runs model cal logic flow layout layout-png current-paths model-fit held-code stress bank-settling tuning-gain vtune-load datasheet
 
 cells/%.spice: cells/%.py
 	$(PYTHON) $<
@@ -156,6 +156,13 @@ held-code: cells layout extract
 	$(PYTHON) model/held_code.py runs --jobs 8
 	$(PYTHON) model/held_code.py report
 
+# Every code at 0.5, 0.9 and 1.3 V at each corner's own supply and temperature, 144 runs of the
+# whole macro, four at a time.
+tuning-gain: cells layout extract
+	rm -rf build/tuning-gain
+	$(PYTHON) model/tuning_gain.py runs --jobs 4
+	$(PYTHON) model/tuning_gain.py report
+
 stress: cells layout extract
 	@mkdir -p doc/runs
 	@command="signoff sim $(CONFIG) stress --corner fast --samples 0 -j 1 --out build/stress"; \
@@ -177,6 +184,20 @@ bank-settling: cells layout extract
 	    cat build/bank-settling/$$folder/spec/bank_settling/*/post.log >> doc/runs/bank_settling.txt || status=1; \
 	  done; \
 	  cat doc/runs/bank_settling.txt; exit $$status
+
+# The tuning pin's large-signal capacitance and DC current at code 8, running and asleep, one run a
+# corner, three at once.
+vtune-load: cells layout extract
+	rm -rf build/vtune-load
+	@mkdir -p doc/runs build/vtune-load
+	@echo "# run on $$(date -u +%F) at commit $$(git rev-parse --short HEAD), core's lumped resistive extraction" > build/vtune-load/head.txt
+	@for corner in typical slow fast; do \
+	  command="signoff sim $(CONFIG) vtune_load --corner $$corner --samples 0 -j 1 --out build/vtune-load/$$corner"; \
+	  { echo "$$command"; $$command 2>&1; echo "exit $$?"; } > build/vtune-load/$$corner.log & \
+	done; wait
+	@cat build/vtune-load/head.txt build/vtune-load/typical.log build/vtune-load/slow.log build/vtune-load/fast.log \
+	  > doc/runs/vtune_load.txt
+	@cat doc/runs/vtune_load.txt; ! grep -q "^exit [^0]" doc/runs/vtune_load.txt
 
 datasheet:
 	@test -f build/signoff/dibtank/report.json || $(MAKE) --no-print-directory test
