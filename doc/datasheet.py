@@ -294,10 +294,23 @@ def run_log(report, fits):
     return lines
 
 
+def tuning_gain_table():
+    record = read_json(DOC / "tuning_gain.json", "run `make tuning-gain` to record it")
+    spans = ("0.5-0.9", "0.9-1.3")
+    header = "| Code | " + " | ".join(f"{corner} {span.replace('-', ' to ')} V" for corner in CORNERS for span in spans) + " |"
+    lines = [header, "|---|" + "---|" * (len(CORNERS) * len(spans))]
+    by_code = {corner: {item["code"]: item for item in record["corners"][corner]["codes"]} for corner in CORNERS}
+    for code in range(16):
+        cells = [f"{by_code[corner][code]['gain_mhz_per_v'][span]:.0f}" for corner in CORNERS for span in spans]
+        lines.append(f"| {code} | " + " | ".join(cells) + " |")
+    return record, lines
+
+
 # DOCUMENT
 
 def main():
     report, values = macro_report()
+    gain, gain_lines = tuning_gain_table()
     core = read_json(CORE_RUN / "report.json", SIGNOFF_HOW)
     fits = {corner: model_run(corner) for corner in CORNERS}
     stress = recorded_line(DOC / "runs/stress.txt", "stress")
@@ -426,6 +439,53 @@ def main():
         "range. `make held-code` repeats the search for every target word from 370 to 410 on transistor runs of the",
         "whole macro with the core's lumped resistive extraction at one end and checks the chosen code at the other,",
         f"both ways round, at each process corner. Its recorded result (held_code.md) reads: {held_code_summary()}",
+        "",
+        "## PLL integration",
+        "",
+        "### Tuning gain",
+        "",
+        "Gain in MHz/V of every code over the two halves of the tuning range at each corner, from transistor runs",
+        f"of the whole macro with the core's lumped resistive extraction (`{gain['command']}`, {gain['date']}, commit",
+        f"{gain['commit']}, {gain['bench']} testbench; frequencies in tuning_gain.md). The gain is negative, since a higher",
+        "vtune gives a lower frequency. The table was made before the bit inverters were weighted, which moved no",
+        "code's frequency at 0.9 V by more than 0.2 MHz in the bank-settling runs.",
+        "",
+        *gain_lines,
+        "",
+        "### Always-on supply",
+        "",
+        "| Figure | " + " | ".join(CORNERS) + " |",
+        "|---|---|---|---|",
+        *[f"| {label} | " + " | ".join(figure_text(values, name, corner, ".3g") for corner in CORNERS) + " |"
+          for name, label in (("vaon_running", "vaon current running, code 15 at 1.3 V (uA)"),
+                              ("vaon_asleep", "vaon current over the last 30 ns of a 60 ns sleep (uA)"))],
+        "",
+        "These come from the wake testbench of the signoff run, whose own control buffers and fdiv load run from a",
+        "source of their own. The calibration logic is not in them.",
+        "",
+        "### Supply order",
+        "",
+        "- vaon must be up before en is raised, since the bank bias, the isolation gate and the logic run on it.",
+        "- en must stay low until vdd and vaon are both within 1.71 to 1.89 V. vdd may be up before or after vaon",
+        "  while en is low.",
+        "- rst_n must be released only once clk_ref runs, vaon is up and the PLL can park vtune at 0.9 V.",
+        "",
+        "No testbench ramps the supplies, so this order is the design's intent and has not been simulated.",
+        "",
+        "### Calibration hook-up",
+        "",
+        "- The target word is round(f_target / 10 MHz), the expected count of fdiv rises in one 1.6 us window.",
+        "  Rounding to the nearest count moves the target by at most 5 MHz. The held-code run's least room",
+        "  (held_code.md) is counted from the word's own frequency, so 5 MHz of it is spent on rounding.",
+        "- target[11:0] is read at every trial's compare without a synchroniser, so it must be stable from the",
+        "  release of rst_n until done or err rises.",
+        "- hold rises with reset. While it is high the PLL must hold vtune at 0.9 V, and vtune must be there within",
+        "  2 us of the release of rst_n. When done rises, hold falls and the PLL closes its loop from 0.9 V. After err,",
+        "  hold stays high.",
+        "- A count is f x 1.6 us / 16 of a 25 MHz clk_ref, so an error of clk_ref's frequency moves the decision",
+        "  point by the same fraction: 3.9 MHz at 3.9 GHz for each 0.1 %. A reference within 100 ppm costs under",
+        "  0.4 MHz of the held code's room. The search's time scales with clk_ref's period (9.46 us at 25 MHz in",
+        "  the model co-simulation).",
         "",
         "## Power, noise and pushing",
         "",
