@@ -306,11 +306,35 @@ def tuning_gain_table():
     return record, lines
 
 
+def vtune_load_table():
+    path = DOC / "runs/vtune_load.txt"
+    text = need(path, "run `make vtune-load` to record it").read_text()
+    figures = {}
+    for line in text.splitlines():
+        head, _, items = line.partition(": ")
+        if head.startswith("vtune_load ") and head.split()[1] in CORNERS:
+            figures[head.split()[1]] = {name.strip(): float(value) for name, value in
+                                        (item.split("=") for item in items.split(","))}
+    missing = [corner for corner in CORNERS if corner not in figures]
+    if missing:
+        raise DatasheetError(f"{path.relative_to(ROOT)} holds no figures at {', '.join(missing)}")
+    lines = ["| Corner | Running, 0.5 / 0.9 / 1.3 V (pF) | Asleep, 0.5 / 0.9 / 1.3 V (pF) | Charge drawn at start-up (fC) |",
+             "|---|---|---|---|"]
+    for corner in CORNERS:
+        figure = figures[corner]
+        running = " / ".join(f"{figure[f'cin_{v}_pf']:.2f}" for v in ("0v5", "0v9", "1v3"))
+        asleep = " / ".join(f"{figure[f'cin_sleep_{v}_pf']:.2f}" for v in ("0v5", "0v9", "1v3"))
+        charge = " / ".join(f"{figure[f'q_start_{v}_fc']:.0f}" for v in ("0v5", "0v9", "1v3"))
+        lines.append(f"| {corner} | {running} | {asleep} | {charge} |")
+    return text.splitlines()[0].lstrip("# "), lines
+
+
 # DOCUMENT
 
 def main():
     report, values = macro_report()
     gain, gain_lines = tuning_gain_table()
+    vtune_run, vtune_lines = vtune_load_table()
     core = read_json(CORE_RUN / "report.json", SIGNOFF_HOW)
     fits = {corner: model_run(corner) for corner in CORNERS}
     stress = recorded_line(DOC / "runs/stress.txt", "stress")
@@ -451,6 +475,19 @@ def main():
         "code's frequency at 0.9 V by more than 0.2 MHz in the bank-settling runs.",
         "",
         *gain_lines,
+        "",
+        "### Tuning input",
+        "",
+        "Large-signal capacitance of the vtune pin at code 8, from a 10 mV step against a run without it, each",
+        "averaged over whole tank cycles from 20 to 32 ns, and the charge that the pin draws while the tank starts",
+        f"(vtune_load testbench, `make vtune-load`, runs/vtune_load.txt: {vtune_run}). That run was made before the bit",
+        "inverters were weighted.",
+        "",
+        *vtune_lines,
+        "",
+        "The leakage of the pin has no figure. The varactors' source, drain and well all sit on vtune, the",
+        "extraction holds no n-well junction, and the kit's pfet_01v8 models no gate current, so the simulated DC",
+        "current (at most 4.4 fA) is numerical residue and not a silicon figure.",
         "",
         "### Always-on supply",
         "",
