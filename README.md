@@ -121,6 +121,27 @@ The core with its loop gain raised swings further, which compresses the varactor
 
 The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the macro: a fixed capacitance, the four bit capacitances, and a varactor in two straight segments joined at 0.9 V whose change grows with the bank's share of the capacitance. It integrates f = 1/(2 pi sqrt(L C)) into phase on an internal node and drives fdiv as a smooth function of phase/16. The model bench (benches/model.py) fits it at each corner from eleven runs of the whole macro with the extracted core, compares it with those runs, and co-simulates it with the logic through d_cosim (Icarus) for eleven targets from 3.7 to 4.1 GHz. `make model-fit` writes the fitted parameters of each corner to model/fit, from which `make cal` runs. The fits in model/fit were made on 2026-12-26 at commit cd98231, with the core's lumped resistive extraction (while other runs shared the machine, so no wall time is given), and with them `make cal FTARGET=3.9e9` chooses code 7, done 9.46 us after reset release, which holds 3.9 GHz at 0.984 V.
 
+## Bank settling
+
+Each bank bit is biased by inverters on vaon that pull its switches' drains to vaon through the bias resistors while the bit is off and to vss while it is on. When a calibration trial turns a bit off, its drains start near 0 V with the tank swinging on them through the MIM, so they dip below vss until the inverters recharge them, and the n+ junctions conduct into the substrate while the dip is deeper than about 0.3 V (one unit's plate passes 4 to 9 nA at -0.3 V and 1.4 to 9 uA at -0.5 V in the kit's junction model). Bit k is biased by 2^k copies of bit 0's inverter (pfet 1 um, nfet 0.5 um), one a unit, so every bit recharges at bit 0's pace. With one inverter a bit, bit 3's drains stayed below -0.3 V until 4.0 ns after the step at the slow corner and its bias took 23.5 ns to reach 90 % of vaon.
+
+The bank_settling testbench runs the whole macro settled on code 8 at 0.9 V and steps the code 8, 4, 2, 1, 0, as a search that rejects every trial does, so each bit turns off once at the lowest code it can run at, where the tank swings most. The times below run from each step. They come from `make bank-settling` (doc/runs/bank_settling.txt, run of 2026-12-26 at commit 70a70ba, core's lumped resistive extraction), with the single inverters' figures from the same testbench at commit 2e82e9d.
+
+| Corner | Bit turned off | Lowest drain (V) | Below -0.3 V until (ns) | Below -0.5 V until (ns) | Frequency within 10 MHz (ns) | Within 1 MHz (ns) |
+|---|---|---|---|---|---|---|
+| fast | 3 | -0.47 | 0.91 | 0 | 1.80 | 6.79 |
+| fast | 0 | -0.67 | 0.73 | 0.60 | 0.28 | 0.76 |
+| slow | 3 | -0.56 | 1.49 | 1.01 | 4.00 | 8.81 |
+| slow | 2 | -0.58 | 1.35 | 0.90 | 3.37 | 5.49 |
+| slow | 1 | -0.66 | 1.31 | 0.84 | 3.08 | 4.48 |
+| slow | 0 | -0.68 | 1.21 | 0.76 | 0.44 | 2.05 |
+| slow process, 1.71 V, 85 C | 3 | -0.47 | 1.39 | 0 | 3.00 | 9.28 |
+| slow process, 1.71 V, 85 C | 0 | -0.62 | 0.95 | 0.69 | 0.37 | 1.58 |
+
+Every step settles within one count (10 MHz) in under 5 ns, against the 160 ns that the logic waits before its window. The dip depends on the tank's phase at the step, and the record samples one phase a corner. Bit 3 at the slow corner read 4.03 ns below -0.3 V and 5.85 ns to settle within 10 MHz with one inverter a bit. The weighted inverters moved no code's frequency by more than 0.2 MHz in these runs, and the band's ends by under 1 MHz (span_low at the slow corner 3.4917 GHz, span_high at the fast corner 4.2827 GHz, one run each at commit 9d9563e), so the held-code run, the tuning gain and the stress record were not repeated on them. The inverters lengthen the core by 17.4 um.
+
+The startup testbench steps the code in 0.9 ns before en, as a first calibration does, so its start-up time includes the bank's settling. The startup_settled rows start the same tank on a code that has been in place since the operating point, and startup_small_charge does so with a tenth of the start-up charge (Results).
+
 ## Drawn core
 
 The core is drawn by layout/vco_core.py, which takes every size from cells/vco_core.py. From left to right it holds the bit inverters, the bank of 15 units in bit order with a dummy at each end, the tank's exits, the varactors, the pair in common centroid (ABBAABBA over BAABBAAB) inside its guard ring, the tail legs and the header. The two halves are mirrored about the axis between tp and tn, and tp and tn leave on met5 toward the inductor.
@@ -299,20 +320,22 @@ The machine needs ngspice 45 with XSPICE and d_cosim, signoff, Magic, Netgen, KL
 
 ```
 .ci/run                                          # installs scipy, pytest and matplotlib, then runs make test
-make sim CORNER=tt TEMP=27 CODE=8 VTUNE=0.9      # frequency, swing and start-up time
+make sim CORNER=ss CODE=8 VTUNE=0.9              # frequency, swing and start-up time at the slow corner's -40 C
 make cal FTARGET=3.9e9                           # start-up calibration on the model with the logic
 ```
 
 | Target | What it does |
 |---|---|
-| `make sim` | whole circuit with the extracted core at one corner, code and tuning voltage; prints frequency counted at fdiv, swing and start-up time |
-| `make wake CORNER=ff` | sleep, then wake on a held code |
+| `make sim` | whole circuit with the extracted core at one corner, code and tuning voltage (code 8 at 0.9 V unless given); prints frequency counted at fdiv, swing and start-up time |
+| `make wake CORNER=ff` | sleep, then wake on a held code (code 15 at 1.3 V unless CODE and VTUNE are given) |
 | `make cal FTARGET=3.9e9 [CORNER=tt]` | calibration on the fitted model of that corner with the logic; prints each trial's code and count, the done, err and out_of_band pins, the chosen code, the time to done and the tuning voltage that holds the target |
 | `make model-fit` | fits the model at the three corners (whole macro, extracted core), writes model/fit and prints the parameters |
 | `make held-code` | transistor runs at the supply and temperature ends of each corner, the search repeated for every target word and each code checked at the other end; writes doc/held_code.md (about 300 runs; 17.7 min on 8 cores with nothing else running, at commit f90813d) |
 | `make logic`, `make flow` | the logic's testbench and reset test, and the stock OpenROAD flow with its timing at both Liberty corners |
 | `make stress` | peak device voltages at the fast corner; writes doc/runs/stress.txt |
 | `make bank-settling` | each bank bit turning off on a trial's code change, at the fast and slow corners and at the slow process, 1.71 V and 85 C; writes doc/runs/bank_settling.txt |
+| `make tuning-gain` | every code at 0.5, 0.9 and 1.3 V at the three corners (144 whole-macro runs, four at once); writes doc/tuning_gain.md and doc/tuning_gain.json |
+| `make vtune-load` | the vtune pin's large-signal capacitance at code 8, running and asleep, at the three corners; writes doc/runs/vtune_load.txt |
 | `make layout`, `make layout-png` | draws the core into build/layout/vco_core.gds, and its picture into doc/ |
 | `make extract` | the core's resistive extraction (signoff/core.toml) lumped on the tank's nets into build/extracted/vco_core_tank.spice, which the macro's testbenches simulate |
 | `make current-paths` | checks the core's supply path against the kit's current ratings from the GDS; writes build/layout/current_paths.md |
@@ -320,7 +343,7 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 | `make datasheet` | doc/datasheet.md and its plots from the last `make test` (which it runs first when there is none) |
 | `make crossings` | each block's shortest testbench at the crossings of the supply and temperature ranges; writes doc/crossings.md |
 
-`make cal` refuses a target that is not a number or lies outside 3.0 to 5.0 GHz, and runs nothing. The logic is timed against the kit's stock slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty files, the nearest to vaon's 1.71 to 1.89 V. matplotlib is used only by `make datasheet`.
+TEMP, when not given, is the corner's own (27, -40 or 85 C), and `make sim` and `make wake` print on their first line which temperature they run and whether it was given. Each `make cal` run works in a folder of its own under build/cal, so two can run at once. Where build/venv exists (.ci/run makes it), the Makefile puts its bin first on the path, so that `make model-fit`, `make held-code` and the benches' scripts find its scipy. `make cal` refuses a target that is not a number or lies outside 3.0 to 5.0 GHz, and runs nothing. The logic is timed against the kit's stock slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty files, the nearest to vaon's 1.71 to 1.89 V. matplotlib is used only by `make datasheet`.
 
 The CI run behind Results (`.ci/run` on a clean clone of commit c34f864 with an empty HOME, 8 cores, nothing else running) took 30 min of wall time (`ci: wall time` line) and 188.6 CPU-minutes (user 187.3 plus sys 1.3 min of `time .ci/run`), over the 150 CPU-minutes that CI may take so that a machine with 2 cores can run it; it stands in signoff/pending. Of the wall time, signoff/core.toml's rows took 8.4 min (5.1 min at commit f90813d), most of it the core's full resistive extraction at codes 0 and 15 at each temperature end, and the macro's rows 20.0 min (11.1 min). The code 15 runs that did not start before (the start-up at every corner and under mismatch, the wakes and the lowest settings) now run a growing and then settled tank, through which ngspice takes more steps, and the rows at the slow process and 85 C add four runs. The previous CI run, at commit f90813d, took 20 min and 121.6 CPU-minutes. The same CI on a clean clone of commit 5ad3d0e, which mends only the planted fault's patch and the pending list, read both configurations SIGNOFF PASS with every figure the same as at c34f864, in 28 min of wall time and 175.4 CPU-minutes (user 174.1 plus sys 1.4 min), also over the budget.
 
