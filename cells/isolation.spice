@@ -24,6 +24,11 @@ Xcount1 presc_out armed en_buf vss vss vaon vaon count1 sky130_fd_sc_hd__dfrtn_1
 Xcount2 presc_out count1 en_buf vss vss vaon vaon count2 sky130_fd_sc_hd__dfrtn_1
 Cpresc presc_out vss 3f  $ wire load, run to both flop clocks
 
+* PRESCALER OUTPUT HELD IN SLEEP
+* The prescaler's supply decays once the header opens, and its output would float near mid-rail
+* into the flops' clocks and the output gate, which draw vaon current through both halves.
+XMhold presc_out en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.41 ps=1.41  $ least width, only holds a node whose driver is off
+
 * SLEEP AND OUTPUT GATE
 Xsleep en count2 vss vss vaon vaon sleep sky130_fd_sc_hd__nand2_1  $ sleep rises one gate after en falls
 Xout presc_out sleep vss vss vaon vaon fdiv sky130_fd_sc_hd__lpflow_inputiso0p_1

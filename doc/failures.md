@@ -116,3 +116,7 @@ The noise testbench's small-signal analyses are linearised at the operating poin
 ## One small inverter recharged a whole bit's drains
 
 Each bank bit had one inverter (pfet 1 um, nfet 0.5 um) on vaon to bias its switches' drains through the bias resistors, sized for bit 0's two drains. When a calibration trial turns bit 3 off, its sixteen drains start near 0 V with the tank swinging on them through the MIM, and at the slow corner they stayed more than 0.3 V below vss, where the junctions start to conduct into the substrate, until 4.0 ns after the step, while the inverter's output took 23.5 ns to reach 90 % of vaon (`make bank-settling`, 2026-12-26, core's lumped resistive extraction). The start-up testbench, which steps the code in just before en, timed this settling as part of the start-up. Bit k now has 2^k copies of the inverter, so bit 3's drains come back within 1.49 ns, and start-up rows on a settled code stand beside the one with the code step.
+
+## The prescaler's output floated into the always-on flops in sleep
+
+Once en falls, the header opens and the prescaler's supply decays, so its output, which clocks the isolation block's two flops and feeds its output gate on vaon, drifted to mid-rail and drew vaon current through both halves of those gates. Over the last 30 ns of the wake testbench's 60 ns sleep vaon read 1.96 uA at the slow process, 1.71 V and 85 C (`make crossings`, 2026-12-26, commit a5068b6), against the vaon_asleep row's 2 uA. A least-width nfet on en_b now holds the prescaler's output low while en is low, and the same run reads 0.016 uA. What remains at the fast process and 85 C (0.35 uA on code 8 and 0.66 uA on code 15) is the off pfets of the weighted bit inverters, about 44 nA per um of pfet there.
