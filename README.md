@@ -138,7 +138,7 @@ The bank_settling testbench runs the whole macro settled on code 8 at 0.9 V and 
 | slow process, 1.71 V, 85 C | 3 | -0.47 | 1.39 | 0 | 3.00 | 9.28 |
 | slow process, 1.71 V, 85 C | 0 | -0.62 | 0.95 | 0.69 | 0.37 | 1.58 |
 
-Every step settles within one count (10 MHz) in under 5 ns, against the 160 ns that the logic waits before its window. The dip depends on the tank's phase at the step, and the record samples one phase a corner. Bit 3 at the slow corner read 4.03 ns below -0.3 V and 5.85 ns to settle within 10 MHz with one inverter a bit. The weighted inverters moved no code's frequency by more than 0.2 MHz in these runs, and the band's ends by under 1 MHz (span_low at the slow corner 3.4917 GHz, span_high at the fast corner 4.2827 GHz, one run each at commit 9d9563e), so the held-code run, the tuning gain and the stress record were not repeated on them. The inverters lengthen the core by 17.4 um.
+Every step settles within one count (10 MHz) in under 5 ns, against the 160 ns that the logic waits before its window. The dip depends on the tank's phase at the step, and the record samples one phase a corner. Bit 3 at the slow corner read 4.03 ns below -0.3 V and 5.85 ns to settle within 10 MHz with one inverter a bit. The weighted inverters moved no code's frequency by more than 0.2 MHz in these runs, and the band's ends by under 1 MHz (span_low at the slow corner 3.4917 GHz, span_high at the fast corner 4.2827 GHz, one run each at commit 9d9563e), so the held-code run, the tuning gain and the stress record were not repeated on them. The inverters lengthen the core by 17.4 um. vaon's current in sleep at the fast process and 85 C rose with them, to 0.35 uA on code 8 (sleep testbench) and 0.66 uA on code 15 (wake testbench at the fast process with high R and C in `make crossings`), against 0.045 uA on code 8 with one inverter a bit (sleep testbench at commit 88ae57d). Both scale with the width of pfet that is off, about 44 nA per um, so we take them to be those pfets' leakage; no run has separated it.
 
 The startup testbench steps the code in 0.9 ns before en, as a first calibration does, so its start-up time includes the bank's settling. The startup_settled rows start the same tank on a code that has been in place since the operating point, and startup_small_charge does so with a tenth of the start-up charge (Results).
 

@@ -119,4 +119,4 @@ Each bank bit had one inverter (pfet 1 um, nfet 0.5 um) on vaon to bias its swit
 
 ## The prescaler's output floated into the always-on flops in sleep
 
-Once en falls, the header opens and the prescaler's supply decays, so its output, which clocks the isolation block's two flops and feeds its output gate on vaon, drifted to mid-rail and drew vaon current through both halves of those gates. Over the last 30 ns of the wake testbench's 60 ns sleep vaon read 1.96 uA at the slow process, 1.71 V and 85 C (`make crossings`, 2026-12-26, commit a5068b6), against the vaon_asleep row's 2 uA. A least-width nfet on en_b now holds the prescaler's output low while en is low, and the same run reads 0.016 uA. What remains at the fast process and 85 C (0.35 uA on code 8 and 0.66 uA on code 15) is the off pfets of the weighted bit inverters, about 44 nA per um of pfet there.
+Once en falls, the header opens and the prescaler's supply decays, so its output, which clocks the isolation block's two flops and feeds its output gate on vaon, drifted to mid-rail and drew vaon current through both halves of those gates. Over the last 30 ns of the wake testbench's 60 ns sleep vaon read 1.96 uA at the slow process, 1.71 V and 85 C (`make crossings`, 2026-12-26, commit a5068b6), against the vaon_asleep row's 2 uA. A least-width nfet on en_b now holds the prescaler's output low while en is low, and the same run reads 0.016 uA. What remains at the fast process and 85 C (0.35 uA on code 8 and 0.66 uA on code 15) scales with the width of the weighted bit inverters' pfets that are off, about 44 nA per um, so we take it to be their leakage.
