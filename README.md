@@ -352,7 +352,7 @@ The CI run behind Results (`.ci/run` on a clean clone of commit c34f864 with an 
 `make crossings` was rerun on the core with weighted bit inverters and the isolation block that holds the prescaler's output in sleep, with the core's lumped resistive extraction, on 2026-12-26: its 88 runs by `make crossing-runs -j 7` from commit b74b3ad, while `make bank-settling` and `make vtune-load` shared the machine for part of the time (so no wall time is given), then crossings/table.py at commit e4742f4, whose changes since b74b3ad touch only documents and two testbenches outside the crossings' set. The start-up testbench also runs the settled-code rows there, and the table shows its first run, the start-up with the code step. Every run ended, and one figure misses:
 
 - The lowest setting (code 15 at 1.3 V) reads 3.673 GHz at the slow process with low R and C (1.71 V, -40 C), over the 3.65 GHz that the coverage row holds at signoff's three corners, where it reads at most 3.50 GHz. The low MIM capacitance of that crossing and the smaller bank step that keeps the held code's room (doc/attempts/loop-gain-5) raise the band's bottom together; the 3.70 GHz target is still reached there, with 27 MHz to spare instead of the row's 50. It stands in signoff/pending.
-- The start-up with the code step takes 4.9 to 9.0 ns, the longest at the slow process, 1.71 V and 85 C, where its envelope's growth time constant is 1.29 ns. On a settled code it takes 7.43 ns at the slow crossing and 9.76 ns at the slow process and 85 C, and 7.20 and 9.45 ns with a tenth of the charge. Before the bit inverters were weighted the start-up with the code step was the slower one (9.55 ns against 7.42 ns at the slow corner), since the bank was still settling. The wake after a 60 ns sleep takes 5.4 to 10.1 ns and its first fdiv rise comes 14.7 to 19.7 ns after en.
+- The start-up with the code step takes 4.9 to 9.0 ns, the longest at the slow process, 1.71 V and 85 C, where its envelope's growth time constant is 1.29 ns. On a settled code it takes 7.43 ns at the slow crossing and 9.76 ns at the slow process and 85 C, and 7.20 and 9.45 ns with a tenth of the charge. Before the bit inverters were weighted the start-up with the code step was the slower one, since the bank was still settling: 9.55 ns at the slow corner in the CI run at commit c34f864, against 7.42 ns on a settled code in a `signoff sim` run of the same circuits that was not kept. The wake after a 60 ns sleep takes 5.4 to 10.1 ns and its first fdiv rise comes 14.7 to 19.7 ns after en.
 - The code 15 swing at 0.9 V is 1.26 to 1.69 V and the code 0 swing 1.54 to 1.86 V. The most core current that the swing testbench read is 9.6 mA (code 15, fast process with high R and C, 85 C).
 - Code 8 at 0.9 V runs at 3.782 to 4.084 GHz, inside the 3.7 to 4.1 GHz that the band-centre row holds at the typical corner. The highest setting reads at least 4.292 GHz.
 - vaon draws 6.3 to 10.0 uA running and at most 0.66 uA over the last 30 ns of the wake's sleep (fast process with high R and C, 85 C). Before the prescaler's output was held in sleep, the slow process at 85 C read 1.96 uA there (doc/failures.md).
