@@ -360,4 +360,4 @@ The CI run behind Results (`.ci/run` on a clean clone of commit c34f864 with an 
 
 ## Open items
 
-Every unmet row and every open item stands in signoff/pending with its reason. The oscillator's loop gain at code 15 was raised (Loop gain), so the code 15 swing, the start-up, the wake and the rows that follow them are met at every corner and at the slow process, 1.71 V and 85 C, and the rows that waited for it have left the list. What remains: the device voltages above the kit's rating (Device stress), which the larger swing raised; the lowest setting at one crossing that signoff's corners do not reach (Corner crossings); the converter case that only `make crossings` holds; the review's findings on the start-up charge, the bank's settling and the make targets' defaults; the blocks other than the core, which are not drawn yet; the assembly with its abstract; and the quadrature mode. The five attempts at the loop gain, the three at the tank's loss, the three at the pushing row and the two at the held code's room are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the reviews with the runs that cover them in doc/design_review.rst.
+Every unmet row and every open item stands in signoff/pending with its reason. The review's findings on the out-of-band target, the start-up charge, the bank's settling and the make targets' defaults are mended (design review, W2 to W4 and W6), and the datasheet has a section for the PLL integrator. What remains: the device voltages above the kit's rating (Device stress); the lowest setting at one crossing that signoff's corners do not reach (Corner crossings); the converter case that only `make crossings` holds; CI's CPU time over its budget (Setup and use); the blocks other than the core, which are not drawn yet; the assembly with its abstract (W5, X2 and X3); and the quadrature mode (X4). Two finds in files that the project does not edit are listed there too: the plan's statement that no in-band target ends on code 0, and the kit junction model's behaviour with temperature. The five attempts at the loop gain, the three at the tank's loss, the three at the pushing row and the two at the held code's room are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the reviews with the runs that cover them in doc/design_review.rst.
