@@ -29,57 +29,61 @@ The isolation gate is the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on vaon. It
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-26 at commit c34f864 (`signoff run signoff/dibtank.toml` in `.ci/run` on a clean clone). All 42 rows were met; that run's verdict was SIGNOFF FAIL only because the patch of one planted fault no longer applied to the changed top level. Commit 5ad3d0e mends that patch without touching a circuit or a testbench, and its CI run read SIGNOFF PASS with the same figures (Sign-off). The core is simulated from its resistive extraction with the tank's nets lumped (Drawn core), and the other blocks from their schematics with estimated wire loads. The Netlist column says which: "lumped rc" is the whole macro with the core's lumped resistive extraction, "schematic" a block alone with no core, and "RTL" or "routed" the logic. signoff's own table labels the macro's rows "met on the schematic" because some blocks of the deck have no layout; the run's netlist holds the extracted core. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv. A row the run left without a figure reads "no figure", with what the testbench saw.
+Every figure below is from the CI run of 2026-12-26 at commit a4f490f (`signoff run signoff/dibtank.toml` in `.ci/run` on a clean clone), whose verdict was SIGNOFF PASS with all 46 rows met and 3 of 3 planted faults caught. The core is simulated from its resistive extraction with the tank's nets lumped (Drawn core), and the other blocks from their schematics with estimated wire loads. The Netlist column says which: "lumped rc" is the whole macro with the core's lumped resistive extraction, "schematic" a block alone with no core, and "RTL" or "routed" the logic. signoff's own table labels the macro's rows "met on the schematic" because some blocks of the deck have no layout; the run's netlist holds the extracted core. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv.
 
 | Row | Limit | Netlist | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| lowest setting, code 15 at 1.3 V (GHz) | at most 3.65 | lumped rc | 3.502 | 3.491 | 3.528 |
+| lowest setting, code 15 at 1.3 V (GHz) | at most 3.65 | lumped rc | 3.502 | 3.492 | 3.528 |
 | highest setting, code 0 at 0.5 V (GHz) | at least 4.15 | lumped rc | 4.330 | 4.417 | 4.283 |
 | highest setting under mismatch, 8 samples (GHz) | at least 4.15 | lumped rc | 4.329 to 4.330 | | |
 | lowest setting at -40 C and 1.89 V, edge of the 3.70 GHz target (GHz) | at most 3.69 | lumped rc | | | 3.627 |
 | highest setting at 85 C and 1.89 V, edge of the 4.10 GHz target (GHz) | at least 4.11 | lumped rc | | 4.308 | |
-| code 8 at 0.9 V (GHz) | 3.7 to 4.1 | lumped rc | 3.920 | | |
+| code 8 at 0.9 V (GHz) | 3.7 to 4.1 | lumped rc | 3.921 | | |
 | tank over fdiv frequency, code 8 at 0.9 V | 15.9 to 16.1 | lumped rc | 16.00 | 16.00 | 16.00 |
-| start-up to 10% of final swing (ns) | at most 30 | lumped rc | 6.01 | 9.55 | 5.65 |
-| start-up under mismatch, 8 samples (ns) | at most 30 | lumped rc | 5.73 to 6.13 | | |
-| wake after 60 ns sleep to 10% of final swing (ns) | at most 30 | lumped rc | 6.01 | 8.20 | 5.90 |
-| buffer outputs within 10% of each rail after wake (ns) | at most 30 | lumped rc | 3.89 | 6.36 | 3.63 |
-| first fdiv rise after wake (ns) | at most 30 | lumped rc | 15.74 | 18.61 | 14.58 |
-| fdiv while asleep (mV) | at most 100 | lumped rc | 0.032 | 0.154 | 0.048 |
-| differential swing, code 0 at 0.9 V (V) | at least 0.8 | lumped rc | | 1.685 (-40 C), 1.534 (85 C) | |
-| differential swing, code 15 at 0.9 V (V) | at least 0.8 | lumped rc | | 1.405 (-40 C), 1.254 (85 C) | |
+| start-up to 10% of final swing, code stepped in 0.9 ns before en (ns) | at most 30 | lumped rc | 6.01 | 6.57 | 5.78 |
+| start-up under mismatch, 8 samples (ns) | at most 30 | lumped rc | 5.87 to 6.05 | | |
+| start-up on a code settled before en (ns) | at most 30 | lumped rc | 5.96 | 7.43 | 5.95 |
+| the same with a tenth of the start-up charge (ns) | at most 30 | lumped rc | 6.06 | 7.20 | 6.15 |
+| wake after 60 ns sleep to 10% of final swing (ns) | at most 30 | lumped rc | 6.11 | 7.86 | 6.01 |
+| buffer outputs within 10% of each rail after wake (ns) | at most 30 | lumped rc | 4.04 | 6.05 | 3.77 |
+| first fdiv rise after wake (ns) | at most 30 | lumped rc | 16.32 | 18.87 | 14.58 |
+| fdiv while asleep (mV) | at most 100 | lumped rc | 0.044 | 0.189 | 0.034 |
+| differential swing, code 0 at 0.9 V (V) | at least 0.8 | lumped rc | | 1.686 (-40 C), 1.535 (85 C) | |
+| differential swing, code 15 at 0.9 V (V) | at least 0.8 | lumped rc | | 1.409 (-40 C), 1.260 (85 C) | |
 | active power near 3.9 GHz, vtune trimmed (mW) | at most 30 | lumped rc | 19.99 | | |
-| sleep current from vdd (uA) | at most 2 | lumped rc | | | 0.0067 |
+| sleep current from vdd (uA) | at most 2 | lumped rc | | | 0.0068 |
+| vaon current running, code 15 at 1.3 V (uA) | at most 2000 | lumped rc | 7.60 | 7.47 | 8.38 |
+| vaon current over the last 30 ns of a 60 ns sleep (uA) | at most 2 | lumped rc | 0.0058 | 0.0004 | 0.661 |
 | buffer bias loop phase margin, buffer alone (deg) | at least 45 | schematic | 81.2 | 76.6 | 89.1 |
-| isolation release after a 5 ns sleep (ns) | at least 10 | lumped rc | 13.73 | 16.35 | 12.23 |
+| isolation release after a 5 ns sleep (ns) | at least 10 | lumped rc | 14.30 | 16.65 | 11.94 |
 | fdiv edges before that release | 0 | lumped rc | 0 | 0 | 0 |
 | prescaler alone, input over fdiv frequency at 3.0 and 4.9 GHz | 15.9 to 16.1 | schematic | 16.00 | 16.00 | 16.00 |
 | prescaler alone at 4.9 GHz under mismatch, 8 samples | 15.9 to 16.1 | schematic | 16.00 | | |
-| phase noise at 1 MHz, estimate from .noise and loaded Q (dBc/Hz) | at most -112, stretch | lumped rc | -120.2 | | |
-| frequency pushing (MHz/V) | at most 150, stretch | lumped rc | 146.4 | | |
-| growth time constant of the start-up's envelope, code 15 at 1.3 V, slow process, 1.71 V, 85 C (ns) | at most 2 | lumped rc | | 0.859 | |
-| start-up there (ns) | at most 30 | lumped rc | | 10.65 | |
-| wake after 60 ns sleep there (ns) | at most 30 | lumped rc | | 10.47 | |
-| first fdiv rise after that wake (ns) | at most 30 | lumped rc | | 23.08 | |
-| wake there, coil's resistance 25% higher (ns) | at most 30 | lumped rc | | 15.44 | |
-| first fdiv rise after that wake (ns) | at most 30 | lumped rc | | 19.72 | |
-| code 15 swing at 0.9 V there, coil's resistance 25% higher (V) | at least 0.8 | lumped rc | | 1.056 | |
-| held code, target word 405 on code 0: code 0 at 1.3 V, -40 C and 1.71 V (GHz) | at most 4.04 | lumped rc | | 4.031 | |
+| phase noise at 1 MHz, estimate from .noise and loaded Q (dBc/Hz) | at most -112, stretch | lumped rc | -120.8 | | |
+| frequency pushing (MHz/V) | at most 150, stretch | lumped rc | 146.2 | | |
+| growth time constant of the start-up's envelope, code 15 at 1.3 V, slow process, 1.71 V, 85 C (ns) | at most 2 | lumped rc | | 1.291 | |
+| start-up there (ns) | at most 30 | lumped rc | | 8.98 | |
+| wake after 60 ns sleep there (ns) | at most 30 | lumped rc | | 10.14 | |
+| first fdiv rise after that wake (ns) | at most 30 | lumped rc | | 19.23 | |
+| wake there, coil's resistance 25% higher (ns) | at most 30 | lumped rc | | 15.05 | |
+| first fdiv rise after that wake (ns) | at most 30 | lumped rc | | 22.11 | |
+| code 15 swing at 0.9 V there, coil's resistance 25% higher (V) | at least 0.8 | lumped rc | | 1.061 | |
+| held code, target word 405 on code 0: code 0 at 1.3 V, -40 C and 1.71 V (GHz) | at most 4.04 | lumped rc | | 4.032 | |
 | held code, target word 408 on code 5: code 5 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.09 | lumped rc | | 4.098 | |
 | held code, target word 401 on code 1: code 1 at 1.3 V, -40 C and 1.71 V (GHz) | at most 4.00 | lumped rc | 3.987 | | |
-| held code, target word 402 on code 7: code 7 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.03 | lumped rc | 4.041 | | |
-| model against the macro, worst of codes 0, 7 and 15 at 0.9 V (%) | at most 1 | model, fitted on lumped rc | 0.037 | 0.116 | 0.014 |
+| held code, target word 402 on code 7: code 7 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.03 | lumped rc | 4.040 | | |
+| model against the macro, worst of codes 0, 7 and 15 at 0.9 V (%) | at most 1 | model, fitted on lumped rc | 0.034 | 0.117 | 0.006 |
 | targets from 3.7 to 4.1 GHz held by the calibrated code within 0.5 to 1.3 V (of 11) | at least 10 | model with RTL | 11 | 11 | 11 |
 | reset release to done, worst of the 11 targets (us) | at most 10 | model with RTL | 9.46 | 9.46 | 9.46 |
 | logic testbench failures | 0 | RTL | 0 | | |
 | outputs unknown after reset, Icarus reset test | 0 | RTL | 0 | | |
-| setup slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | routed | 0.330 | | |
-| hold slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | routed | 0.178 | | |
+| setup slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | routed | 1.120 | | |
+| hold slack of the routed logic, slow and fast Liberty, 5% derate (ns) | at least 0 | routed | 0.103 | | |
 | routing and antenna violations of the stock flow | 0 | routed | 0 | | |
 
-The oscillator at code 15 now has loop gain to spare at every corner (Loop gain). The startup testbench prints the growth time constant of its envelope at each corner: 0.663 ns at the typical corner, 0.608 ns at the slow corner and 0.713 ns at the fast corner, and 0.859 ns at the slow process, 1.71 V and 85 C, where its row holds it. The wake testbench there reads 1.184 ns, and 1.861 ns with the coil's resistance 25 % higher. The frequency pushing rose from 40.3 to 146.4 MHz/V, under its stretch limit by 2 %: we take the cause to be the wider pair's larger swing, which moves with the supply and which the varactor turns into frequency, but no run has separated that from the pair's own capacitance. The phase noise estimate is 1.0 dB better than before.
+The startup testbench prints the growth time constant of its envelope at each corner: 0.755 ns at the typical corner, 0.926 ns at the slow corner and 0.765 ns at the fast corner, and 1.291 ns at the slow process, 1.71 V and 85 C, where its row holds it. The wake testbench there reads 1.184 ns, and 1.861 ns with the coil's resistance 25 % higher. With the weighted bit inverters (Bank settling) the code step in front of the start-up no longer leaves the bank settling while the tank grows, so the start-up with the code step fell from 9.55 to 6.57 ns at the slow corner. The growth time constant fitted on that start-up reads longer than before (0.926 ns at the slow corner and 1.291 ns at the slow process and 85 C, against 0.608 and 0.859 ns in the CI run at commit c34f864), while the settled-code runs of `make crossings` read 0.820 and 1.185 ns at the same two points, so we take the change to come from the envelope that the code step starts, not from the core's loop gain; no run has separated the two further. The start-up on a settled code, which times the core alone, reads 5.96 to 7.43 ns, and a tenth of the start-up charge moves it by at most 0.23 ns, so the start-up does not rest on the size of the kick.
 
-The power testbench trims vtune within 0.5 to 1.3 V until the tank runs within 0.5% of 3.9 GHz on 20 ns search runs, and steps to the neighbouring code when its own can't reach it. It then measures the 40 ns run at that setting, and gives no figure unless the tank runs within 1% of 3.9 GHz there. In this run it ended on code 7 at 0.991 V and read 19.99 mW at 3.900 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. Both come from the macro with the core's lumped resistive extraction, so the tank's Q includes its wiring and gate resistance: a loaded Q of 7.57 and a noise factor of 5.84 at 3.921 GHz in this run. The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the core's lumped extraction at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The held-code rows come from the held_point testbench, which starts the whole macro on a 50 mV kick and times the tank over 12 to 22 ns, and they sit at the ends of the supply and temperature range where the held-code run on the final core found the least room (Calibration). The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself. Of the planted faults, a TSPC output on its clock and a strict compare in the logic were caught, by presc_low_ratio and logic_bench; the third, the core's last code pin on code2, did not apply in this run, since its patch still held the tank's line as it read before the coil_scale parameter; in the run at 5ad3d0e it was caught by cal_targets. The datasheet (doc/datasheet.md) was generated from the run at 5ad3d0e.
+The power testbench trims vtune within 0.5 to 1.3 V until the tank runs within 0.5% of 3.9 GHz on 20 ns search runs, and steps to the neighbouring code when its own can't reach it. It then measures the 40 ns run at that setting, and gives no figure unless the tank runs within 1% of 3.9 GHz there. In this run it ended on code 7 at 0.992 V and read 19.99 mW at 3.900 GHz. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. Both come from the macro with the core's lumped resistive extraction at code 8, so the tank's Q includes its wiring, gate and switch resistance: a loaded Q of 7.28 and a noise factor of 5.27 at 3.921 GHz in this run. Until this change the bench linearised at code 0 (doc/failures.md). The vaon rows come from the wake testbench, whose control buffers and fdiv load run from a source of their own; the fast corner's 0.66 uA asleep is the weighted inverters' off pfets as we read it (Bank settling). The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the core's lumped extraction at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The held-code rows come from the held_point testbench, which starts the whole macro on a 50 mV kick and times the tank over 12 to 22 ns, and they sit at the ends of the supply and temperature range where the held-code run on the final core found the least room (Calibration). The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself; the out-of-band flag grew the routed logic from 285 to 411 cells, and its hold slack is now 0.103 ns. The planted faults were caught: a TSPC output on its clock by presc_low_ratio, a strict compare in the logic by logic_bench, and the core's last code pin on code2 by function_typical, since code 8 then runs as code 0 at 4.20 GHz (one chain run, where cal_targets took the model bench's 33 transistor runs). The datasheet (doc/datasheet.md) was generated from this run.
 
 ## Loop gain
 
