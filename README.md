@@ -166,7 +166,7 @@ signoff/core.toml extracts the core with resistance as well as capacitance (para
 | tank pin to the bank's MIM top plates | 0.37 | 0.21 | 0.23 | at most 0.25 |
 | tp side's varactor sources and drains to the tn side's, through vtune | 2.39 | 1.83 | 2.07 | at most 2.2 |
 
-The landed core's figures come from its resistive extraction at commit 40a3853, read by the same code, the redrawn core's from the CI run at commit f90813d, and the final core's from the CI run at commit c34f864. The final core's pair has twice the fingers, which halves its gate branch; its varactor has five rows a side instead of six, which raises its branch and the cross through vtune a little (Loop gain). Each bank unit also reaches its switch through about 8 ohm on the tp side and 11 ohm on the tn side, nearly all of it in the switch's diffusion contacts, which is now the largest loss after the coil at code 15 (doc/failures.md).
+The landed core's figures come from its resistive extraction at commit 40a3853, read by the same code, the redrawn core's from the CI run at commit f90813d, and the final core's from the CI runs at commits c34f864 and a4f490f, which read the same figures. The final core's pair has twice the fingers, which halves its gate branch; its varactor has five rows a side instead of six, which raises its branch and the cross through vtune a little (Loop gain). Each bank unit also reaches its switch through about 8 ohm on the tp side and 11 ohm on the tn side, nearly all of it in the switch's diffusion contacts, which is now the largest loss after the coil at code 15 (doc/failures.md).
 
 A resistive run of the core takes several times a capacitive one, and a reduction that kept every mesh point of the tank's nets still took about two and a half times as long in the macro's testbenches (timed span runs during the redraw, not kept as a record). So the macro's testbenches take the core's resistive extraction lumped by `make extract` (dibtank.netlist):
 
@@ -175,21 +175,21 @@ A resistive run of the core takes several times a capacitive one, and a reductio
 - Every other net is one node, and every capacitor is kept, shared among the nodes that its mesh point follows. Coupling capacitors under 0.01 fF (about 5,600 of 7,230, 5 fF in all) move to ground at both their ends.
 - Fingers that end on the same nodes with the same sizes, such as a side's 210 varactor fingers, are written as one device with m and mult, where mult keeps the kit's mismatch of all the fingers together.
 
-On the final core this leaves 3,038 of 19,347 resistors, 631 of 2,747 nodes, 297 of 724 devices and 1,766 capacitors (`make extract` in the CI run at commit 5ad3d0e). The last two steps change nothing but the run time: the start-up testbench at the typical corner, run alone by ngspice on the netlist before and after them (2026-12-26), read the same envelope within 1 % and the same frequency within 0.02 %, in 27 s of CPU against 76 s. signoff/core.toml compares the two extractions: its core_swing testbench runs codes 0 and 15 at 0.9 V on both at the slow corner, taking the lumped one from the file that signoff/dibtank.toml gives the macro's testbenches, and the lumped one's swing must lie within 10 % of the full one's at -40 C, where both oscillate. Code 15 sits near the edge of oscillation there, and the lumped extraction reads high (figures below), so the binding swing rows are judged on the full extraction in signoff/core.toml.
+On the final core this leaves 3,038 of 20,274 resistors, 631 of 2,866 nodes, 297 of 746 devices and 1,768 capacitors (`make extract` in the CI run at commit a4f490f). The last two steps change nothing but the run time: the start-up testbench at the typical corner, run alone by ngspice on the netlist before and after them (2026-12-26), read the same envelope within 1 % and the same frequency within 0.02 %, in 27 s of CPU against 76 s. signoff/core.toml compares the two extractions: its core_swing testbench runs codes 0 and 15 at 0.9 V on both at the slow corner, taking the lumped one from the file that signoff/dibtank.toml gives the macro's testbenches, and the lumped one's swing must lie within 10 % of the full one's at -40 C, where both oscillate. Code 15 sits near the edge of oscillation there, and the lumped extraction reads high (figures below), so the binding swing rows are judged on the full extraction in signoff/core.toml.
 
-These figures come from `signoff run signoff/core.toml` in the CI run of 2026-12-26 at commit c34f864 (verdict SIGNOFF PASS), on the core's full resistive extraction with its tank and the buffers' load, at the slow process and 1.71 V. The lumped figures are the same bench's runs of the lumped extraction.
+These figures come from `signoff run signoff/core.toml` in the CI run of 2026-12-26 at commit a4f490f (verdict SIGNOFF PASS), on the core's full resistive extraction with its tank and the buffers' load, at the slow process and 1.71 V. The lumped figures are the same bench's runs of the lumped extraction.
 
 | Figure | Limit | -40 C | 85 C |
 |---|---|---|---|
 | swing at code 0, 0.9 V (V) | at least 0.8 | 1.579 | 1.439 |
-| swing at code 15, 0.9 V (V) | at least 0.8 | 1.298 | 1.169 |
-| start-up at code 15, 1.3 V (ns) | at most 30 | | 11.50 |
-| lumped extraction's swing against the full one's, code 0 / code 15 (%) | within 10 | +6.7 / +8.3 | |
+| swing at code 15, 0.9 V (V) | at least 0.8 | 1.301 | 1.175 |
+| start-up at code 15, 1.3 V (ns) | at most 30 | | 10.15 |
+| lumped extraction's swing against the full one's, code 0 / code 15 (%) | within 10 | +6.8 / +8.3 | |
 
 | Figure | Value |
 |---|---|
-| area (um2) | 19213 |
-| extracted wiring capacitance, all nets (fF) | 1375 |
+| area (um2) | 20225 |
+| extracted wiring capacitance, all nets (fF) | 1448 |
 
 On the redrawn core (CI run at commit f90813d) the tank's resistance left code 15 without enough loop gain at the slow process: the oscillator kept 0.78 V at -40 C and did not start at 85 C. The wider pair of the final core (Loop gain) meets both rows with at least 46 % to spare. The lumped extraction reads the code 15 swing 8.3 % above the full one's, inside the 10 % that its row allows but nearer to it than the redrawn core's 7.6 %.
 
@@ -316,7 +316,7 @@ These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the
 
 ## Sign-off
 
-The project needs `signoff` (1.6), the sign-off command installed on this machine. signoff/dibtank.toml simulates every bench of the macro at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/core.toml judges the drawn core alone with DRC, LVS, its full resistive extraction and rows of its own. Only a run whose last line reads SIGNOFF PASS is signed off. In the last CI run, on a clean clone of commit 5ad3d0e, both configurations read SIGNOFF PASS: signoff/core.toml with 10 of 10 rows and its planted fault caught, and signoff/dibtank.toml with 42 of 42 rows and 3 of 3 planted faults caught. signoff/pending, which `make test` prints, holds the project's own open items that no check judges, each with its figure where it has one.
+The project needs `signoff` (1.6), the sign-off command installed on this machine. signoff/dibtank.toml simulates every bench of the macro at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/core.toml judges the drawn core alone with DRC, LVS, its full resistive extraction and rows of its own. Only a run whose last line reads SIGNOFF PASS is signed off. In the last CI run, on a clean clone of commit a4f490f, both configurations read SIGNOFF PASS: signoff/core.toml with 10 of 10 rows and its planted fault caught, and signoff/dibtank.toml with 46 of 46 rows and 3 of 3 planted faults caught. signoff/pending, which `make test` prints, holds the project's own open items that no check judges, each with its figure where it has one.
 
 ## Setup and use
 
@@ -349,7 +349,7 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 
 TEMP, when not given, is the corner's own (27, -40 or 85 C), and `make sim` and `make wake` print on their first line which temperature they run and whether it was given. Each `make cal` run works in a folder of its own under build/cal, so two can run at once. Where build/venv exists (.ci/run makes it), the Makefile puts its bin first on the path, so that `make model-fit`, `make held-code` and the benches' scripts find its scipy. `make cal` refuses a target that is not a number or lies outside 3.0 to 5.0 GHz, and runs nothing. The logic is timed against the kit's stock slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty files, the nearest to vaon's 1.71 to 1.89 V. matplotlib is used only by `make datasheet`.
 
-The CI run behind Results (`.ci/run` on a clean clone of commit c34f864 with an empty HOME, 8 cores, nothing else running) took 30 min of wall time (`ci: wall time` line) and 188.6 CPU-minutes (user 187.3 plus sys 1.3 min of `time .ci/run`), over the 150 CPU-minutes that CI may take so that a machine with 2 cores can run it; it stands in signoff/pending. Of the wall time, signoff/core.toml's rows took 8.4 min (5.1 min at commit f90813d), most of it the core's full resistive extraction at codes 0 and 15 at each temperature end, and the macro's rows 20.0 min (11.1 min). The code 15 runs that did not start before (the start-up at every corner and under mismatch, the wakes and the lowest settings) now run a growing and then settled tank, through which ngspice takes more steps, and the rows at the slow process and 85 C add four runs. The previous CI run, at commit f90813d, took 20 min and 121.6 CPU-minutes. The same CI on a clean clone of commit 5ad3d0e, which mends only the planted fault's patch and the pending list, read both configurations SIGNOFF PASS with every figure the same as at c34f864, in 28 min of wall time and 175.4 CPU-minutes (user 174.1 plus sys 1.4 min), also over the budget.
+The CI run behind Results (`.ci/run` on a clean clone of commit a4f490f with an empty HOME, 8 cores, nothing else running) took 31 min of wall time (`ci: wall time` line) and 188.5 CPU-minutes (user 187.0 plus sys 1.5 min of `time .ci/run`), over the 150 CPU-minutes that CI may take so that a machine with 2 cores can run it; it stands in signoff/pending. Of the wall time, signoff/core.toml's rows took 7.5 min, most of it the core's full resistive extraction at codes 0 and 15 at each temperature end, the macro's rows 19.7 min and its planted faults 3.2 min. This change adds six start-up runs (the settled code and the small charge at each corner) and takes the code slip's planted fault from the model bench's 33 transistor runs to one chain run; the weighted inverters lengthen the core's extraction a little. The CI runs before it took 188.6 CPU-minutes and 30 min at commit c34f864, and 175.4 CPU-minutes and 28 min at commit 5ad3d0e, on the same machine. The CPU time of a run moves by several percent from one run to the next, and no run here has timed each testbench on its own, so the share of each change is not known.
 
 ## Corner crossings
 
