@@ -512,7 +512,7 @@ def main():
         "",
         "- The target word is round(f_target / 10 MHz), the expected count of fdiv rises in one 1.6 us window.",
         "  Rounding to the nearest count moves the target by at most 5 MHz. The held-code run's least room",
-        "  (held_code.md) is counted from the word's own frequency, so 5 MHz of it is spent on rounding.",
+        "  (held_code.md) is counted from the word's own frequency, so up to 5 MHz of it is spent on rounding.",
         "- target[11:0] is read at every trial's compare without a synchroniser, so it must be stable from the",
         "  release of rst_n until done or err rises.",
         "- hold rises with reset. While it is high the PLL must hold vtune at 0.9 V, and vtune must be there within",
