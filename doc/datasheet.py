@@ -161,9 +161,10 @@ def plot_calibration(calibration, output, f_target=3.9e9):
 # TABLES
 
 def run_figure(values, name, corner):
-    """The run's figure of a row at a corner, or None where it gave none (the row is then in signoff/pending)."""
+    """The run's figure of a row at a corner, or None where it gave none (the row is then in signoff/pending).
+    A row with its own point, such as a settled code, is read at that point of the corner."""
     for row in values.get(name, []):
-        if row["where"] == corner and row["value"]:
+        if row["where"].split()[0] == corner and row["value"]:
             return float(row["value"])
     return None
 
