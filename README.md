@@ -148,7 +148,7 @@ The startup testbench steps the code in 0.9 ns before en, as a first calibration
 
 ## Drawn core
 
-The core is drawn by layout/vco_core.py, which takes every size from cells/vco_core.py. From left to right it holds the bit inverters, the bank of 15 units in bit order with a dummy at each end, the tank's exits, the varactors, the pair in common centroid (ABBAABBA over BAABBAAB) inside its guard ring, the tail legs and the header. The two halves are mirrored about the axis between tp and tn, and tp and tn leave on met5 toward the inductor.
+The core is drawn by layout/vco_core.py, which takes every size from cells/vco_core.py. From left to right it holds the bit inverters (fifteen, 2^k for bit k, Bank settling), the bank of 15 units in bit order with a dummy at each end, the tank's exits, the varactors, the pair in common centroid (ABBAABBA over BAABBAAB) inside its guard ring, the tail legs and the header. The two halves are mirrored about the axis between tp and tn, and tp and tn leave on met5 toward the inductor.
 
 The tank's branches are drawn for radio frequency, since their resistance is in series with the tank:
 
