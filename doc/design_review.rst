@@ -251,8 +251,10 @@ that this change covers are below. The others wait for later work and stand in s
      - minor
      - Bit k's inverter is 2^k copies of bit 0's, one a bank unit, so every bit recharges at bit
        0's pace. Bit 3's drains now come back above -0.3 V within 1.49 ns at the slow corner and
-       0.91 ns at the fast corner, with every code's frequency within 0.2 MHz of before. Halving
+       0.91 ns at the fast corner, with codes 8, 4, 2, 1 and 0 within 0.2 MHz of before. Halving
        the bias resistors was tried on a copy and barely helped, since the inverter set the pace.
+       The off pfets raise vaon's sleep current at the fast corner to 0.35 uA on code 8 and
+       0.66 uA on code 15.
      - make bank-settling (doc/runs/bank_settling.txt): the search's steps from code 8 to 0 at the
        fast and slow corners and at the slow process and 85 C, with each bit's lowest drain
        voltage, the time below -0.3 and -0.5 V and the frequency's settling to 10 and 1 MHz. Rows
