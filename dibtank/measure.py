@@ -219,15 +219,7 @@ def frequency_settle_time(t, v, t_step, t_stop, tolerance, final_window, level=0
 def time_below(t, v, level, t_start, t_stop):
     """Time from t_start to the end of the last spell of v under level, and the sum of the spells,
     both inside t_start to t_stop. A spell that lasts to t_stop has no end, so it raises."""
-    t, v = _waveform(t, v)
-    if not t[0] <= t_start < t_stop <= t[-1]:
-        raise MeasureError(
-            f"window {t_start:.4g} s to {t_stop:.4g} s is empty or outside the record "
-            f"({t[0]:.4g} s to {t[-1]:.4g} s)"
-        )
-    inside = (t > t_start) & (t < t_stop)
-    times = np.concatenate(([t_start], t[inside], [t_stop]))
-    values = np.concatenate(([np.interp(t_start, t, v)], v[inside], [np.interp(t_stop, t, v)]))
+    times, values = _window(t, v, t_start, t_stop)
     if values[-1] < level:
         raise MeasureError(f"still under {level:.4g} at {t_stop:.4g} s, the end of the window")
 
@@ -242,7 +234,8 @@ def time_below(t, v, level, t_start, t_stop):
 
 # REDUCTION
 
-def average(t, y, t_start, t_stop):
+def _window(t, y, t_start, t_stop):
+    """The record cut to t_start to t_stop, with samples interpolated at both ends."""
     t, y = _waveform(t, y)
     if not t[0] <= t_start < t_stop <= t[-1]:
         raise MeasureError(
@@ -252,6 +245,11 @@ def average(t, y, t_start, t_stop):
     inside = (t > t_start) & (t < t_stop)
     times = np.concatenate(([t_start], t[inside], [t_stop]))
     values = np.concatenate(([np.interp(t_start, t, y)], y[inside], [np.interp(t_stop, t, y)]))
+    return times, values
+
+
+def average(t, y, t_start, t_stop):
+    times, values = _window(t, y, t_start, t_stop)
     area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
     return float(area / (t_stop - t_start))
 

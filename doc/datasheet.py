@@ -181,6 +181,13 @@ def figure_text(values, name, corner, form):
     return "no figure" if value is None else format(value, form)
 
 
+def corner_table(values, rows):
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    for name, label in rows:
+        lines.append(f"| {label} | " + " | ".join(figure_text(values, name, corner, ".3g") for corner in CORNERS) + " |")
+    return lines
+
+
 def margin(row, value):
     if "min" in row and "max" in row:
         return min(value - row["min"], row["max"] - value)
@@ -435,16 +442,13 @@ def main():
         "",
         "![start-up and wake](startup_wake.png)",
         "",
-        "| Figure | " + " | ".join(CORNERS) + " |",
-        "|---|---|---|---|",
-        *[f"| {label} | " + " | ".join(figure_text(values, name, corner, ".3g") for corner in CORNERS) + " |"
-          for name, label in (("startup_time", "first start-up, code stepped in 0.9 ns before enable, to 10% of final swing (ns)"),
+        *corner_table(values, (("startup_time", "first start-up, code stepped in 0.9 ns before enable, to 10% of final swing (ns)"),
                               ("startup_settled", "first start-up on a code settled before enable (ns)"),
                               ("startup_small_charge", "the same with a tenth of the start-up charge (ns)"),
                               ("wake_time", "wake after 60 ns sleep to 10% of final swing (ns)"),
                               ("buffer_start", "buffers within 10% of each rail after wake (ns)"),
                               ("wake_fdiv", "first fdiv rise after wake (ns)"),
-                              ("short_sleep_release", "isolation release after a 5 ns sleep (ns)"))],
+                              ("short_sleep_release", "isolation release after a 5 ns sleep (ns)"))),
         "",
         "These come from the startup, wake and wake_short testbenches of the signoff run (the core's lumped resistive",
         "extraction), all at code 15 and 1.3 V. The start-up with the code step also times the bank's settling, as a",
@@ -491,11 +495,8 @@ def main():
         "",
         "### Always-on supply",
         "",
-        "| Figure | " + " | ".join(CORNERS) + " |",
-        "|---|---|---|---|",
-        *[f"| {label} | " + " | ".join(figure_text(values, name, corner, ".3g") for corner in CORNERS) + " |"
-          for name, label in (("vaon_running", "vaon current running, code 15 at 1.3 V (uA)"),
-                              ("vaon_asleep", "vaon current over the last 30 ns of a 60 ns sleep (uA)"))],
+        *corner_table(values, (("vaon_running", "vaon current running, code 15 at 1.3 V (uA)"),
+                              ("vaon_asleep", "vaon current over the last 30 ns of a 60 ns sleep (uA)"))),
         "",
         "These come from the wake testbench of the signoff run, whose own control buffers and fdiv load run from a",
         "source of their own. The calibration logic is not in them.",
