@@ -17,8 +17,7 @@ Vstep vtune_pin vtune pwl(0 0 6n 0 6.1n {step})
 Xdut vdd vaon 0 vtune_pin en code0 code1 code2 code3 fdiv tp tn dibtank
 Xload fdiv 0 0 0 vbench vbench fdiv_q sky130_fd_sc_hd__dfxtp_1
 
-* 42.5 fC into tp and out of tn puts about 50 mV across the tank
-Ikick50 tn tp pwl(0 0 50p 0 60p 2.125m 70p 2.125m 80p 0)
+.include benches/kick50.spice
 
 * RUNS
 * Each setting runs twice, with the 10 mV step and without it. The varactors' mean charge still
