@@ -117,13 +117,13 @@ The loop gain costs the held code most of its room, the pushing nearly all of it
 
 ## Calibration
 
-The logic (rtl/dibtank_cal.sv) runs on vaon from a 25 MHz clk_ref. After rst_n is released it asserts hold, so that the PLL parks vtune at 0.9 V, and waits 2 us. It then searches the code from its MSB. Each trial applies the code, waits 4 cycles, counts fdiv rises for 40 cycles (1.6 us, 390 counts at 3.9 GHz) in a ripple counter whose clock is gated by the kit's sky130_fd_sc_hd__dlclkp_1, waits 2 cycles for the ripple, and keeps the trial bit when the count reaches target plus a guard of 4 counts. The search ends on the highest code that runs at or above the target at 0.9 V, so the loop tunes from there toward 1.3 V. A count under half the target raises err. A target that the band cannot reach raises err with out_of_band and leaves done low, and the code (0 or 15) gives the side. Code 15's count may stand at most 17 counts above the target and code 0's at most 2 below it, the varactor's least reach toward 1.3 and 0.5 V over the corners and ends in whole counts less one (184.5 and 37.5 MHz, both at the fast process, -40 C and 1.89 V, in the held-code run of 2026-12-26 at commit cd98231, with four held_point runs of code 15 at 0.9 V and 85 C that it lacks, made on 2026-12-26 on the same circuits). Code 0 is judged from code 1's count and counted in a fifth trial (1.84 us) only when that is not enough, because the fast corner's 4.06 and 4.10 GHz targets end on code 0. No in-band target needed that trial in the model co-simulation of the eleven targets at the three corners (RTL of commit 4586642, 2026-12-26). en low during a search discards it through a flop that en sets at once, and the search restarts when en is high again. The code is held through sleep until rst_n. The whole search takes 9.46 us from reset release.
+The logic (rtl/dibtank_cal.sv) runs on vaon from a 25 MHz clk_ref. After rst_n is released it asserts hold, so that the PLL parks vtune at 0.9 V, and waits 2 us. It then searches the code from its MSB. Each trial applies the code, waits 4 cycles, counts fdiv rises for 40 cycles (1.6 us, 390 counts at 3.9 GHz) in a ripple counter whose clock is gated by the kit's sky130_fd_sc_hd__dlclkp_1, waits 2 cycles for the ripple, and keeps the trial bit when the count reaches target plus a guard of 4 counts. The search ends on the highest code that runs at or above the target at 0.9 V, so the loop tunes from there toward 1.3 V. A count under half the target raises err. A target that the band cannot reach raises err with out_of_band and leaves done low, and the code (0 or 15) gives the side. Code 15's count may stand at most 17 counts above the target and code 0's at most 2 below it, the varactor's least reach toward 1.3 and 0.5 V over the corners and ends in whole counts less one (184.5 and 37.5 MHz, both at the fast process, -40 C and 1.89 V, in the held-code run of 2026-12-26 at commit cd98231, with four held_point runs of code 15 at 0.9 V and 85 C that it lacks, made on 2026-12-26 on the same circuits). Code 0 is judged from code 1's count and counted in a fifth trial (1.84 us) only when that is not enough, because the fast corner's 4.06 and 4.10 GHz targets end on code 0. No in-band target needed that trial in the model co-simulation of the eleven targets at the three corners (RTL of commit 4586642, 2026-12-26). On transistors, the held-code run of commit 7d9bdb1 puts code 1 at 0.9 V at 4.086 GHz or more and code 15 at 0.9 V at 3.851 GHz or less at every corner and end of the supply and temperature range, so no target word from 370 to 410 is flagged or needs the fifth trial there either. en low during a search discards it through a flop that en sets at once, and the search restarts when en is high again. The code is held through sleep until rst_n. The whole search takes 9.46 us from reset release.
 
 The guard of 4 counts was chosen by `make held-code` on the extracted macro's transistors. At each process corner it runs the whole macro at the four ends of the supply and temperature range (held_point testbench), repeats the logic's search from those frequencies for every target word from 370 to 410 with both counts that a window can read, and checks each code that the search can end on at the opposite end. The transistors give the room that limits each case (toward 0.5 V for a code calibrated cold and checked hot, toward 1.3 V the other way round), and the other room comes from the model. On the core as landed (run of 2026-12-25 at commit 6ee7e41, capacitance-only extraction) the least room was 22.0 MHz up and 22.5 MHz down, both at the slow process, with a guard of 5, and the plan's rule of 1 + D/10 MHz counts for the measured drift D of about 107 MHz would have lost the hot-to-cold case (doc/failures.md); the first build had left no room down with a guard of 4, so the varactor grew (doc/attempts). The redrawn core of "The tank's resistance drawn down and extracted" had 104.3 MHz up and 45.6 MHz down (run at commit f90813d).
 
-The core with its loop gain raised swings further, which compresses the varactor's range, and its first form (doc/attempts/loop-gain-4) left 4 of 41 words unheld at the slow process: -1.8 MHz of room down, calibrated at 85 C and 1.89 V and checked at -40 C and 1.71 V (run at commit f3ca3d2). A smaller bank step, a tail a little longer and a guard of 4 counts gave the room back (doc/attempts/loop-gain-5). The last run, on the final core (doc/held_code.md, run of 2026-12-26 at commit cd98231 with the core's lumped resistive extraction, while `make crossings` shared the machine's 8 cores), holds every word at every corner, both ways round. The least room is 17.9 MHz up (slow process, word 408 on code 5, calibrated at -40 C and 1.71 V, checked at 85 C and 1.89 V) and 18.7 MHz down (slow process, word 405 on code 0, calibrated at 85 C and 1.89 V, checked at -40 C and 1.71 V), against 20.5 and 22.7 MHz at the typical process and 39.2 and 31.9 MHz at the fast one. That is under two counts each way, less than the redrawn core had: the room is the price of the loop gain at the hot end of the slow process. The model, fitted at each end to the same runs, stands beside the transistors in that record as a comparison only, and its least rooms differ from theirs by up to 2.6 MHz. The four held rows in CI sit at the slow and typical processes' least-room points of this run, each failing once its code has less than one count of room left for its word (Results).
+The core with its loop gain raised swings further, which compresses the varactor's range, and its first form (doc/attempts/loop-gain-4) left 4 of 41 words unheld at the slow process: -1.8 MHz of room down, calibrated at 85 C and 1.89 V and checked at -40 C and 1.71 V (run at commit f3ca3d2). A smaller bank step, a tail a little longer and a guard of 4 counts gave the room back (doc/attempts/loop-gain-5). The last run, on the final core with its weighted bit inverters (doc/held_code.md, `make held-code` of 2026-12-26 at commit 7d9bdb1 with the core's lumped resistive extraction, 31 min of wall time on 8 cores while CI was not running), holds every word at every corner, both ways round. The least room is 17.8 MHz up (slow process, word 408 on code 5, calibrated at -40 C and 1.71 V, checked at 85 C and 1.89 V) and 18.4 MHz down (slow process, word 405 on code 0, calibrated at 85 C and 1.89 V, checked at -40 C and 1.71 V), against 20.4 and 23.7 MHz at the typical process and 39.1 and 31.7 MHz at the fast one. The run before the inverters were weighted (commit cd98231) read 17.9 and 18.7 MHz at the same slow points. That is under two counts each way, less than the redrawn core had: the room is the price of the loop gain at the hot end of the slow process. The model, fitted at each end to the same runs, stands beside the transistors in that record as a comparison only, and its least rooms differ from theirs by up to 2.7 MHz. The held rows in CI sit at the slow and typical processes' least-room points of this run. At the typical process the least room down moved from word 401 on code 1 (22.7 MHz at commit cd98231) to word 391 on code 4 (23.7 MHz), since word 401 now ends on code 2, so a row at word 391 was added and the row at word 401 kept, each failing once its code has less than one count of room left for its word (Results).
 
-The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the macro: a fixed capacitance, the four bit capacitances, and a varactor in two straight segments joined at 0.9 V whose change grows with the bank's share of the capacitance. It integrates f = 1/(2 pi sqrt(L C)) into phase on an internal node and drives fdiv as a smooth function of phase/16. The model bench (benches/model.py) fits it at each corner from eleven runs of the whole macro with the extracted core, compares it with those runs, and co-simulates it with the logic through d_cosim (Icarus) for eleven targets from 3.7 to 4.1 GHz. `make model-fit` writes the fitted parameters of each corner to model/fit, from which `make cal` runs. The fits in model/fit were made on 2026-12-26 at commit cd98231, with the core's lumped resistive extraction (while other runs shared the machine, so no wall time is given), and with them `make cal FTARGET=3.9e9` chooses code 7, done 9.46 us after reset release, which holds 3.9 GHz at 0.984 V.
+The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the macro: a fixed capacitance, the four bit capacitances, and a varactor in two straight segments joined at 0.9 V whose change grows with the bank's share of the capacitance. It integrates f = 1/(2 pi sqrt(L C)) into phase on an internal node and drives fdiv as a smooth function of phase/16. The model bench (benches/model.py) fits it at each corner from eleven runs of the whole macro with the extracted core, compares it with those runs, and co-simulates it with the logic through d_cosim (Icarus) for eleven targets from 3.7 to 4.1 GHz. `make model-fit` writes the fitted parameters of each corner to model/fit, from which `make cal` runs. The fits in model/fit were made on 2026-12-26 at commit cd98231, with the core's lumped resistive extraction (while other runs shared the machine, so no wall time is given), and with them `make cal FTARGET=3.9e9` chooses code 7, done 9.46 us after reset release, which holds 3.9 GHz at 0.984 V. They were not refitted on the weighted bit inverters, which moved codes 8, 4, 2, 1 and 0 at 0.9 V by under 0.2 MHz and the band's ends by under 1 MHz (Bank settling); CI's model bench fits afresh at every run.
 
 ## Bank settling
 
@@ -142,7 +142,7 @@ The bank_settling testbench runs the whole macro settled on code 8 at 0.9 V and 
 | slow process, 1.71 V, 85 C | 3 | -0.47 | 1.39 | 0 | 3.01 | 9.54 |
 | slow process, 1.71 V, 85 C | 0 | -0.62 | 0.96 | 0.70 | 0.37 | 1.58 |
 
-Every step settles within one count (10 MHz) in under 5 ns, against the 160 ns that the logic waits before its window. The dip depends on the tank's phase at the step, and the record samples one phase a corner. Bit 3 at the slow corner read 4.03 ns below -0.3 V and 5.85 ns to settle within 10 MHz with one inverter a bit. The weighted inverters moved no code's frequency by more than 0.2 MHz in these runs, and the band's ends by under 1 MHz (span_low at the slow corner 3.4917 GHz, span_high at the fast corner 4.2827 GHz, one run each at commit 9d9563e), so the held-code run, the tuning gain and the stress record were not repeated on them. The inverters lengthen the core by 17.4 um. vaon's current in sleep at the fast process and 85 C rose with them, to 0.35 uA on code 8 (sleep testbench) and 0.66 uA on code 15 (wake testbench at the fast process with high R and C in `make crossings`), against 0.045 uA on code 8 with one inverter a bit (sleep testbench at commit 88ae57d). Both scale with the width of pfet that is off, about 44 nA per um, so we take them to be those pfets' leakage; no run has separated it.
+Every step settles within one count (10 MHz) in under 5 ns, against the 160 ns that the logic waits before its window. The dip depends on the tank's phase at the step, and the record samples one phase a corner. Bit 3 at the slow corner read 4.03 ns below -0.3 V and 5.85 ns to settle within 10 MHz with one inverter a bit. The weighted inverters moved no code's frequency by more than 0.2 MHz in these runs, and the band's ends by under 1 MHz (span_low at the slow corner 3.4917 GHz, span_high at the fast corner 4.2827 GHz, one run each at commit 9d9563e), so the tuning gain and the stress record were not repeated on them; the held-code run was (Calibration). The inverters lengthen the core by 17.4 um. vaon's current in sleep at the fast process and 85 C rose with them, to 0.35 uA on code 8 (sleep testbench) and 0.66 uA on code 15 (wake testbench at the fast process with high R and C in `make crossings`), against 0.045 uA on code 8 with one inverter a bit (sleep testbench at commit 88ae57d). Both scale with the width of pfet that is off, about 44 nA per um, so we take them to be those pfets' leakage; no run has separated it.
 
 The startup testbench steps the code in 0.9 ns before en, as a first calibration does, so its start-up time includes the bank's settling. The startup_settled rows start the same tank on a code that has been in place since the operating point, and startup_small_charge does so with a tenth of the start-up charge (Results).
 
