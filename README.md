@@ -127,7 +127,7 @@ The model (model/dibtank.va, compiled by OpenVAF) holds the per-side tank of the
 
 ## Bank settling
 
-Each bank bit is biased by inverters on vaon that pull its switches' drains to vaon through the bias resistors while the bit is off and to vss while it is on. When a calibration trial turns a bit off, its drains start near 0 V with the tank swinging on them through the MIM, so they dip below vss until the inverters recharge them, and the n+ junctions conduct into the substrate while the dip is deeper than about 0.3 V (one unit's plate passes 4 to 9 nA at -0.3 V and 1.4 to 9 uA at -0.5 V in the kit's junction model). Bit k is biased by 2^k copies of bit 0's inverter (pfet 1 um, nfet 0.5 um), one a unit, so every bit recharges at bit 0's pace. With one inverter a bit, bit 3's drains stayed below -0.3 V until 4.0 ns after the step at the slow corner and its bias took 23.5 ns to reach 90 % of vaon.
+Each bank bit is biased by inverters on vaon that pull its switches' drains to vaon through the bias resistors while the bit is off and to vss while it is on. When a calibration trial turns a bit off, its drains start near 0 V with the tank swinging on them through the MIM, so they dip below vss until the inverters recharge them, and the n+ junctions conduct into the substrate while the dip is deeper than about 0.3 V (one unit's plate passes 4 to 9 nA at -0.3 V and 1.4 to 9 uA at -0.5 V in the kit's junction model, from DC sweeps of one plate at the slow and fast corners that were not kept). Bit k is biased by 2^k copies of bit 0's inverter (pfet 1 um, nfet 0.5 um), one a unit, so every bit recharges at bit 0's pace. With one inverter a bit, bit 3's drains stayed below -0.3 V until 4.0 ns after the step at the slow corner and its bias took 23.5 ns to reach 90 % of vaon.
 
 The bank_settling testbench runs the whole macro settled on code 8 at 0.9 V and steps the code 8, 4, 2, 1, 0, as a search that rejects every trial does, so each bit turns off once at the lowest code it can run at, where the tank swings most. The times below run from each step. They come from `make bank-settling` (doc/runs/bank_settling.txt, run of 2026-12-26 at commit 7536c2c, core's lumped resistive extraction), with the single inverters' figures from the same testbench at commit 2e82e9d.
 
@@ -142,7 +142,7 @@ The bank_settling testbench runs the whole macro settled on code 8 at 0.9 V and 
 | slow process, 1.71 V, 85 C | 3 | -0.47 | 1.39 | 0 | 3.01 | 9.54 |
 | slow process, 1.71 V, 85 C | 0 | -0.62 | 0.96 | 0.70 | 0.37 | 1.58 |
 
-Every step settles within one count (10 MHz) in under 5 ns, against the 160 ns that the logic waits before its window. The dip depends on the tank's phase at the step, and the record samples one phase a corner. Bit 3 at the slow corner read 4.03 ns below -0.3 V and 5.85 ns to settle within 10 MHz with one inverter a bit. The weighted inverters moved no code's frequency by more than 0.2 MHz in these runs, and the band's ends by under 1 MHz (span_low at the slow corner 3.4917 GHz, span_high at the fast corner 4.2827 GHz, one run each at commit 9d9563e), so the tuning gain and the stress record were not repeated on them; the held-code run was (Calibration). The inverters lengthen the core by 17.4 um. vaon's current in sleep at the fast process and 85 C rose with them, to 0.35 uA on code 8 (sleep testbench) and 0.66 uA on code 15 (wake testbench at the fast process with high R and C in `make crossings`), against 0.045 uA on code 8 with one inverter a bit (sleep testbench at commit 88ae57d). Both scale with the width of pfet that is off, about 44 nA per um, so we take them to be those pfets' leakage; no run has separated it.
+Every step settles within one count (10 MHz) in under 5 ns, against the 160 ns that the logic waits before its window. The dip depends on the tank's phase at the step, and the record samples one phase a corner. Bit 3 at the slow corner read 4.03 ns below -0.3 V and 5.85 ns to settle within 10 MHz with one inverter a bit. The weighted inverters moved no code's frequency by more than 0.2 MHz in these runs, and the band's ends by under 1 MHz (span_low at the slow corner 3.4917 GHz, span_high at the fast corner 4.2827 GHz, one run each at commit 9d9563e), so the tuning gain and the stress record were not repeated on them; the held-code run was (Calibration). The inverters lengthen the core by 17.4 um. vaon's current in sleep at the fast process and 85 C rose with them, to 0.35 uA on code 8 (sleep testbench in the CI run at commit a4f490f) and 0.66 uA on code 15 (wake testbench at the fast process with high R and C in `make crossings`), against 0.045 uA on code 8 with one inverter a bit (sleep testbench at commit 88ae57d). Both scale with the width of pfet that is off, about 44 nA per um, so we take them to be those pfets' leakage; no run has separated it.
 
 The startup testbench steps the code in 0.9 ns before en, as a first calibration does, so its start-up time includes the bank's settling. The startup_settled rows start the same tank on a code that has been in place since the operating point, and startup_small_charge does so with a tenth of the start-up charge (Results).
 
