@@ -29,7 +29,7 @@ The isolation gate is the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on vaon. It
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-26 at commit a4f490f (`signoff run signoff/dibtank.toml` in `.ci/run` on a clean clone), whose verdict was SIGNOFF PASS with all 46 rows met and 3 of 3 planted faults caught. The core is simulated from its resistive extraction with the tank's nets lumped (Drawn core), and the other blocks from their schematics with estimated wire loads. The Netlist column says which: "lumped rc" is the whole macro with the core's lumped resistive extraction, "schematic" a block alone with no core, and "RTL" or "routed" the logic. signoff's own table labels the macro's rows "met on the schematic" because some blocks of the deck have no layout; the run's netlist holds the extracted core. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv.
+Every figure below is from the CI run of 2026-12-26 at commit 8544f08 (`signoff run signoff/dibtank.toml` in `.ci/run` on a clean clone), whose verdict was SIGNOFF PASS with all 47 rows met and 3 of 3 planted faults caught. The CI run before it, at commit a4f490f, read the same figure for every row that both runs hold; 8544f08 adds the held row at word 391 and changes no circuit. The core is simulated from its resistive extraction with the tank's nets lumped (Drawn core), and the other blocks from their schematics with estimated wire loads. The Netlist column says which: "lumped rc" is the whole macro with the core's lumped resistive extraction, "schematic" a block alone with no core, and "RTL" or "routed" the logic. signoff's own table labels the macro's rows "met on the schematic" because some blocks of the deck have no layout; the run's netlist holds the extracted core. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.71 V, -40 C, high R and C) and fast (ff, 1.89 V, 85 C, low R and C). Frequencies are counted at fdiv.
 
 | Row | Limit | Netlist | Typical | Slow | Fast |
 |---|---|---|---|---|---|
@@ -71,6 +71,7 @@ Every figure below is from the CI run of 2026-12-26 at commit a4f490f (`signoff 
 | held code, target word 405 on code 0: code 0 at 1.3 V, -40 C and 1.71 V (GHz) | at most 4.04 | lumped rc | | 4.032 | |
 | held code, target word 408 on code 5: code 5 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.09 | lumped rc | | 4.098 | |
 | held code, target word 401 on code 1: code 1 at 1.3 V, -40 C and 1.71 V (GHz) | at most 4.00 | lumped rc | 3.987 | | |
+| held code, target word 391 on code 4: code 4 at 1.3 V, -40 C and 1.71 V (GHz) | at most 3.91 | lumped rc | 3.886 | | |
 | held code, target word 402 on code 7: code 7 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.03 | lumped rc | 4.040 | | |
 | model against the macro, worst of codes 0, 7 and 15 at 0.9 V (%) | at most 1 | model, fitted on lumped rc | 0.034 | 0.117 | 0.006 |
 | targets from 3.7 to 4.1 GHz held by the calibrated code within 0.5 to 1.3 V (of 11) | at least 10 | model with RTL | 11 | 11 | 11 |
@@ -316,7 +317,7 @@ These come from `signoff sim signoff/dibtank.toml stress --corner fast` with the
 
 ## Sign-off
 
-The project needs `signoff` (1.6), the sign-off command installed on this machine. signoff/dibtank.toml simulates every bench of the macro at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/core.toml judges the drawn core alone with DRC, LVS, its full resistive extraction and rows of its own. Only a run whose last line reads SIGNOFF PASS is signed off. In the last CI run, on a clean clone of commit a4f490f, both configurations read SIGNOFF PASS: signoff/core.toml with 10 of 10 rows and its planted fault caught, and signoff/dibtank.toml with 46 of 46 rows and 3 of 3 planted faults caught. signoff/pending, which `make test` prints, holds the project's own open items that no check judges, each with its figure where it has one.
+The project needs `signoff` (1.6), the sign-off command installed on this machine. signoff/dibtank.toml simulates every bench of the macro at the typical, slow and fast corners and holds each figure to the specification's limits. signoff/core.toml judges the drawn core alone with DRC, LVS, its full resistive extraction and rows of its own. Only a run whose last line reads SIGNOFF PASS is signed off. In the last CI run, on a clean clone of commit 8544f08, both configurations read SIGNOFF PASS: signoff/core.toml with 10 of 10 rows and its planted fault caught, and signoff/dibtank.toml with 47 of 47 rows and 3 of 3 planted faults caught. signoff/pending, which `make test` prints, holds the project's own open items that no check judges, each with its figure where it has one.
 
 ## Setup and use
 
@@ -349,7 +350,7 @@ make cal FTARGET=3.9e9                           # start-up calibration on the m
 
 TEMP, when not given, is the corner's own (27, -40 or 85 C), and `make sim` and `make wake` print on their first line which temperature they run and whether it was given. Each `make cal` run works in a folder of its own under build/cal, so two can run at once. Where build/venv exists (.ci/run makes it), the Makefile puts its bin first on the path, so that `make model-fit`, `make held-code` and the benches' scripts find its scipy. `make cal` refuses a target that is not a number or lies outside 3.0 to 5.0 GHz, and runs nothing. The logic is timed against the kit's stock slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty files, the nearest to vaon's 1.71 to 1.89 V. matplotlib is used only by `make datasheet`.
 
-The CI run behind Results (`.ci/run` on a clean clone of commit a4f490f with an empty HOME, 8 cores, nothing else running) took 31 min of wall time (`ci: wall time` line) and 188.5 CPU-minutes (user 187.0 plus sys 1.5 min of `time .ci/run`), over the 150 CPU-minutes that CI may take so that a machine with 2 cores can run it; it stands in signoff/pending. Of the wall time, signoff/core.toml's rows took 7.5 min, most of it the core's full resistive extraction at codes 0 and 15 at each temperature end, the macro's rows 19.7 min and its planted faults 3.2 min. This change adds six start-up runs (the settled code and the small charge at each corner) and takes the code slip's planted fault from the model bench's 33 transistor runs to one chain run; the weighted inverters lengthen the core's extraction a little. The CI runs before it took 188.6 CPU-minutes and 30 min at commit c34f864, and 175.4 CPU-minutes and 28 min at commit 5ad3d0e, on the same machine. The CPU time of a run moves by several percent from one run to the next, and no run here has timed each testbench on its own, so the share of each change is not known.
+The CI run behind Results (`.ci/run` on a clean clone of commit 8544f08 with an empty HOME, 8 cores, nothing else running) took 24 min of wall time (`ci: wall time` line) and 148.4 CPU-minutes (user 147.1 plus sys 1.4 min of `time .ci/run`), under the 150 CPU-minutes that CI may take so that a machine with 2 cores can run it. Of the wall time, signoff/core.toml's rows took 6.5 min, most of it the core's full resistive extraction at codes 0 and 15 at each temperature end, the macro's rows 15.1 min and its planted faults 2.5 min. The run before it, at commit a4f490f, gave the same figures in 31 min and 188.5 CPU-minutes on the same machine, also with nothing else of ours running, and the runs at commits c34f864 and 5ad3d0e took 188.6 and 175.4 CPU-minutes. This change adds six start-up runs and one held row, and takes the code slip's planted fault from the model bench's 33 transistor runs to one chain run. No run here has timed each testbench on its own, so we cannot say why two runs of the same circuits differ by a fifth, and the budget stays an open item in signoff/pending until it holds from run to run.
 
 ## Corner crossings
 
@@ -364,4 +365,4 @@ The CI run behind Results (`.ci/run` on a clean clone of commit a4f490f with an 
 
 ## Open items
 
-Every unmet row and every open item stands in signoff/pending with its reason. The review's findings on the out-of-band target, the start-up charge, the bank's settling and the make targets' defaults are mended (design review, W2 to W4 and W6), and the datasheet has a section for the PLL integrator. What remains: the device voltages above the kit's rating (Device stress); the lowest setting at one crossing that signoff's corners do not reach (Corner crossings); the converter case that only `make crossings` holds; CI's CPU time over its budget (Setup and use); the blocks other than the core, which are not drawn yet; the assembly with its abstract (W5, X2 and X3); and the quadrature mode (X4). Two finds in files that the project does not edit are listed there too: the plan's statement that no in-band target ends on code 0, and the kit junction model's behaviour with temperature. The five attempts at the loop gain, the three at the tank's loss, the three at the pushing row and the two at the held code's room are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the reviews with the runs that cover them in doc/design_review.rst.
+Every unmet row and every open item stands in signoff/pending with its reason. The review's findings on the out-of-band target, the start-up charge, the bank's settling and the make targets' defaults are mended (design review, W2 to W4 and W6), and the datasheet has a section for the PLL integrator. What remains: the device voltages above the kit's rating (Device stress); the lowest setting at one crossing that signoff's corners do not reach (Corner crossings); the converter case that only `make crossings` holds; CI's CPU time, whose last run met its budget and the run before did not (Setup and use); the blocks other than the core, which are not drawn yet; the assembly with its abstract (W5, X2 and X3); and the quadrature mode (X4). Two finds in files that the project does not edit are listed there too: the plan's statement that no in-band target ends on code 0, and the kit junction model's behaviour with temperature. The five attempts at the loop gain, the three at the tank's loss, the three at the pushing row and the two at the held code's room are recorded in doc/attempts. The design failures met on the way are in doc/failures.md, and the findings of the reviews with the runs that cover them in doc/design_review.rst.
