@@ -258,7 +258,7 @@ def calibration_table(fits, values):
         lines.append(f"| {record['target_hz'] / 1e9:.2f} | " + " | ".join(cells) + " |")
     lines += ["", "| Figure | " + " | ".join(CORNERS) + " |", "|---|---|---|---|"]
     for name, label in (("cal_targets", "targets held (of 11)"), ("cal_time", "reset release to done, worst (us)"),
-                        ("model_agreement", "model against transistors, worst of codes 0, 7, 15 (%)")):
+                        ("model_agreement", "model against the lumped netlist's transistors, worst of codes 0, 7, 15 (%)")):
         lines.append(f"| {label} | " + " | ".join(f"{row_value(values, name, corner):.4g}" for corner in CORNERS) + " |")
     return lines
 
@@ -435,6 +435,9 @@ def main():
         "",
         *agreement_table(fits),
         "",
+        "The comparison is with the lumped netlist; the core's full resistive extraction runs faster than it at",
+        "0.9 V, and more so toward 0.5 V.",
+        "",
         f"At the typical corner the model puts code 8 at 0.9 V at {code8_model(fits) / 1e9:.4f} GHz, and the chain testbench counts",
         f"{row_value(values, 'function_typical', 'typical'):.4f} GHz at fdiv on the transistors over a longer record.",
         "",
@@ -455,6 +458,10 @@ def main():
         "first calibration trial does; the settled code times the core alone. Each start-up has a charge of 0.85 fC a",
         "side at the enable edge (1 mV differential), or a tenth of it. Where a cell reads 'no figure', the tank did not",
         "start within the record.",
+        "",
+        "The isolation releases fdiv at the second fall of the prescaler's output after its RC timer trips, so the",
+        "release and the first fdiv rise can come up to one fdiv period later than these figures, which are one",
+        "run each.",
         "",
         "## Calibration",
         "",
@@ -477,7 +484,10 @@ def main():
         f"of the whole macro with the core's lumped resistive extraction (`{gain['command']}`, {gain['date']}, commit",
         f"{gain['commit']}, {gain['bench']} testbench; frequencies in tuning_gain.md). The gain is negative, since a higher",
         "vtune gives a lower frequency. The table was made before the bit inverters were weighted, which moved no",
-        "code's frequency at 0.9 V by more than 0.2 MHz in the bank-settling runs.",
+        "code's frequency at 0.9 V by more than 0.2 MHz in the bank-settling runs. The lumped netlist runs slower",
+        "toward 0.5 V than the core's full resistive extraction, so the full extraction's gain is steeper than this",
+        "table's, most from 0.5 to 0.9 V, at code 0 and at the slow corner. The table is not a bound for a loop",
+        "design.",
         "",
         *gain_lines,
         "",
@@ -532,7 +542,10 @@ def main():
         f"| active power at 3.9 GHz, vtune trimmed, typical (mW) | {figure['spec.active_power']:.3g} | power testbench, core's lumped resistive extraction |",
         f"| sleep current from vdd, fast, 1.89 V, 85 C (uA) | {figure['spec.sleep_current']:.3g} | sleep testbench, core's lumped resistive extraction |",
         f"| phase noise at 1 MHz, typical (dBc/Hz) | {figure['spec.phase_noise']:.4g} | noise testbench: an estimate from .noise and the loaded tank Q in Leeson's formula, since ngspice has no periodic noise analysis |",
-        f"| frequency pushing by vdd near 3.9 GHz, typical (MHz/V) | {figure['spec.pushing']:.4g} | pushing testbench, core's lumped resistive extraction |",
+        f"| frequency pushing by vdd, code 7 at 0.9 V, vdd 1.75 to 1.85 V, typical (MHz/V) | {figure['spec.pushing']:.4g} | pushing testbench, core's lumped resistive extraction |",
+        "",
+        "Pushing changes with the tuning voltage, so a lock point other than the pushing testbench's reads another",
+        "figure.",
         "",
         "## Device voltages",
         "",

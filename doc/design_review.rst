@@ -277,6 +277,12 @@ that this change covers are below. The others wait for later work and stand in s
        on its path when the venv exists.
      - make -n sim CORNER=ss, make -n wake CORNER=ff CODE=3 TEMP=0, and two make cal
        FTARGET=3.9e9 at once, each ending on code 7 (2026-12-26).
+   * - W8
+     - Tuning gain and model error hold only against the lumped netlist; the wake's fdiv times are
+       one sample within a divided period; pushing named no point.
+     - minor
+     - The datasheet and the README say so.
+     - No run: documents only.
 
 Review of the plan changed after the build
 ------------------------------------------
