@@ -25,7 +25,7 @@ The core (pair, tail, header, varactors and bank) is drawn by a klayout.db scrip
                │             cml2cmos ──► tspc_div2 x 3 ──► isolation ──┴──► fdiv (f/16)
 ```
 
-The isolation gate is the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on vaon. Its SLEEP rises as soon as en falls. After a wake it falls only once an RC timer of res_high_po and MIM on vaon has run out (8.0 ns at the fast corner and 12.5 ns at the slow corner in the schematic runs of the wake testbench that doc/failures.md records) and two kit flops have then counted two falls of the prescaler's output, so the half-formed edges of the prescaler's start never reach fdiv and the first fdiv pulse is whole. en low empties the timer and clears the flops at once, so a short sleep restarts the whole delay. The release comes at the second fall of the prescaler's output after the timer trips, so it and the first fdiv rise can come up to one fdiv period later than the Results' figures, which are one run each.
+The isolation gate is the kit's sky130_fd_sc_hd__lpflow_inputiso0p_1 on vaon. Its SLEEP rises as soon as en falls. After a wake it falls only once an RC timer of res_high_po and MIM on vaon has run out (8.0 ns at the fast corner and 12.5 ns at the slow corner in the schematic runs of the wake testbench that doc/failures.md records) and two kit flops have then counted two falls of the prescaler's output, so the half-formed edges of the prescaler's start never reach fdiv and the first fdiv pulse is whole. en low empties the timer and clears the flops at once, so a short sleep restarts the whole delay. Where that second fall lands depends on the divider's phase when the timer trips, so the release and the first fdiv rise can come up to one fdiv period later than the Results' figures, which are one run each.
 
 ## Results
 
@@ -73,7 +73,7 @@ Every figure below is from the CI run of 2026-12-26 at commit 8544f08 (`signoff 
 | held code, target word 401 on code 1: code 1 at 1.3 V, -40 C and 1.71 V (GHz) | at most 4.00 | lumped rc | 3.987 | | |
 | held code, target word 391 on code 4: code 4 at 1.3 V, -40 C and 1.71 V (GHz) | at most 3.91 | lumped rc | 3.886 | | |
 | held code, target word 402 on code 7: code 7 at 0.5 V, 85 C and 1.89 V (GHz) | at least 4.03 | lumped rc | 4.040 | | |
-| model against the macro's lumped netlist, worst of codes 0, 7 and 15 at 0.9 V (%) | at most 1 | model, fitted on lumped rc | 0.034 | 0.117 | 0.006 |
+| model against the macro, worst of codes 0, 7 and 15 at 0.9 V (%) | at most 1 | model, fitted on lumped rc | 0.034 | 0.117 | 0.006 |
 | targets from 3.7 to 4.1 GHz held by the calibrated code within 0.5 to 1.3 V (of 11) | at least 10 | model with RTL | 11 | 11 | 11 |
 | reset release to done, worst of the 11 targets (us) | at most 10 | model with RTL | 9.46 | 9.46 | 9.46 |
 | logic testbench failures | 0 | RTL | 0 | | |
@@ -84,7 +84,7 @@ Every figure below is from the CI run of 2026-12-26 at commit 8544f08 (`signoff 
 
 The startup testbench prints the growth time constant of its envelope at each corner: 0.755 ns at the typical corner, 0.926 ns at the slow corner and 0.765 ns at the fast corner, and 1.291 ns at the slow process, 1.71 V and 85 C, where its row holds it. The wake testbench there reads 1.184 ns, and 1.861 ns with the coil's resistance 25 % higher. With the weighted bit inverters (Bank settling) the code step in front of the start-up no longer leaves the bank settling while the tank grows, so the start-up with the code step fell from 9.55 to 6.57 ns at the slow corner. The growth time constant fitted on that start-up reads longer than before (0.926 ns at the slow corner and 1.291 ns at the slow process and 85 C, against 0.608 and 0.859 ns in the CI run at commit c34f864), while the settled-code runs of `make crossings` read 0.820 and 1.185 ns at the same two points, so we take the change to come from the envelope that the code step starts, not from the core's loop gain; no run has separated the two further. The start-up on a settled code, which times the core alone, reads 5.96 to 7.43 ns, and a tenth of the start-up charge moves it by at most 0.23 ns, so the start-up does not rest on the size of the kick.
 
-The power testbench trims vtune within 0.5 to 1.3 V until the tank runs within 0.5% of 3.9 GHz on 20 ns search runs, and steps to the neighbouring code when its own can't reach it. It then measures the 40 ns run at that setting, and gives no figure unless the tank runs within 1% of 3.9 GHz there. In this run it ended on code 7 at 0.992 V and read 19.99 mW at 3.900 GHz. The pushing testbench holds code 7 at 0.9 V and moves vdd from 1.75 to 1.85 V; pushing changes with the tuning voltage, so another lock point reads another figure. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. Both come from the macro with the core's lumped resistive extraction at code 8, so the tank's Q includes its wiring, gate and switch resistance: a loaded Q of 7.28 and a noise factor of 5.27 at 3.921 GHz in this run. Until this change the bench linearised at code 0 (doc/failures.md). The vaon rows come from the wake testbench, whose control buffers and fdiv load run from a source of their own; the fast corner's 0.66 uA asleep is the weighted inverters' off pfets as we read it (Bank settling). The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the core's lumped extraction at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The model's row compares it with that lumped netlist; the core's full resistive extraction runs faster than it at 0.9 V and more so toward 0.5 V (design review, W8). The held-code rows come from the held_point testbench, which starts the whole macro on a 50 mV kick and times the tank over 12 to 22 ns, and they sit at the ends of the supply and temperature range where the held-code run on the final core found the least room (Calibration). The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself; the out-of-band flag grew the routed logic from 285 to 411 cells, and its hold slack is now 0.103 ns. The planted faults were caught: a TSPC output on its clock by presc_low_ratio, a strict compare in the logic by logic_bench, and the core's last code pin on code2 by function_typical, since code 8 then runs as code 0 at 4.20 GHz (one chain run, where cal_targets took the model bench's 33 transistor runs). The datasheet (doc/datasheet.md) was generated by doc/datasheet.py at commit 91fd4f7, which changed only documents after 8544f08, from the build/signoff of `.ci/run` on a clean clone of that commit (2026-12-27, SIGNOFF PASS with 47 of 47 rows met and 3 of 3 planted faults caught), copied into the work tree. Of this table's figures, that run read two otherwise, each in its last digit: the start-up under mismatch up to 6.06 ns, and the model against the macro at the typical corner 0.033 %.
+The power testbench trims vtune within 0.5 to 1.3 V until the tank runs within 0.5% of 3.9 GHz on 20 ns search runs, and steps to the neighbouring code when its own can't reach it. It then measures the 40 ns run at that setting, and gives no figure unless the tank runs within 1% of 3.9 GHz there. In this run it ended on code 7 at 0.992 V and read 19.99 mW at 3.900 GHz. Pushing changes with the tuning voltage, so a lock point other than its row's reads another figure. The prescaler testbenches drive the buffers through the tank's impedance with a sine that puts about 0.8 V peak differential on the tank nodes. The phase noise is an estimate: ngspice has no periodic noise analysis, so the bench takes the noise factor of the core from .noise at its balanced operating point and puts it, with the loaded tank Q, into Leeson's formula. Both come from the macro with the core's lumped resistive extraction at code 8, so the tank's Q includes its wiring, gate and switch resistance: a loaded Q of 7.28 and a noise factor of 5.27 at 3.921 GHz in this run. Until this change the bench linearised at code 0 (doc/failures.md). The vaon rows come from the wake testbench, whose control buffers and fdiv load run from a source of their own; the fast corner's 0.66 uA asleep is the weighted inverters' off pfets as we read it (Bank settling). The model's agreement and the calibration come from the model bench: the model is fitted to eleven runs of the whole macro with the core's lumped extraction at the same corner, and the calibration rows are the model co-simulated with the logic's RTL. The model's row compares it with that lumped netlist; the core's full resistive extraction runs faster than it at 0.9 V and more so toward 0.5 V (design review, W8). The held-code rows come from the held_point testbench, which starts the whole macro on a 50 mV kick and times the tank over 12 to 22 ns, and they sit at the ends of the supply and temperature range where the held-code run on the final core found the least room (Calibration). The logic's rows are one run each, with no transistor corner, and the flow times both Liberty corners itself; the out-of-band flag grew the routed logic from 285 to 411 cells, and its hold slack is now 0.103 ns. The planted faults were caught: a TSPC output on its clock by presc_low_ratio, a strict compare in the logic by logic_bench, and the core's last code pin on code2 by function_typical, since code 8 then runs as code 0 at 4.20 GHz (one chain run, where cal_targets took the model bench's 33 transistor runs). The datasheet (doc/datasheet.md) was generated by doc/datasheet.py at commit 91fd4f7, which changed only documents after 8544f08, from the build/signoff of `.ci/run` on a clean clone of that commit (2026-12-27, SIGNOFF PASS with 47 of 47 rows met and 3 of 3 planted faults caught), copied into the work tree. Of this table's figures, that run read two otherwise, each in its last digit: the start-up under mismatch up to 6.06 ns, and the model against the macro at the typical corner 0.033 %.
 
 ## Loop gain
 
